@@ -1,15 +1,29 @@
-* op bench (scratch)
-vsup src 0 dc {vdd} pwl(0 0 10u {vdd})
-rsrc src vdd 100
-xdut vdd 0 vref ilmref
-xcl vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* ilmref operating point from power-up
+
+.param vstart = {vdd}
+.include $ROOT/benches/fixture.inc
+
 .control
-save v(vref) i(vsup)
-tran 2u 1m
-meas tran vr find v(vref) at=1m
-meas tran idd find i(vsup) at=1m
-let idd_ua = -idd*1e6
-let vref_mv = vr*1e3
-print vref_mv idd_ua
+set wr_singlescale
+set wr_vecnames
+
+op
+let idd   = -i(vsup)
+let pgate = v(xdut.pgate)
+let vds2  = v(xdut.pgate) - v(xdut.xbias.nsrc)
+let vsd5a = v(vdd) - v(xdut.ia)
+let igen  = @m.xdut.xbias.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ia    = @m.xdut.xmirror.xm5a1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmirror.xm5a2.msky130_fd_pr__pfet_01v8[id]
+let ib    = @m.xdut.xmirror.xm5b.msky130_fd_pr__pfet_01v8[id]
+let ie1   = @q.xdut.xcore.xq1a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] + @q.xdut.xcore.xq1b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+let ie1   = ie1 + @q.xdut.xcore.xq1c.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] + @q.xdut.xcore.xq1d.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+let ie1   = ie1 + @q.xdut.xcore.xq1e.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] + @q.xdut.xcore.xq1f.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+let ie1   = ie1 + @q.xdut.xcore.xq1g.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] + @q.xdut.xcore.xq1h.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+let ib1   = -@q.xdut.xcore.xq1a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ib] - @q.xdut.xcore.xq1b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ib]
+let ib1   = ib1 - @q.xdut.xcore.xq1c.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ib] - @q.xdut.xcore.xq1d.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ib]
+let ib1   = ib1 - @q.xdut.xcore.xq1e.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ib] - @q.xdut.xcore.xq1f.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ib]
+let ib1   = ib1 - @q.xdut.xcore.xq1g.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ib] - @q.xdut.xcore.xq1h.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ib]
+let ie2   = @q.xdut.xcore.xq2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+wrdata op.txt idd vdd pgate vref vds2 vsd5a igen ia ib ie1 ib1 ie2
 .endc
 .end

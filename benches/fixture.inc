@@ -1,0 +1,44 @@
+* ---------------------------------------------------------------------------
+* fixture.inc    supply, load and power-up seed for ilmref benches
+* ---------------------------------------------------------------------------
+
+* supply and load
+* The source ramps to {vstart} for the power-up transient. Operating-point
+* analyses use its DC value {vdd}.
+vsup src 0 dc {vdd} ac 1 pwl(0 0 10u {vstart})
+rsrc src vdd 10
+xdut vdd 0 vref ilmref
+xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* seeds, set from the power-up transient
+.param seed_pgate=0 seed_ngate=0 seed_nkick=0 seed_nsrc=0
+.param seed_ia=0 seed_nb=0 seed_vref=0
+.nodeset v(xdut.pgate)={seed_pgate} v(xdut.ngate)={seed_ngate}
+.nodeset v(xdut.xstartup.nkick)={seed_nkick} v(xdut.xbias.nsrc)={seed_nsrc}
+.nodeset v(xdut.ia)={seed_ia} v(xdut.xcore.nb)={seed_nb} v(vref)={seed_vref}
+
+.control
+set num_threads=1
+
+* power-up transient
+* Operating points are seeded from its last sample, because the zero-current
+* state also solves every DC analysis. A dead start-up seeds a dead circuit,
+* which the running windows of the measurement then reject.
+tran 5u 3m
+let last = length(time) - 1
+let seed = v(xdut.pgate)[last]
+alterparam seed_pgate = $&seed
+let seed = v(xdut.ngate)[last]
+alterparam seed_ngate = $&seed
+let seed = v(xdut.xstartup.nkick)[last]
+alterparam seed_nkick = $&seed
+let seed = v(xdut.xbias.nsrc)[last]
+alterparam seed_nsrc = $&seed
+let seed = v(xdut.ia)[last]
+alterparam seed_ia = $&seed
+let seed = v(xdut.xcore.nb)[last]
+alterparam seed_nb = $&seed
+let seed = v(vref)[last]
+alterparam seed_vref = $&seed
+reset
+.endc

@@ -1,0 +1,272 @@
+# ---------------------------------------------------------------------------
+# measure.py    figures of the ilmref benches from their data
+# ---------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# ---------------------------------------------------------------------------
+# Running windows
+# ---------------------------------------------------------------------------
+
+# A reference that never started sits at the zero-current state, which every
+# DC analysis also accepts. Each figure is refused unless these hold.
+IDD_WINDOW  = (0.5e-6, 6.0e-6)   # supply current (A)
+VSG_WINDOW  = (0.5, 1.2)         # vdd - pgate (V)
+VREF_WINDOW = (0.100, 0.250)     # vref (V)
+
+# ---------------------------------------------------------------------------
+# Bench conditions
+# ---------------------------------------------------------------------------
+
+PASS_LEVEL    = 1.099    # supply level that starts the start-up clock (V)
+START_TIME    = 1e-3     # start-up time allowed (s)
+SETTLE_TIME   = 10e-3    # settle that gives the final value (s)
+FALL_MARGIN   = 0.010    # supply drop that ends a phase (V)
+TEMP_POINTS   = 15
+TEMP_RANGE    = (0.0, 70.0)
+SUPPLY_RANGE  = (1.1, 1.95)
+BAND          = (10.0, 100e3)
+RANGE_SLACK   = 1e-6
+
+
+class MeasureError(Exception):
+    pass
+
+
+class NotRunning(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Data files
+# ---------------------------------------------------------------------------
+
+def read_table(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path.name}: no data rows")
+
+    header = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path.name}: line {number} has {len(fields)} fields, header has {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path.name}: line {number} is not numeric") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path.name}: line {number} is not finite")
+        rows.append(values)
+
+    data = np.array(rows)
+    table = {"scale": data[:, 0]}
+    for index, name in enumerate(header[1:], start=1):
+        table[name] = data[:, index]
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise MeasureError(f"{path.name}: no column {', '.join(missing)}")
+    return table
+
+
+def check_running(table, where=None):
+    """Raise NotRunning unless every sample lies in the running windows."""
+    checks = [
+        ("supply current", table["idd"], IDD_WINDOW, 1e6, "uA"),
+        ("vdd - pgate", table["vdd"] - table["pgate"], VSG_WINDOW, 1e3, "mV"),
+        ("vref", table["vref"], VREF_WINDOW, 1e3, "mV"),
+    ]
+    for label, values, (low, high), scale, unit in checks:
+        values = np.atleast_1d(values if where is None else values[where])
+        outside = (values < low) | (values > high)
+        if outside.any():
+            value = values[np.argmax(outside)]
+            raise NotRunning(f"{label} {value * scale:.4g} {unit} outside "
+                             f"{low * scale:g} to {high * scale:g} {unit}")
+
+
+def peak_to_peak(values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values")
+    return float(values.max() - values.min())
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + 273.15) / CHARGE
+
+
+def require_span(values, span, label):
+    low, high = span
+    if values.min() > low + RANGE_SLACK or values.max() < high - RANGE_SLACK:
+        raise MeasureError(f"{label} covers {values.min():g} to {values.max():g}, not {low:g} to {high:g}")
+
+
+def value_at(scale, values, point, label):
+    index = np.flatnonzero(np.isclose(scale, point, atol=1e-6))
+    if index.size == 0:
+        raise MeasureError(f"no {label} point at {point:g}")
+    return float(values[index[0]])
+
+
+# ---------------------------------------------------------------------------
+# Figures of each bench
+# ---------------------------------------------------------------------------
+
+OP_COLUMNS = ("idd", "vdd", "pgate", "vref")
+
+
+def op_figures(table):
+    check_running(table)
+    first = {name: float(values[0]) for name, values in table.items()}
+    emitter = first["ie1"] + first["ie2"]
+    return {
+        "vref_mv":     first["vref"] * 1e3,
+        "idd_ua":      first["idd"] * 1e6,
+        "igen_na":     first["igen"] * 1e9,
+        "s_na":        emitter * 1e9,
+        "s_ratio":     emitter / first["ia"],
+        "ib_na":       first["ib"] * 1e9,
+        "ib_over_ib1": first["ib"] / first["ib1"],
+        "vds_m2_mv":   first["vds2"] * 1e3,
+        "vsd_m5a_mv":  first["vsd5a"] * 1e3,
+    }
+
+
+def temp_figures(table):
+    temperature = table["scale"]
+    if temperature.size < TEMP_POINTS:
+        raise MeasureError(f"{temperature.size} temperature points, {TEMP_POINTS} needed")
+    require_span(temperature, TEMP_RANGE, "temperature sweep")
+    check_running(table)
+    return {"drift_mv": peak_to_peak(table["vref"]) * 1e3}
+
+
+def line_figures(table):
+    supply = table["scale"]
+    require_span(supply, SUPPLY_RANGE, "supply sweep")
+    check_running(table)
+    return {"reg_mv_per_v": peak_to_peak(table["vref"]) * 1e3 / peak_to_peak(supply)}
+
+
+def noise_figures(op_table, noise_table):
+    check_running(op_table)
+    band = noise_table["scale"]
+    if band.size != 1:
+        # onoise_total is one number for the whole .noise band
+        raise MeasureError(f"noise total has {band.size} values, one expected")
+    low, high = noise_table["fstart"][0], noise_table["fstop"][0]
+    if not (np.isclose(low, BAND[0]) and np.isclose(high, BAND[1])):
+        raise MeasureError(f".noise band is {low:g} to {high:g} Hz, not {BAND[0]:g} to {BAND[1]:g} Hz")
+    return {"vn_uv": float(noise_table["vn"][0]) * 1e6}
+
+
+def generator_figures(table):
+    temperature = table["scale"]
+    require_span(temperature, TEMP_RANGE, "temperature sweep")
+    check_running(table)
+    vrs = value_at(temperature, table["vrs"], 27.0, "temperature")
+    return {
+        "igen_na_0c":      value_at(temperature, table["igen"], 0.0, "temperature") * 1e9,
+        "igen_na_27c":     value_at(temperature, table["igen"], 27.0, "temperature") * 1e9,
+        "igen_na_70c":     value_at(temperature, table["igen"], 70.0, "temperature") * 1e9,
+        "vrs_mv_27c":      vrs * 1e3,
+        "vrs_over_vt_27c": vrs / thermal_voltage(27.0),
+    }
+
+
+def rising_crossings(time, values, level):
+    above = values >= level
+    crossings = []
+    for index in np.flatnonzero(~above[:-1] & above[1:]) + 1:
+        fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+        crossings.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return crossings
+
+
+def startup_phase(table, crossing):
+    """Worst error in percent of one power-up, from 1 ms after the crossing."""
+    time, supply, vref = table["scale"], table["vsrc"], table["vref"]
+    start = crossing + START_TIME
+    plateau = np.interp(start, time, supply)
+    falling = np.flatnonzero((time > start) & (supply < plateau - FALL_MARGIN))
+    end = falling[0] if falling.size else time.size
+    if time[end - 1] - crossing < SETTLE_TIME:
+        raise MeasureError(f"phase at {crossing * 1e3:.3f} ms settles {(time[end - 1] - crossing) * 1e3:.2f} ms, "
+                           f"{SETTLE_TIME * 1e3:g} ms needed")
+
+    check_running(table, where=end - 1)
+    final = vref[end - 1]
+    window = (time >= start) & (np.arange(time.size) < end)
+    samples = np.append(vref[window], np.interp(start, time, vref))
+    return float(np.max(np.abs(samples - final)) / final * 100.0)
+
+
+def startup_figures(table):
+    crossings = rising_crossings(table["scale"], table["vsrc"], PASS_LEVEL)
+    if not crossings:
+        raise MeasureError(f"the supply never passes {PASS_LEVEL} V")
+    errors = [startup_phase(table, crossing) for crossing in crossings]
+    figures = {"error_pct": max(errors)}
+    figures.update({f"error_pct_phase{index + 1}": error for index, error in enumerate(errors)})
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+STARTUP_COLUMNS = ("vsrc", "vdd", "vref", "pgate", "idd")
+
+BENCHES = {
+    "op":        lambda folder: op_figures(read_table(folder / "op.txt", OP_COLUMNS + (
+        "vds2", "vsd5a", "igen", "ia", "ib", "ie1", "ib1", "ie2"))),
+    "temp":      lambda folder: temp_figures(read_table(folder / "temp.txt", OP_COLUMNS)),
+    "line":      lambda folder: line_figures(read_table(folder / "line.txt", OP_COLUMNS)),
+    "noise":     lambda folder: noise_figures(read_table(folder / "op.txt", OP_COLUMNS),
+                                              read_table(folder / "noise.txt", ("vn", "fstart", "fstop"))),
+    "generator": lambda folder: generator_figures(read_table(folder / "generator.txt", OP_COLUMNS + ("vrs", "igen"))),
+    "startup":   lambda folder: startup_figures(read_table(folder / "startup.txt", STARTUP_COLUMNS)),
+}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Print the figures of one ilmref bench run.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default: $SIGNOFF_DIR)")
+    options = parser.parse_args(arguments)
+    if not options.dir:
+        print("measure: no run folder (set SIGNOFF_DIR or --dir)", file=sys.stderr)
+        return 2
+
+    try:
+        figures = BENCHES[options.bench](Path(options.dir))
+    except MeasureError as error:
+        print(f"measure {options.bench}: {error}", file=sys.stderr)
+        return 2
+    except NotRunning as error:
+        # A refused figure fails its row. Nothing is printed for it.
+        print(f"ilmref not running, no figure: {error}")
+        return 0
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,253 @@
+# ---------------------------------------------------------------------------
+# test_measure.py    bench figures on signals with known answers
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ilmref import measure
+
+CASES = Path(__file__).parent / "cases"
+
+RUNNING = {"idd": 2e-6, "vdd": 1.2, "pgate": 0.35, "vref": 0.170}
+
+
+def write_table(path, scale_name, scale, columns):
+    names = [scale_name] + list(columns)
+    lines = [" ".join(names)]
+    for index, value in enumerate(scale):
+        row = [value] + [np.broadcast_to(columns[name], np.shape(scale))[index] for name in columns]
+        lines.append(" ".join(f"{item:.12e}" for item in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def running_columns(points, **overrides):
+    columns = {name: np.full(points, value) for name, value in RUNNING.items()}
+    columns.update(overrides)
+    return columns
+
+
+# ---------------------------------------------------------------------------
+# Data files
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["measure_short_row.txt", "measure_nan.txt", "measure_text.txt",
+                                  "measure_no_vref.txt", "measure_empty.txt", "measure_absent.txt"])
+def test_garbled_or_missing_file_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(CASES / name, measure.OP_COLUMNS)
+
+
+def test_table_reads_columns_by_name(tmp_path):
+    path = write_table(tmp_path / "t.txt", "temp-sweep", [0.0, 35.0],
+                       {"vref": np.array([0.1, 0.2]), "idd": np.array([1e-6, 3e-6])})
+    table = measure.read_table(path, ("idd", "vref"))
+    assert table["scale"].tolist() == [0.0, 35.0]
+    assert table["vref"].tolist() == [0.1, 0.2]
+    assert table["idd"].tolist() == [1e-6, 3e-6]
+
+
+# ---------------------------------------------------------------------------
+# Running windows
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("column, value", [("idd", 5e-9), ("idd", 10e-6), ("pgate", 1.15),
+                                           ("vref", 0.002), ("vref", 0.6)])
+def test_dead_or_runaway_point_is_refused(column, value):
+    table = running_columns(15)
+    table[column] = table[column].copy()
+    table[column][7] = value
+    with pytest.raises(measure.NotRunning):
+        measure.check_running(table)
+
+
+def test_running_point_passes():
+    measure.check_running(running_columns(3))
+
+
+# ---------------------------------------------------------------------------
+# Temperature and line
+# ---------------------------------------------------------------------------
+
+def test_drift_is_peak_to_peak_in_mv():
+    temperature = np.linspace(0, 70, 15)
+    # bow of exactly 1.0 mV at 35 C, zero at both ends
+    vref = 0.170 + 1e-3 * np.sin(np.pi * temperature / 70)
+    table = {"scale": temperature, **running_columns(15, vref=vref)}
+    assert measure.temp_figures(table)["drift_mv"] == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("temperature", [np.linspace(0, 70, 8), np.linspace(10, 70, 15), np.linspace(0, 60, 15)])
+def test_short_temperature_sweep_fails(temperature):
+    table = {"scale": temperature, **running_columns(temperature.size)}
+    with pytest.raises(measure.MeasureError):
+        measure.temp_figures(table)
+
+
+def test_dead_temperature_point_refuses_drift():
+    temperature = np.linspace(0, 70, 15)
+    idd = np.full(15, 2e-6)
+    idd[0] = 1e-9
+    table = {"scale": temperature, **running_columns(15, idd=idd)}
+    with pytest.raises(measure.NotRunning):
+        measure.temp_figures(table)
+
+
+def test_line_is_slope_over_supply_span():
+    supply = np.linspace(1.1, 1.95, 35)
+    vref = 0.170 + 2.5e-3 * (supply - 1.1)
+    table = {"scale": supply, **running_columns(35, vref=vref, vdd=supply, pgate=supply - 0.85)}
+    assert measure.line_figures(table)["reg_mv_per_v"] == pytest.approx(2.5, rel=1e-9)
+
+
+def test_line_sign_does_not_matter():
+    supply = np.linspace(1.1, 1.95, 35)
+    vref = 0.170 - 2.5e-3 * (supply - 1.1)
+    table = {"scale": supply, **running_columns(35, vref=vref, vdd=supply, pgate=supply - 0.85)}
+    assert measure.line_figures(table)["reg_mv_per_v"] == pytest.approx(2.5, rel=1e-9)
+
+
+def test_line_short_of_floor_fails():
+    supply = np.linspace(1.2, 1.95, 31)
+    table = {"scale": supply, **running_columns(31, vdd=supply, pgate=supply - 0.85)}
+    with pytest.raises(measure.MeasureError):
+        measure.line_figures(table)
+
+
+# ---------------------------------------------------------------------------
+# Operating point and noise
+# ---------------------------------------------------------------------------
+
+def op_table(**overrides):
+    values = dict(RUNNING, vds2=0.25, vsd5a=0.44, igen=358e-9, ia=900e-9, ib=360e-9,
+                  ie1=250e-9, ib1=20e-9, ie2=50e-9)
+    values.update(overrides)
+    return {"scale": np.array([1.2]), **{name: np.array([value]) for name, value in values.items()}}
+
+
+def test_op_figures_units_and_ratios():
+    figures = measure.op_figures(op_table())
+    assert figures["vref_mv"] == pytest.approx(170.0)
+    assert figures["idd_ua"] == pytest.approx(2.0)
+    assert figures["s_na"] == pytest.approx(300.0)
+    assert figures["s_ratio"] == pytest.approx(300 / 900)
+    assert figures["ib_over_ib1"] == pytest.approx(18.0)
+    assert figures["vds_m2_mv"] == pytest.approx(250.0)
+    assert figures["vsd_m5a_mv"] == pytest.approx(440.0)
+
+
+def test_op_dead_circuit_is_refused():
+    with pytest.raises(measure.NotRunning):
+        measure.op_figures(op_table(idd=3e-9, pgate=1.19, vref=1e-6))
+
+
+def test_noise_total_in_uv():
+    noise = {"scale": np.array([4e-5]), "vn": np.array([4e-5]), "fstart": np.array([10.0]),
+             "fstop": np.array([1e5])}
+    op = {"scale": np.array([1.2]), **{name: np.array([value]) for name, value in RUNNING.items()}}
+    assert measure.noise_figures(op, noise)["vn_uv"] == pytest.approx(40.0)
+
+
+def test_noise_wrong_band_fails():
+    noise = {"scale": np.array([4e-5]), "vn": np.array([4e-5]), "fstart": np.array([1.0]),
+             "fstop": np.array([1e5])}
+    op = {"scale": np.array([1.2]), **{name: np.array([value]) for name, value in RUNNING.items()}}
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figures(op, noise)
+
+
+def test_generator_ratio_to_thermal_voltage():
+    temperature = np.linspace(0, 70, 15)
+    # n ln K of 4.0 at every temperature, so the ratio at 27 C is 4.0
+    vrs = 4.0 * measure.thermal_voltage(temperature)
+    temperature = np.append(temperature, 27.0)
+    vrs = np.append(vrs, 4.0 * measure.thermal_voltage(27.0))
+    table = {"scale": temperature, "vrs": vrs, "igen": vrs / 250e3, **running_columns(16)}
+    figures = measure.generator_figures(table)
+    assert figures["vrs_over_vt_27c"] == pytest.approx(4.0, rel=1e-9)
+    assert figures["igen_na_70c"] > figures["igen_na_0c"]
+    assert figures["igen_na_0c"] == pytest.approx(4.0 * measure.thermal_voltage(0.0) / 250e3 * 1e9)
+
+
+# ---------------------------------------------------------------------------
+# Start-up
+# ---------------------------------------------------------------------------
+
+def startup_table(settle_error, restart_error, tau=0.2e-3, step=5e-6):
+    """Two power-ups, each settling exponentially from its own error."""
+    time = np.arange(0, 40e-3, step)
+    supply = np.interp(time, [0, 10e-6, 14e-3, 16e-3, 26e-3, 26.01e-3, 40e-3],
+                       [0, 1.2, 1.2, 0, 0, 1.2, 1.2])
+    final = 0.170
+    vref = np.zeros_like(time)
+    for begin, end, error in ((0.0, 26e-3, settle_error), (26e-3, 40e-3, restart_error)):
+        crossing = begin + (26.01e-3 - 26e-3 if begin else 10e-6) * 1.099 / 1.2
+        phase = (time >= begin) & (time < end)
+        elapsed = np.clip(time[phase] - crossing, 0, None)
+        # error of `error` percent exactly 1 ms after the crossing
+        vref[phase] = final * (1 - error / 100 * np.exp(-(elapsed - 1e-3) / tau))
+    columns = running_columns(time.size, vref=vref, vdd=supply, pgate=supply - 0.85)
+    columns["idd"] = np.where(supply > 1.0, 2e-6, 0.0)
+    columns["vref"] = np.where(supply > 0.5, vref, 0.0)
+    return {"scale": time, "vsrc": supply, **columns}
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 0.5), (0.5, 3.0)])
+def test_startup_takes_worst_phase(first, second):
+    figures = measure.startup_figures(startup_table(first, second))
+    assert figures["error_pct"] == pytest.approx(3.0, rel=0.02)
+    assert figures["error_pct_phase1"] == pytest.approx(first, rel=0.02)
+    assert figures["error_pct_phase2"] == pytest.approx(second, rel=0.02)
+
+
+def test_startup_unstarted_phase_is_refused():
+    table = startup_table(0.5, 0.5)
+    late = table["scale"] > 26e-3
+    table["idd"] = np.where(late, 1e-9, table["idd"])
+    table["vref"] = np.where(late, 1e-4, table["vref"])
+    with pytest.raises(measure.NotRunning):
+        measure.startup_figures(table)
+
+
+def test_startup_short_settle_fails():
+    table = startup_table(0.5, 0.5)
+    keep = table["scale"] < 30e-3
+    table = {name: values[keep] for name, values in table.items()}
+    with pytest.raises(measure.MeasureError):
+        measure.startup_figures(table)
+
+
+def test_startup_supply_never_passing_fails():
+    table = startup_table(0.5, 0.5)
+    table["vsrc"] = np.minimum(table["vsrc"], 1.05)
+    with pytest.raises(measure.MeasureError):
+        measure.startup_figures(table)
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def test_command_prints_figure(tmp_path, capsys):
+    temperature = np.linspace(0, 70, 15)
+    write_table(tmp_path / "temp.txt", "temp-sweep", temperature,
+                running_columns(15, vref=0.170 + 1e-5 * temperature))
+    assert measure.main(["temp", "--dir", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.strip() == "drift_mv = 0.7"
+
+
+def test_command_refuses_dead_run_without_figure(tmp_path, capsys):
+    temperature = np.linspace(0, 70, 15)
+    write_table(tmp_path / "temp.txt", "temp-sweep", temperature,
+                running_columns(15, idd=np.full(15, 2e-9), vref=np.full(15, 1e-5)))
+    assert measure.main(["temp", "--dir", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert "not running" in output
+    assert " = " not in output
+
+
+def test_command_fails_on_missing_data(tmp_path):
+    assert measure.main(["line", "--dir", str(tmp_path)]) == 2
