@@ -10,6 +10,9 @@ rsrc src vdd 10
 xdut vdd 0 vref ilmref
 xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
+* temperature probe
+btemp celsius 0 v=temper
+
 * seeds, set from the power-up transient
 .param seed_pgate=0 seed_ngate=0 seed_nkick=0 seed_nsrc=0
 .param seed_ia=0 seed_nb=0 seed_vref=0

@@ -147,7 +147,7 @@ def op_figures(table):
 
 
 def temp_figures(table):
-    temperature = table["scale"]
+    temperature = table["celsius"]
     if temperature.size < TEMP_POINTS:
         raise MeasureError(f"{temperature.size} temperature points, {TEMP_POINTS} needed")
     require_span(temperature, TEMP_RANGE, "temperature sweep")
@@ -162,16 +162,58 @@ def line_figures(table):
     return {"reg_mv_per_v": peak_to_peak(table["vref"]) * 1e3 / peak_to_peak(supply)}
 
 
-def noise_figures(op_table, noise_table):
+def band_power(frequency, density):
+    """Integrate a power spectral density, exact for power-law segments."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or np.any(density <= 0):
+        raise MeasureError("spectrum needs rising frequencies and positive densities")
+    ratio = frequency[1:] / frequency[:-1]
+    exponent = np.log(density[1:] / density[:-1]) / np.log(ratio)
+    near_flicker = np.isclose(exponent, -1.0)
+    safe = np.where(near_flicker, 0.0, exponent + 1.0)
+    power = np.where(near_flicker,
+                     density[:-1] * frequency[:-1] * np.log(ratio),
+                     density[:-1] * frequency[:-1] * (ratio ** safe - 1.0) / np.where(near_flicker, 1.0, safe))
+    return float(power.sum())
+
+
+RESISTORS = ("r1", "r2", "r3", "rs")
+INTEGRATION_TOLERANCE = 0.02
+
+
+def noise_figures(op_table, noise_table, spectrum, impedances, celsius):
     check_running(op_table)
-    band = noise_table["scale"]
-    if band.size != 1:
-        # onoise_total is one number for the whole .noise band
-        raise MeasureError(f"noise total has {band.size} values, one expected")
     low, high = noise_table["fstart"][0], noise_table["fstop"][0]
     if not (np.isclose(low, BAND[0]) and np.isclose(high, BAND[1])):
         raise MeasureError(f".noise band is {low:g} to {high:g} Hz, not {BAND[0]:g} to {BAND[1]:g} Hz")
-    return {"vn_uv": float(noise_table["vn"][0]) * 1e6}
+
+    frequency = spectrum["scale"]
+    if not (np.isclose(frequency[0], BAND[0]) and np.isclose(frequency[-1], BAND[1])):
+        raise MeasureError("noise spectrum does not span the band")
+    simulated = spectrum["density"] ** 2
+    simulated_total = float(noise_table["vn"][0])
+    own_total = math.sqrt(band_power(frequency, simulated))
+    if abs(own_total / simulated_total - 1) > INTEGRATION_TOLERANCE:
+        raise MeasureError(f"spectrum integrates to {own_total:.4g} V, ngspice gives {simulated_total:.4g} V")
+
+    # thermal noise current 4kT/R of every xhigh_po body, through its transfer impedance
+    resistor = np.zeros_like(frequency)
+    for name in RESISTORS:
+        impedance = impedances[name]
+        if impedance["scale"].shape != frequency.shape or not np.allclose(impedance["scale"], frequency):
+            raise MeasureError(f"transfer of {name} is not on the noise frequency grid")
+        value = float(op_table[name][0])
+        if value <= 0:
+            raise MeasureError(f"{name} reads {value:g} ohm")
+        resistor += 4 * BOLTZMANN * (celsius + 273.15) / value * impedance["z"] ** 2
+
+    resistor_total = math.sqrt(band_power(frequency, resistor))
+    return {
+        "vn_uv":       math.hypot(simulated_total, resistor_total) * 1e6,
+        "vn_sim_uv":   simulated_total * 1e6,
+        "vn_res_uv":   resistor_total * 1e6,
+    }
 
 
 def generator_figures(table):
@@ -186,6 +228,14 @@ def generator_figures(table):
         "vrs_mv_27c":      vrs * 1e3,
         "vrs_over_vt_27c": vrs / thermal_voltage(27.0),
     }
+
+
+def corner_temperature():
+    text = os.environ.get("SIGNOFF_TEMP")
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise MeasureError(f"SIGNOFF_TEMP is {text!r}, not a temperature") from None
 
 
 def rising_crossings(time, values, level):
@@ -234,10 +284,13 @@ STARTUP_COLUMNS = ("vsrc", "vdd", "vref", "pgate", "idd")
 BENCHES = {
     "op":        lambda folder: op_figures(read_table(folder / "op.txt", OP_COLUMNS + (
         "vds2", "vsd5a", "igen", "ia", "ib", "ie1", "ib1", "ie2"))),
-    "temp":      lambda folder: temp_figures(read_table(folder / "temp.txt", OP_COLUMNS)),
     "line":      lambda folder: line_figures(read_table(folder / "line.txt", OP_COLUMNS)),
-    "noise":     lambda folder: noise_figures(read_table(folder / "op.txt", OP_COLUMNS),
-                                              read_table(folder / "noise.txt", ("vn", "fstart", "fstop"))),
+    "noise":     lambda folder: noise_figures(
+        read_table(folder / "op.txt", OP_COLUMNS + RESISTORS),
+        read_table(folder / "noise.txt", ("vn", "fstart", "fstop")),
+        read_table(folder / "spectrum.txt", ("density",)),
+        {name: read_table(folder / f"impedance_{name}", ("z",)) for name in RESISTORS},
+        corner_temperature()),
     "generator": lambda folder: generator_figures(read_table(folder / "generator.txt", OP_COLUMNS + ("vrs", "igen"))),
     "startup":   lambda folder: startup_figures(read_table(folder / "startup.txt", STARTUP_COLUMNS)),
 }

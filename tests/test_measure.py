@@ -76,13 +76,13 @@ def test_drift_is_peak_to_peak_in_mv():
     temperature = np.linspace(0, 70, 15)
     # bow of exactly 1.0 mV at 35 C, zero at both ends
     vref = 0.170 + 1e-3 * np.sin(np.pi * temperature / 70)
-    table = {"scale": temperature, **running_columns(15, vref=vref)}
+    table = {"scale": temperature, "celsius": temperature, **running_columns(15, vref=vref)}
     assert measure.temp_figures(table)["drift_mv"] == pytest.approx(1.0, rel=1e-6)
 
 
 @pytest.mark.parametrize("temperature", [np.linspace(0, 70, 8), np.linspace(10, 70, 15), np.linspace(0, 60, 15)])
 def test_short_temperature_sweep_fails(temperature):
-    table = {"scale": temperature, **running_columns(temperature.size)}
+    table = {"scale": temperature, "celsius": temperature, **running_columns(temperature.size)}
     with pytest.raises(measure.MeasureError):
         measure.temp_figures(table)
 
@@ -91,7 +91,7 @@ def test_dead_temperature_point_refuses_drift():
     temperature = np.linspace(0, 70, 15)
     idd = np.full(15, 2e-6)
     idd[0] = 1e-9
-    table = {"scale": temperature, **running_columns(15, idd=idd)}
+    table = {"scale": temperature, "celsius": temperature, **running_columns(15, idd=idd)}
     with pytest.raises(measure.NotRunning):
         measure.temp_figures(table)
 
@@ -144,19 +144,58 @@ def test_op_dead_circuit_is_refused():
         measure.op_figures(op_table(idd=3e-9, pgate=1.19, vref=1e-6))
 
 
-def test_noise_total_in_uv():
-    noise = {"scale": np.array([4e-5]), "vn": np.array([4e-5]), "fstart": np.array([10.0]),
-             "fstop": np.array([1e5])}
+def noise_inputs(density, vn=None, band=(10.0, 1e5), resistance=100e3, transfer=50e3):
+    frequency = np.logspace(np.log10(band[0]), np.log10(band[1]), 81)
+    spectrum = {"scale": frequency, "density": np.broadcast_to(density(frequency), frequency.shape).copy()}
+    if vn is None:
+        vn = np.sqrt(measure.band_power(frequency, spectrum["density"] ** 2))
+    noise = {"scale": np.array([vn]), "vn": np.array([vn]), "fstart": np.array([band[0]]),
+             "fstop": np.array([band[1]])}
     op = {"scale": np.array([1.2]), **{name: np.array([value]) for name, value in RUNNING.items()}}
-    assert measure.noise_figures(op, noise)["vn_uv"] == pytest.approx(40.0)
+    op.update({name: np.array([resistance]) for name in measure.RESISTORS})
+    impedances = {name: {"scale": frequency, "z": np.full(frequency.size, transfer)} for name in measure.RESISTORS}
+    return op, noise, spectrum, impedances
+
+
+def test_band_power_flat_and_flicker():
+    frequency = np.logspace(1, 5, 81)
+    assert measure.band_power(frequency, np.full(81, 4e-16)) == pytest.approx(4e-16 * (1e5 - 10), rel=1e-9)
+    assert measure.band_power(frequency, 1e-12 / frequency) == pytest.approx(1e-12 * np.log(1e4), rel=1e-9)
+    assert measure.band_power(frequency, 1e-20 * frequency) == pytest.approx(0.5e-20 * (1e10 - 100), rel=1e-9)
+
+
+def test_noise_adds_resistor_thermal_noise():
+    # 20 nV/rtHz flat from the simulator, four 100 kOhm bodies each through 50 kOhm
+    op, noise, spectrum, impedances = noise_inputs(lambda f: 20e-9)
+    figures = measure.noise_figures(op, noise, spectrum, impedances, 27.0)
+    simulated = 20e-9 * np.sqrt(1e5 - 10)
+    resistor = np.sqrt(4 * 4 * measure.BOLTZMANN * 300.15 / 100e3 * 50e3 ** 2 * (1e5 - 10))
+    assert figures["vn_sim_uv"] == pytest.approx(simulated * 1e6, rel=1e-6)
+    assert figures["vn_res_uv"] == pytest.approx(resistor * 1e6, rel=1e-6)
+    assert figures["vn_uv"] == pytest.approx(np.hypot(simulated, resistor) * 1e6, rel=1e-6)
+
+
+def test_noise_hotter_corner_is_noisier():
+    cold = measure.noise_figures(*noise_inputs(lambda f: 20e-9), 0.0)
+    hot = measure.noise_figures(*noise_inputs(lambda f: 20e-9), 70.0)
+    assert hot["vn_res_uv"] / cold["vn_res_uv"] == pytest.approx(np.sqrt(343.15 / 273.15), rel=1e-6)
 
 
 def test_noise_wrong_band_fails():
-    noise = {"scale": np.array([4e-5]), "vn": np.array([4e-5]), "fstart": np.array([1.0]),
-             "fstop": np.array([1e5])}
-    op = {"scale": np.array([1.2]), **{name: np.array([value]) for name, value in RUNNING.items()}}
     with pytest.raises(measure.MeasureError):
-        measure.noise_figures(op, noise)
+        measure.noise_figures(*noise_inputs(lambda f: 20e-9, band=(1.0, 1e5)), 27.0)
+
+
+def test_noise_total_disagreeing_with_spectrum_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figures(*noise_inputs(lambda f: 20e-9, vn=2 * 20e-9 * np.sqrt(1e5)), 27.0)
+
+
+def test_noise_of_dead_circuit_is_refused():
+    op, noise, spectrum, impedances = noise_inputs(lambda f: 20e-9)
+    op["idd"] = np.array([2e-9])
+    with pytest.raises(measure.NotRunning):
+        measure.noise_figures(op, noise, spectrum, impedances, 27.0)
 
 
 def test_generator_ratio_to_thermal_voltage():
@@ -231,19 +270,21 @@ def test_startup_supply_never_passing_fails():
 # Command line
 # ---------------------------------------------------------------------------
 
+def line_file(folder, vref, idd=2e-6):
+    supply = np.linspace(1.1, 1.95, 35)
+    write_table(folder / "line.txt", "v-sweep", supply,
+                running_columns(35, vref=vref(supply), vdd=supply, pgate=supply - 0.85, idd=np.full(35, idd)))
+
+
 def test_command_prints_figure(tmp_path, capsys):
-    temperature = np.linspace(0, 70, 15)
-    write_table(tmp_path / "temp.txt", "temp-sweep", temperature,
-                running_columns(15, vref=0.170 + 1e-5 * temperature))
-    assert measure.main(["temp", "--dir", str(tmp_path)]) == 0
-    assert capsys.readouterr().out.strip() == "drift_mv = 0.7"
+    line_file(tmp_path, lambda supply: 0.170 + 2e-3 * (supply - 1.1))
+    assert measure.main(["line", "--dir", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.strip() == "reg_mv_per_v = 2"
 
 
 def test_command_refuses_dead_run_without_figure(tmp_path, capsys):
-    temperature = np.linspace(0, 70, 15)
-    write_table(tmp_path / "temp.txt", "temp-sweep", temperature,
-                running_columns(15, idd=np.full(15, 2e-9), vref=np.full(15, 1e-5)))
-    assert measure.main(["temp", "--dir", str(tmp_path)]) == 0
+    line_file(tmp_path, lambda supply: np.full(supply.size, 1e-5), idd=2e-9)
+    assert measure.main(["line", "--dir", str(tmp_path)]) == 0
     output = capsys.readouterr().out
     assert "not running" in output
     assert " = " not in output

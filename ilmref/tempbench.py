@@ -1,0 +1,138 @@
+# ---------------------------------------------------------------------------
+# tempbench.py    Vref against temperature, resistor coefficients restored
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ilmref import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "benches" / "fixture.inc"
+TEMPERATURES = range(0, 71, 5)
+
+# xhigh_po body card: tc1 = -1.47e-3 - 5e-7 * sheet, tc2 = 2.7e-6, tnom = 25
+TC1_BASE  = -1.47e-3
+TC1_SHEET = -5e-7
+TC2       = 2.7e-6
+TNOM      = 25.0
+
+SHEET_LINE = re.compile(r"^(\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*)\{([^}]*)\}(.*)$", re.MULTILINE)
+SHEET_BASE = re.compile(r"^\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*$")
+CORNER_FACTOR = re.compile(r"^\.param\s+corner_factor\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+RES_INCLUDE = re.compile(r"^\.include\s+(\S*parameters_res_\w+\.spice)\s*$", re.MULTILINE)
+TEMP_LINE = re.compile(r"^\.temp\s+\S+\s*$", re.MULTILINE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def sheet_factor(sheet, celsius):
+    """Body resistance at celsius relative to tnom, from the card's tc1 and tc2."""
+    delta = celsius - TNOM
+    return 1.0 + (TC1_BASE + TC1_SHEET * sheet) * delta + TC2 * delta * delta
+
+
+def corner_sheet(parameters, header):
+    """Sheet resistance of the corner, and the card line that sets it."""
+    line = SHEET_LINE.search(parameters)
+    factor = CORNER_FACTOR.search(header)
+    if not line or not factor:
+        raise BenchError("no xhigh_po sheet resistance or corner_factor in the kit parameters")
+    base = SHEET_BASE.match(line.group(2))
+    if not base:
+        raise BenchError(f"unexpected xhigh_po sheet expression {line.group(2)!r}")
+    return float(base.group(1)) + float(factor.group(1)) * float(base.group(2))
+
+
+def point_header(header, parameters_path, parameters, celsius, folder):
+    """Header of one temperature point, with its own scaled resistor parameters."""
+    sheet = corner_sheet(parameters, header)
+    scale = sheet_factor(sheet, celsius)
+    scaled = SHEET_LINE.sub(lambda match: f"{match.group(1)}{{({match.group(2)})*{scale:.9f}}}{match.group(3)}",
+                            parameters, count=1)
+    local = folder / f"parameters_res_{celsius}c.spice"
+    local.write_text(scaled)
+
+    text = header.replace(parameters_path, str(local))
+    if not TEMP_LINE.search(text):
+        raise BenchError("no .temp line in the header")
+    return TEMP_LINE.sub(f".temp {celsius}", text, count=1)
+
+
+DECK = """* ilmref temperature point {celsius} C
+.include {header}
+.include {netlist}
+.param vstart = {{vdd}}
+.include {fixture}
+
+.control
+op
+let idd   = -i(vsup)
+let pgate = v(xdut.pgate)
+let point = v(celsius)
+set wr_singlescale
+set wr_vecnames
+wrdata {data} point idd vdd pgate vref
+.endc
+.end
+"""
+
+
+def run_point(header, parameters_path, parameters, netlist, celsius, folder):
+    header_path = folder / f"header_{celsius}c.spice"
+    header_path.write_text(point_header(header, parameters_path, parameters, celsius, folder))
+    data = folder / f"temp_{celsius}c.txt"
+    deck = folder / f"temp_{celsius}c.sp"
+    deck.write_text(DECK.format(celsius=celsius, header=header_path, netlist=netlist,
+                                fixture=FIXTURE, data=data.name))
+    log = folder / f"temp_{celsius}c.log"
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
+        raise BenchError(f"ngspice failed at {celsius} C, see {log}")
+    return measure.read_table(data, measure.OP_COLUMNS + ("point",))
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header_file = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as error:
+        print(f"tempbench: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+
+    try:
+        header = header_file.read_text()
+        include = RES_INCLUDE.search(header)
+        if not include:
+            raise BenchError("the header includes no resistor parameters")
+        parameters = Path(include.group(1)).read_text()
+        points = [run_point(header, include.group(1), parameters, netlist, celsius, folder)
+                  for celsius in TEMPERATURES]
+        table = {name: np.concatenate([point[name] for point in points]) for name in points[0]}
+        table["celsius"] = table["point"]
+        figures = measure.temp_figures(table)
+    except (BenchError, measure.MeasureError, OSError) as error:
+        print(f"tempbench: {error}", file=sys.stderr)
+        return 2
+    except measure.NotRunning as error:
+        print(f"ilmref not running, no figure: {error}")
+        return 0
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+* resistor parameters in the layout of the kit's continuous cards
+.param sw_sky130_fd_pr__res_high_po_rs = {319.8+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)
+.param sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0+corner_factor*300.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)

@@ -1,0 +1,52 @@
+# ---------------------------------------------------------------------------
+# test_tempbench.py    resistor coefficients of the temperature bench
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from ilmref import tempbench
+
+CASES = Path(__file__).parent / "cases"
+HEADER = (CASES / "tempbench_header.spice").read_text()
+PARAMETERS = (CASES / "tempbench_parameters.spice").read_text()
+INCLUDE = "/kit/continuous/parameters_res_high.spice"
+
+
+def test_factor_is_one_at_tnom_and_follows_card():
+    assert tempbench.sheet_factor(2000.0, 25.0) == pytest.approx(1.0)
+    # tc1 = -2.47e-3 and tc2 = 2.7e-6 at 2000 ohm per square
+    assert tempbench.sheet_factor(2000.0, 70.0) == pytest.approx(1 - 2.47e-3 * 45 + 2.7e-6 * 45 ** 2)
+    assert tempbench.sheet_factor(2000.0, 0.0) == pytest.approx(1 + 2.47e-3 * 25 + 2.7e-6 * 25 ** 2)
+
+
+def test_higher_sheet_has_steeper_coefficient():
+    assert tempbench.sheet_factor(2300.0, 70.0) < tempbench.sheet_factor(1700.0, 70.0)
+
+
+def test_corner_sheet_uses_corner_factor():
+    assert tempbench.corner_sheet(PARAMETERS, HEADER) == pytest.approx(2300.0)
+    assert tempbench.corner_sheet(PARAMETERS, HEADER.replace("corner_factor=1", "corner_factor=0")) == \
+        pytest.approx(2000.0)
+
+
+def test_point_header_scales_only_xhigh_po(tmp_path):
+    text = tempbench.point_header(HEADER, INCLUDE, PARAMETERS, 70, tmp_path)
+    assert ".temp 70" in text and ".temp 0" not in text
+    assert INCLUDE not in text
+    scaled = (tmp_path / "parameters_res_70c.spice").read_text()
+    factor = tempbench.sheet_factor(2300.0, 70.0)
+    assert f"{{(2000.0+corner_factor*300.0)*{factor:.9f}}}" in scaled
+    assert "{319.8+corner_factor*0.0}" in scaled
+
+
+@pytest.mark.parametrize("header, parameters", [
+    (HEADER.replace(".temp 0\n", ""), PARAMETERS),
+    (HEADER, PARAMETERS.replace("xhigh_po_rs", "xhigh_po_sheet")),
+    (HEADER, PARAMETERS.replace("+corner_factor*300.0", "*1.1")),
+    (HEADER.replace(".param corner_factor=1\n", ""), PARAMETERS),
+])
+def test_missing_or_odd_card_fails(tmp_path, header, parameters):
+    with pytest.raises(tempbench.BenchError):
+        tempbench.point_header(header, INCLUDE, parameters, 70, tmp_path)
