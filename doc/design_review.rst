@@ -1,0 +1,119 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst    review findings of ilmref and their coverage
+   ---------------------------------------------------------------------------
+
+=====================
+ilmref design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan. Each finding below has a failing case, a
+severity, the fix taken and the test or run that covers it. Findings
+DR1 to DR11 come from the first review of the plan. R1 and R2 come from a
+second reading of the plan and were checked here by simulation.
+
+.. list-table:: Review findings
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - PNP base-current flicker through about 1.1 MOhm at vref gives
+       118 to 150 uV from 10 Hz to 100 kHz when I_b is only 4 times I_B1.
+     - blocks noise
+     - I_b set equal to the generator current I (about 18 times I_B1 at
+       tt), R3 near 48 kOhm, no capacitor at nb.
+     - noise row (noise bench, tt). The bench also prints the resistor
+       thermal share. The PNP flicker share is not printed yet and stays
+       pending with the model.
+   * - DR2
+     - Small mirror devices and a 2 x 2 um M1 give 6 to 10 mV of
+       3-sigma spread, so ss reaches about 160 mV.
+     - blocks spread
+     - pfets of 2000 um² or more in weak inversion, M1 of 160 um²,
+       resistors 1.41 um wide.
+     - spread row (30 mismatch samples at tt, ss_cold and ff_hot). The
+       sensitivity table of the datasheet is not built yet.
+   * - DR3
+     - Effective beta of x0.53 at sf raises Vref by about 12 mV with
+       14 mV of 1/beta terms.
+     - risks spread and drift
+     - I_b at least ten times I_B1, which holds dV near R3·I_b.
+     - crossing runs at sf and fs, not run yet (pending).
+   * - DR4
+     - The core starves at 0 C when S = I_a - VEB2/R2 falls below
+       10 % of I_a, and drift reaches 2.3 to 3.9 mV.
+     - risks drift
+     - S held at 0.3·I_a or more at 0 C. The 1/beta bow is stated as
+       uncompensated.
+     - op bench prints s_ratio at every corner, drift row.
+   * - DR5
+     - A weak-inversion pfet gate near 0.85 to 0.91 V at ss and 0 C
+       leaves M2 with 70 to 95 mV at 1.1 V.
+     - risks drift at 1.1 V and line
+     - pfets at W/L of 125 and thick-oxide M1 and M2 with low drain
+       sensitivity.
+     - op bench prints vds_m2_mv and vsd_m5a_mv, drift row at 1.1 V.
+   * - DR6
+     - The zero-current state solves every DC analysis, so a bench can
+       pass a reference that never started.
+     - risks noise, drift and start-up
+     - Every bench seeds its operating points from a power-up transient
+       and refuses a figure unless supply current, vdd - V(pgate) and
+       Vref lie in their running windows. The start-up bench holds the
+       final value of every phase to the same windows.
+     - planted start-up fault (op and startup rows), measurement tests
+       on dead data.
+   * - DR7
+     - Q1 drawn with seven units moves Vref by less than 0.6 mV, so that
+       fault would not be caught.
+     - fault not caught
+     - The circuit fault is M5b with one extra finger.
+     - that fault is not built yet (pending).
+   * - DR8
+     - A single beta in the model misses the transistors by up to 1.7 mV.
+     - risks model row
+     - The model takes two betas from the PNP table.
+     - model row, not built yet (pending).
+   * - DR9
+     - The generator current had a slope factor that this circuit was
+       said not to have.
+     - minor
+     - In this kit the drop across Rs is about 1.46·VT·ln K, because the
+       slope factor and the body effect of M2 do not cancel. The current
+       is sized from that measured ratio.
+     - generator bench (current and V(Rs)/VT against temperature).
+   * - DR10
+     - A supply dip to between about 0.1 and 0.7 V that returns while C1
+       is still charged leaves the generator unstarted.
+     - minor, no row
+     - None within the specified start-up, which draws no current once
+       started and cannot re-arm.
+     - dip bench, kept as a listed miss.
+   * - DR11
+     - The kit does contain a vertical NPN (npn_05v5).
+     - not a fault
+     - The specified PNP core is kept. An NPN mode is later work.
+     - none needed.
+   * - R1
+     - After a power-off to 0 V for 10 ms at ss_cold, C1 stays near
+       0.5 V, so a regular-threshold M7 restarts the generator slowly.
+     - risks start-up
+     - See the start-up section of the design notes.
+     - start-up bench, which runs power-up, power-off and a second ramp
+       at every corner, both supply ends and both ramps.
+   * - R2
+     - Effective beta of x0.53 at sf moves Vref and its slope beyond the
+       budgets, and sf is only run as a short operating point.
+     - risks spread and drift
+     - Budget the full beta shift. The temp bench and the 30-sample op
+       bench must run at sf and fs.
+     - not run yet (pending as crossing runs at sf and fs).
