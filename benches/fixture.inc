@@ -3,9 +3,11 @@
 * ---------------------------------------------------------------------------
 
 * supply and load
-* The source ramps to {vstart} for the power-up transient. Operating-point
-* analyses use its DC value {vdd}.
-vsup src 0 dc {vdd} ac 1 pwl(0 0 10u {vstart})
+* ngspice starts a transient from the DC value of the source, not from its
+* PWL value at time zero, so the DC value is held at 0 V for the power-up and
+* set to the end of the ramp only afterwards.
+.param supply_dc=0
+vsup src 0 dc {supply_dc} ac 1 pwl(0 0 10u {vstart})
 rsrc src vdd 10
 xdut vdd 0 vref ilmref
 xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
@@ -25,10 +27,17 @@ set num_threads=1
 
 * power-up transient
 * Operating points are seeded from its last sample, because the zero-current
-* state also solves every DC analysis. A dead start-up seeds a dead circuit,
-* which the running windows of the measurement then reject.
+* state also solves every DC analysis. The DC solver can still reach the
+* running state from dead seeds, so the last sample is written out and the
+* measurement holds it to the running windows as well.
 tran 5u 3m
 let last = length(time) - 1
+let powerup_idd   = -i(vsup)[last]
+let powerup_vdd   = v(vdd)[last]
+let powerup_pgate = v(xdut.pgate)[last]
+let powerup_vref  = v(vref)[last]
+echo "time idd vdd pgate vref" > powerup.txt
+echo "3e-3 $&powerup_idd $&powerup_vdd $&powerup_pgate $&powerup_vref" >> powerup.txt
 let seed = v(xdut.pgate)[last]
 alterparam seed_pgate = $&seed
 let seed = v(xdut.ngate)[last]
@@ -43,5 +52,7 @@ let seed = v(xdut.xcore.nb)[last]
 alterparam seed_nb = $&seed
 let seed = v(vref)[last]
 alterparam seed_vref = $&seed
+let seed = v(src)[last]
+alterparam supply_dc = $&seed
 reset
 .endc

@@ -1,7 +1,6 @@
 * ilmref Vref against supply
 
-* The sweep starts at the floor, so the seed is taken there.
-.param vstart = 1.1
+.param vstart = {vdd}
 .include $ROOT/benches/fixture.inc
 
 .control

@@ -3,13 +3,17 @@
 * ---------------------------------------------------------------------------
 .subckt ilmref_startup vdd vss pgate ngate
 
-* charger, about 7 nA once the generator runs, so C1 is full in 0.2 ms
+* charger, one square, 2.2 nA (ss_cold) to 3.9 nA (ff_hot) once running
 XM6 nkick pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* 1 pF
+* 1 pF, filled by M6 in about 0.5 ms, well inside the 1 ms start-up
 XC1 nkick vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * pull-up on ngate while C1 is empty
-XM7 ngate nkick vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A power-off of 10 ms leaves C1 at 0.34 V at ss_cold, so M7 must restart the
+* generator from a VSG of 0.76 V. The low-threshold pfet gives 0.85 uA per
+* square there, against 1.1 nA for pfet_01v8 (a 1.6 ms restart at w=4 l=1).
+* L = 8 holds the off leakage into ngate to 70 pA at ff_hot.
+XM7 ngate nkick vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ilmref_startup

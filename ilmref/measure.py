@@ -30,7 +30,7 @@ VREF_WINDOW = (0.100, 0.250)     # vref (V)
 PASS_LEVEL    = 1.099    # supply level that starts the start-up clock (V)
 START_TIME    = 1e-3     # start-up time allowed (s)
 SETTLE_TIME   = 10e-3    # settle that gives the final value (s)
-FALL_MARGIN   = 0.010    # supply drop that ends a phase (V)
+FALL_MARGIN   = 0.001    # supply drop that ends a phase (V)
 TEMP_POINTS   = 15
 TEMP_RANGE    = (0.0, 70.0)
 SUPPLY_RANGE  = (1.1, 1.95)
@@ -296,6 +296,21 @@ BENCHES = {
 }
 
 
+# benches whose operating points are seeded by the power-up of fixture.inc
+POWERED_UP = ("op", "line", "noise", "generator")
+
+
+def check_powerup(folder):
+    check_running(read_table(Path(folder) / "powerup.txt", OP_COLUMNS))
+
+
+def bench_figures(bench, folder):
+    folder = Path(folder)
+    if bench in POWERED_UP:
+        check_powerup(folder)
+    return BENCHES[bench](folder)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Print the figures of one ilmref bench run.")
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -307,7 +322,7 @@ def main(arguments=None):
         return 2
 
     try:
-        figures = BENCHES[options.bench](Path(options.dir))
+        figures = bench_figures(options.bench, options.dir)
     except MeasureError as error:
         print(f"measure {options.bench}: {error}", file=sys.stderr)
         return 2

@@ -99,6 +99,7 @@ def run_point(header, parameters_path, parameters, netlist, celsius, folder):
     text = log.read_text()
     if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
         raise BenchError(f"ngspice failed at {celsius} C, see {log}")
+    measure.check_powerup(folder)
     return measure.read_table(data, measure.OP_COLUMNS + ("point",))
 
 

@@ -270,10 +270,11 @@ def test_startup_supply_never_passing_fails():
 # Command line
 # ---------------------------------------------------------------------------
 
-def line_file(folder, vref, idd=2e-6):
+def line_file(folder, vref, idd=2e-6, powerup_idd=2e-6):
     supply = np.linspace(1.1, 1.95, 35)
     write_table(folder / "line.txt", "v-sweep", supply,
                 running_columns(35, vref=vref(supply), vdd=supply, pgate=supply - 0.85, idd=np.full(35, idd)))
+    write_table(folder / "powerup.txt", "time", [3e-3], running_columns(1, idd=np.array([powerup_idd])))
 
 
 def test_command_prints_figure(tmp_path, capsys):
@@ -288,6 +289,21 @@ def test_command_refuses_dead_run_without_figure(tmp_path, capsys):
     output = capsys.readouterr().out
     assert "not running" in output
     assert " = " not in output
+
+
+def test_command_refuses_dead_powerup_even_when_dc_runs(tmp_path, capsys):
+    # the DC solver can find the running state although the power-up never started
+    line_file(tmp_path, lambda supply: 0.170 + 2e-3 * (supply - 1.1), powerup_idd=4e-11)
+    assert measure.main(["line", "--dir", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert "not running" in output
+    assert " = " not in output
+
+
+def test_command_fails_without_powerup_record(tmp_path):
+    line_file(tmp_path, lambda supply: 0.170 + 2e-3 * (supply - 1.1))
+    (tmp_path / "powerup.txt").unlink()
+    assert measure.main(["line", "--dir", str(tmp_path)]) == 2
 
 
 def test_command_fails_on_missing_data(tmp_path):

@@ -1,0 +1,46 @@
+* ilmref supply dip bench
+* ---------------------------------------------------------------------------
+* dip.sp    supply dip and return of a running ilmref
+* ---------------------------------------------------------------------------
+
+.param vdd=1.2
+.param dip=0.5
+
+* ---------------------------------------------------------------------------
+* Supply and load
+* ---------------------------------------------------------------------------
+
+* 11 ms running, 200 us at the dip level, 12 ms after the return
+vsup src 0 dc 0 pwl(0          0
++                   10u        {vdd}
++                   11m        {vdd}
++                   11.01m     {dip}
++                   11.21m     {dip}
++                   11.22m     {vdd})
+rsrc src vdd 10
+
+xdut vdd 0 vref ilmref
+xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* ---------------------------------------------------------------------------
+* Transient
+* ---------------------------------------------------------------------------
+
+.control
+set num_threads=1
+
+save v(src) v(vdd) v(vref) v(xdut.pgate) i(vsup)
+tran 1u 23.5m 0 10u
+
+let vsrc  = v(src)
+let vdd   = v(vdd)
+let vref  = v(vref)
+let pgate = v(xdut.pgate)
+let idd   = -i(vsup)
+
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt vsrc vdd vref pgate idd
+.endc
+
+.end

@@ -1,0 +1,47 @@
+* ilmref start-up bench
+* ---------------------------------------------------------------------------
+* startup.sp    power-up and power-off restart of ilmref
+* ---------------------------------------------------------------------------
+
+.param ramp=1e-5
+
+* ---------------------------------------------------------------------------
+* Supply and load
+* ---------------------------------------------------------------------------
+
+* ramp, 11 ms settle, 2 ms fall, 10 ms off, ramp again
+vsup src 0 dc 0 pwl(0              0
++                   {ramp}         {vdd}
++                   {ramp+11m}     {vdd}
++                   {ramp+13m}     0
++                   {ramp+23m}     0
++                   {2*ramp+23m}   {vdd})
+rsrc src vdd 10
+
+xdut vdd 0 vref ilmref
+xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* ---------------------------------------------------------------------------
+* Transient
+* ---------------------------------------------------------------------------
+
+.control
+set num_threads=1
+
+* The stop time leaves 10 ms of settling after the second ramp for ramps up
+* to 2 ms.
+save v(src) v(vdd) v(vref) v(xdut.pgate) i(vsup)
+tran 1u 37m 0 10u
+
+let vsrc  = v(src)
+let vdd   = v(vdd)
+let vref  = v(vref)
+let pgate = v(xdut.pgate)
+let idd   = -i(vsup)
+
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt vsrc vdd vref pgate idd
+.endc
+
+.end

@@ -1,0 +1,3 @@
+.subckt tiny a b
+Xchild a b tiny_child
+.ends tiny

@@ -1,0 +1,3 @@
+.subckt broken a b
+XM1 a
+.ends broken
