@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables run test signoff clean
+.PHONY: all deps tables run test signoff generator clean
 
 all: tables
 
@@ -25,6 +25,10 @@ run: deps
 # measurement and script tests
 test: deps
 	$(PYTHON) -m pytest -q tests
+
+# generator current against temperature at tt
+generator: deps
+	$(SIGNOFF) sim signoff/ilmref.toml generator --corner tt --samples 0
 
 # every sign-off configuration, whole
 signoff: deps
