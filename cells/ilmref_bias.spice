@@ -3,20 +3,41 @@
 * ---------------------------------------------------------------------------
 .subckt ilmref_bias vdd vss pgate ngate
 
-* K = 20 nfet pair, thick oxide
-* The 5 V nfet is used because its drain-induced barrier lowering in weak
-* inversion is about four times lower than that of nfet_01v8 at any length,
-* and M2's drain follows vdd. K = 20 keeps I*Rs near 102 mV at 0 C, so M2
-* keeps 98 mV of drain voltage at ss, 0 C and 1.1 V.
-XM1  ngate ngate vss  vss sky130_fd_pr__nfet_g5v0d10v5 w=20  l=8 nf=1  ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2  pgate ngate nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=400 l=8 nf=20 ad=116 as=116 pd=411.6 ps=451.6
+* ---------------------------------------------------------------------------
+* K = 20 nfet pair
+* ---------------------------------------------------------------------------
 
-* degeneration, sets I = 358 nA at tt and 27 C
-XRs  nsrc  vss   vss      sky130_fd_pr__res_xhigh_po w=1.41 l=215
+* The 5 V nfet is kept for its low drain-induced barrier lowering, but its
+* current still runs 7.7 % below saturation at VDS = 0.1 V and 2.8 % at 0.2 V
+* (L = 8, 0 C). The generator current follows that tail by 1/ln K, so the
+* headroom of M2 at 0 C and 1.1 V sets the line and low-supply drift.
+* M1 is small on purpose: one square at 226 nA/sq (tt, gm/ID 16.9/V) keeps
+* the pair near moderate inversion, which flattens the bow of Vref over
+* temperature. Fingers of 8 um keep M1 and each finger of M2 in one width bin.
+* M2 runs at 9.1 nA/sq (tt, gm/ID 17.5/V, VDSsat 0.136 V) and keeps 0.175 V
+* of VDS at ss_cold.
+XM1  ngate ngate vss  vss sky130_fd_pr__nfet_g5v0d10v5 w=8   l=8 nf=1  ad=2.32 as=2.32  pd=16.58 ps=16.58
+XM2  pgate ngate nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38
 
-* pfet 1:1, W/L = 125 for 2.9 nA per square at 27 C
-* L = 4 gives the highest output resistance of the pfet_01v8 bins.
-XM3  ngate pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=500 l=4 nf=20 ad=145 as=145 pd=511.6 ps=561.6
-XM4  pgate pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=500 l=4 nf=20 ad=145 as=145 pd=511.6 ps=561.6
+* degeneration, sets I = 180 nA at tt and 27 C
+XRs  nsrc  vss   vss      sky130_fd_pr__res_xhigh_po w=1.41 l=460
+
+* ---------------------------------------------------------------------------
+* pfet 1.25:1
+* ---------------------------------------------------------------------------
+
+* W/L = 200 puts every pfet on pgate at 0.91 nA/sq (tt, VSG 0.753 V, gm/ID
+* 21.0/V) and 0.72 nA/sq at ss_cold (VSG 0.814 V), low enough to keep the
+* drain of M2 out of its tail at 1.1 V.
+* L = 4 is the top of the 2 to 4 um bin, which has the lowest output
+* conductance of pfet_01v8 (L = 4.1 already lands in a bin 1.5x worse).
+* Fingers of 4 um are used because the finger-by-finger bin and the bin of
+* the whole device agree there. Narrower fingers gain VSG in the whole-device
+* bin only, and their own bin has 2.4x the output conductance.
+XM4  pgate pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=800  l=4 nf=200 ad=116 as=117.16 pd=858    ps=866.58
+
+* M3 is 1.25x M4, so K acts as 25 and the tail of M2 and the output
+* conductance of M3 reach the current through 1/ln 25 instead of 1/ln 20.
+XM3  ngate pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=1000 l=4 nf=250 ad=145 as=146.16 pd=1072.5 ps=1081.08
 
 .ends ilmref_bias

@@ -3,11 +3,16 @@
 * ---------------------------------------------------------------------------
 .subckt ilmref_mirror vdd pgate ia vref
 
-* I_a = 2.5 I, split in two because one device over 1000 um wide has no bin
-XM5a1 ia   pgate vdd vdd sky130_fd_pr__pfet_01v8 w=625 l=4 nf=25 ad=174 as=181.2 pd=613.9 ps=664.5
-XM5a2 ia   pgate vdd vdd sky130_fd_pr__pfet_01v8 w=625 l=4 nf=25 ad=174 as=181.2 pd=613.9 ps=664.5
+* I_a = 2.5 I, in two halves because one device over 1000 um wide has no bin
+* Same fingers and L as M4 (0.90 nA/sq at tt). At ss_cold it keeps 0.30 V of
+* VSD against a VSDsat of 0.074 V, where VA is 35 V.
+XM5a1 ia   pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4 nf=250 ad=145 as=146.16 pd=1072.5 ps=1081.08
+XM5a2 ia   pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4 nf=250 ad=145 as=146.16 pd=1072.5 ps=1081.08
 
-* I_b = I, the same device as M3 and M4
-XM5b  vref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=4 nf=20 ad=145 as=145 pd=511.6 ps=561.6
+* I_b = I, the same device as M4
+* Its drain swings with vdd (VA 93 V at VSD 0.9 V), so its output conductance
+* is the largest single share of the line regulation (about 0.7 mV of Vref
+* from 1.1 to 1.95 V at ss_cold).
+XM5b  vref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=800  l=4 nf=200 ad=116 as=117.16 pd=858    ps=866.58
 
 .ends ilmref_mirror

@@ -3,8 +3,10 @@
 * ---------------------------------------------------------------------------
 .subckt ilmref_startup vdd vss pgate ngate
 
-* charger, one square, 2.2 nA (ss_cold) to 3.9 nA (ff_hot) once running
-XM6 nkick pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* charger, 3.5 squares at the gate voltage of the mirror
+* The mirror runs at under 1 nA per square, so a single square charged C1 too
+* slowly and held M7 on past the 1 ms start-up.
+XM6 nkick pgate vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=10 nf=1 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
 * 1 pF, filled by M6 in about 0.5 ms, well inside the 1 ms start-up
 XC1 nkick vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -93,23 +93,25 @@ second reading of the plan and were checked here by simulation.
      - generator bench (current and V(Rs)/VT against temperature).
    * - DR10
      - A supply dip to between about 0.1 and 0.7 V that returns while C1
-       is still charged leaves the generator unstarted.
-     - minor, no row
-     - None within the specified start-up, which draws no current once
-       started and cannot re-arm.
-     - dip bench, kept as a listed miss.
+       is still charged was expected to leave the generator unstarted.
+     - minor
+     - Not reproduced. While the supply is down, M6 conducts in reverse
+       and drains C1 to near the dip level, so M7 restarts the generator.
+     - dip bench and its own row dip_restart, dips to 0.1, 0.3, 0.5 and
+       0.7 V at every corner.
    * - DR11
      - The kit does contain a vertical NPN (npn_05v5).
      - not a fault
      - The specified PNP core is kept. An NPN mode is later work.
      - none needed.
    * - R1
-     - After a power-off to 0 V for 10 ms at ss_cold, C1 stays near
-       0.5 V, so a regular-threshold M7 restarts the generator slowly.
-     - risks start-up
-     - See the start-up section of the design notes.
-     - start-up bench, which runs power-up, power-off and a second ramp
-       at every corner, both supply ends and both ramps.
+     - After a power-off to 0 V for 10 ms at ss_cold, C1 keeps 0.34 V, so
+       a regular-threshold M7 restarts the generator only after 1.6 ms.
+     - blocks start-up
+     - M7 is a low-threshold pfet (pfet_01v8_lvt, w=1, l=8). The restart
+       now takes 0.17 to 0.49 ms at every corner.
+     - startup bench, which runs power-up, power-off and a second ramp at
+       every corner, both supply ends and both ramps.
    * - R2
      - Effective beta of x0.53 at sf moves Vref and its slope beyond the
        budgets, and sf is only run as a short operating point.

@@ -19,7 +19,7 @@ CHARGE = 1.602176634e-19
 
 # A reference that never started sits at the zero-current state, which every
 # DC analysis also accepts. Each figure is refused unless these hold.
-IDD_WINDOW  = (0.5e-6, 6.0e-6)   # supply current (A)
+IDD_WINDOW  = (0.2e-6, 6.0e-6)   # supply current (A)
 VSG_WINDOW  = (0.5, 1.2)         # vdd - pgate (V)
 VREF_WINDOW = (0.100, 0.250)     # vref (V)
 
