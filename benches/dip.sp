@@ -3,7 +3,6 @@
 * dip.sp    supply dip and return of a running ilmref
 * ---------------------------------------------------------------------------
 
-.param vdd=1.2
 .param dip=0.5
 
 * ---------------------------------------------------------------------------

@@ -29,8 +29,8 @@ second reading of the plan and were checked here by simulation.
      - PNP base-current flicker through about 1.1 MOhm at vref gives
        118 to 150 uV from 10 Hz to 100 kHz when I_b is only 4 times I_B1.
      - blocks noise
-     - I_b set equal to the generator current I (about 18 times I_B1 at
-       tt), R3 near 48 kOhm, no capacitor at nb.
+     - I_b set equal to the generator current I (11.7 times I_B1 at
+       tt, 6.5 at sf), R3 of 28 um (about 40 kOhm), no capacitor at nb.
      - noise row (noise bench, tt). The bench also prints the resistor
        thermal share. The PNP flicker share is not printed yet and stays
        pending with the model.
@@ -38,7 +38,7 @@ second reading of the plan and were checked here by simulation.
      - Small mirror devices and a 2 x 2 um M1 give 6 to 10 mV of
        3-sigma spread, so ss reaches about 160 mV.
      - blocks spread
-     - pfets of 2000 um² or more in weak inversion, M1 of 160 um²,
+     - pfets of 3200 um² or more in weak inversion, M1 of 64 um²,
        resistors 1.41 um wide.
      - spread row (30 mismatch samples at tt, ss_cold and ff_hot). The
        sensitivity table of the datasheet is not built yet.
@@ -46,8 +46,10 @@ second reading of the plan and were checked here by simulation.
      - Effective beta of x0.53 at sf raises Vref by about 12 mV with
        14 mV of 1/beta terms.
      - risks spread and drift
-     - I_b at least ten times I_B1, which holds dV near R3·I_b.
-     - crossing runs at sf and fs, not run yet (pending).
+     - I_b at least ten times I_B1 at tt (11.7), which holds dV near
+       R3·I_b. At sf it is 6.5.
+     - drift, line, start-up and spread rows at the sf and fs corners.
+       Drift at sf misses and is pending.
    * - DR4
      - The core starves at 0 C when S = I_a - VEB2/R2 falls below
        10 % of I_a, and drift reaches 2.3 to 3.9 mV.
@@ -59,8 +61,9 @@ second reading of the plan and were checked here by simulation.
      - A weak-inversion pfet gate near 0.85 to 0.91 V at ss and 0 C
        leaves M2 with 70 to 95 mV at 1.1 V.
      - risks drift at 1.1 V and line
-     - pfets at W/L of 125 and thick-oxide M1 and M2 with low drain
-       sensitivity.
+     - pfets at W/L of 200 and 250 at 0.91 nA per square, half the
+       planned current, and thick-oxide M1 and M2 with low drain
+       sensitivity. M2 keeps 175 mV at ss_cold.
      - op bench prints vds_m2_mv and vsd_m5a_mv, drift row at 1.1 V.
    * - DR6
      - The zero-current state solves every DC analysis, so a bench can
@@ -116,6 +119,9 @@ second reading of the plan and were checked here by simulation.
      - Effective beta of x0.53 at sf moves Vref and its slope beyond the
        budgets, and sf is only run as a short operating point.
      - risks spread and drift
-     - Budget the full beta shift. The temp bench and the 30-sample op
-       bench must run at sf and fs.
-     - not run yet (pending as crossing runs at sf and fs).
+     - Held. sf and fs are corners of the sign-off configuration, so
+       every row runs there, with a 30-sample spread row of its own.
+       Drift at sf stays at 2.63 mV (1.1 V) and 1.90 mV (1.95 V), and a
+       core change is needed (design notes, 3.5).
+     - drift row and spread_crossing row at sf and fs. Drift at sf is
+       pending.

@@ -1,7 +1,7 @@
 # ilmref
 
 ilmref is a sub-microwatt, op-amp-free voltage reference of 170 mV for the
-SKY130 process. It runs from 1.1 to 1.95 V over 0 to 70 C on about 2 uA and
+SKY130 process. It runs from 1.1 to 1.95 V over 0 to 70 C on about 1 uA and
 feeds the bias network of low-power analog circuits on a single-cell
 battery supply. It is a sub-threshold fractional band-gap: a fraction of the
 VEB of a substrate PNP, set by R1/R2, is added to a PTAT voltage that a
@@ -24,12 +24,35 @@ R1 and R3. Every block is plain, with no cascode and no amplifier.
 ## 1 Results
 
 The table below gives every row of the specification as it stands on the
-schematic. Each figure is the worst over the corners named, from
-`signoff run signoff/ilmref.toml` (corners tt, ss_cold, ff_hot, and the beta
-crossings sf and fs at 27 C). No layout is drawn yet, so no figure is from
-an extracted netlist.
+schematic, at the corners tt, ss_cold and ff_hot and at the beta crossings
+sf and fs (27 C). No layout is drawn yet, so no figure is from an extracted
+netlist.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Worst case | Bench | Status |
+|---|---|---|---|---|---|
+| vref_typical | 169.15 to 170.85 mV | 169.72 mV | tt | op | met |
+| vref_corners | 155 to 185 mV | 168.34 to 174.52 mV | fs, sf | op | met |
+| supply_current | at most 4 uA | 1.04 uA | tt, 1.2 V, 27 C | op | met |
+| drift | at most 1.5 mV | 1.11 mV | ff_hot, 1.1 V | temp | met at tt, ss_cold, ff_hot, fs |
+| drift at sf | at most 1.5 mV | 2.63 mV | sf, 1.1 V | temp | missed, pending |
+| line | at most 3 mV/V | 2.94 mV/V | sf | line | met |
+| startup | at most 1 % | 0.043 % | ff_hot, 1.95 V, 10 us ramp | startup | met |
+| spread | 162.31 to 177.61 mV | 166.85 to 173.29 mV | ss_cold, ff_hot | op, 30 samples | met |
+| spread at sf, fs | 162.31 to 177.61 mV | 166.12 to 177.45 mV | fs, sf | op, 30 samples | met |
+| noise | at most 100 uV | 66.7 uV | tt | noise | met |
+| model | within 0.5 mV | none | | model | not built, pending |
+| drift_stretch | at most 0.8 mV | 0.61 mV | tt, 1.1 V | temp | met |
+| line_stretch | at most 1 mV/V | 2.94 mV/V | sf | line | missed (stretch) |
+| dip_restart | at most 1 % | 0.00013 % | ss_cold, dip to 0.1 V | dip | met |
+
+Every figure above is from the schematic, in the run
+`signoff run signoff/ilmref.toml` of the committed cells. Each figure is the
+worst over the corners, supply ends and ramps of its row, and the spread
+figures are the lowest mean minus 3 sigma and the highest mean plus 3 sigma.
+The rows drift at sf, spread at sf and fs, and dip_restart are the
+project's own. Vref of the typical reference is 169.72 mV from 1.04 uA, and the
+output noise includes the thermal noise of the xhigh_po resistors, which
+ngspice leaves out and the noise bench adds.
 
 Rows still missed, with their best figure and reason, and every part not
 built yet stand in `signoff/pending`, which CI prints.
