@@ -8,7 +8,7 @@
 * slowly and held M7 on past the 1 ms start-up.
 XM6 nkick pgate vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=10 nf=1 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
-* 1 pF, filled by M6 in about 0.5 ms, well inside the 1 ms start-up
+* 1 pF, charged to 90 % by M6 in 0.33 to 0.73 ms (ff_hot to ss_cold)
 XC1 nkick vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * pull-up on ngate while C1 is empty

@@ -308,3 +308,18 @@ def test_command_fails_without_powerup_record(tmp_path):
 
 def test_command_fails_on_missing_data(tmp_path):
     assert measure.main(["line", "--dir", str(tmp_path)]) == 2
+
+
+@pytest.mark.parametrize("text", [None, "", "warm"])
+def test_noise_needs_corner_temperature(monkeypatch, text):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_TEMP", text)
+    with pytest.raises(measure.MeasureError):
+        measure.corner_temperature()
+
+
+def test_corner_temperature_is_read(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "70")
+    assert measure.corner_temperature() == 70.0

@@ -50,3 +50,18 @@ def test_point_header_scales_only_xhigh_po(tmp_path):
 def test_missing_or_odd_card_fails(tmp_path, header, parameters):
     with pytest.raises(tempbench.BenchError):
         tempbench.point_header(header, INCLUDE, parameters, 70, tmp_path)
+
+
+def test_command_without_run_folder_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert tempbench.main() == 2
+
+
+def test_command_with_header_lacking_resistor_card_fails(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.replace(INCLUDE, "/kit/continuous/models_fet.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert tempbench.main() == 2

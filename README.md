@@ -49,7 +49,7 @@ Every figure above is from the schematic, in the run
 `signoff run signoff/ilmref.toml` of the committed cells. Each figure is the
 worst over the corners, supply ends and ramps of its row, and the spread
 figures are the lowest mean minus 3 sigma and the highest mean plus 3 sigma.
-The rows drift at sf, spread at sf and fs, and dip_restart are the
+The corners sf and fs, the spread row there and dip_restart are the
 project's own. Vref of the typical reference is 169.72 mV from 1.04 uA, and the
 output noise includes the thermal noise of the xhigh_po resistors, which
 ngspice leaves out and the noise bench adds.
