@@ -321,10 +321,15 @@ def main(arguments=None):
         print("measure: no run folder (set SIGNOFF_DIR or --dir)", file=sys.stderr)
         return 2
 
+    return report(f"measure {options.bench}", lambda: bench_figures(options.bench, options.dir))
+
+
+def report(label, compute):
+    """Print the figures of compute(), or why there are none, and give the exit code."""
     try:
-        figures = bench_figures(options.bench, options.dir)
-    except MeasureError as error:
-        print(f"measure {options.bench}: {error}", file=sys.stderr)
+        figures = compute()
+    except (MeasureError, OSError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
         return 2
     except NotRunning as error:
         # A refused figure fails its row. Nothing is printed for it.

@@ -29,7 +29,7 @@ RES_INCLUDE = re.compile(r"^\.include\s+(\S*parameters_res_\w+\.spice)\s*$", re.
 TEMP_LINE = re.compile(r"^\.temp\s+\S+\s*$", re.MULTILINE)
 
 
-class BenchError(Exception):
+class BenchError(measure.MeasureError):
     pass
 
 
@@ -112,7 +112,7 @@ def main():
         print(f"tempbench: {error.args[0]} is not set", file=sys.stderr)
         return 2
 
-    try:
+    def drift():
         header = header_file.read_text()
         include = RES_INCLUDE.search(header)
         if not include:
@@ -122,17 +122,9 @@ def main():
                   for celsius in TEMPERATURES]
         table = {name: np.concatenate([point[name] for point in points]) for name in points[0]}
         table["celsius"] = table["point"]
-        figures = measure.temp_figures(table)
-    except (BenchError, measure.MeasureError, OSError) as error:
-        print(f"tempbench: {error}", file=sys.stderr)
-        return 2
-    except measure.NotRunning as error:
-        print(f"ilmref not running, no figure: {error}")
-        return 0
+        return measure.temp_figures(table)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.report("tempbench", drift)
 
 
 if __name__ == "__main__":
