@@ -27,6 +27,8 @@ VREF_WINDOW = (0.100, 0.250)     # vref (V)
 # Bench conditions
 # ---------------------------------------------------------------------------
 
+# The start-up clock starts 1 mV below 1.1 V, so that a supply ramping to
+# exactly 1.1 V also passes it.
 PASS_LEVEL    = 1.099    # supply level that starts the start-up clock (V)
 START_TIME    = 1e-3     # start-up time allowed (s)
 SETTLE_TIME   = 10e-3    # settle that gives the final value (s)
