@@ -7,7 +7,9 @@
 * K = 20 nfet pair
 * ---------------------------------------------------------------------------
 
-* The 5 V nfet is kept for its low drain-induced barrier lowering, but its
+* The 5 V nfet is kept for its low drain-induced barrier lowering (Early
+* voltage at VDS 0.9 V and 5 nA/sq, tt, L = 8: 71 V against 9.4 V for
+* nfet_01v8), but its
 * current still runs 7.7 % below saturation at VDS = 0.1 V and 2.8 % at 0.2 V
 * (L = 8, 0 C). The generator current follows that tail by 1/ln K, so the
 * headroom of M2 at 0 C and 1.1 V sets the line and low-supply drift.

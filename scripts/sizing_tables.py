@@ -275,6 +275,11 @@ def mos_device(instance):
     return MosDevice(instance.model, width, round(size(instance, "l"), 4))
 
 
+# Tabulated whatever the cells place: the thin-oxide nfet that M1 and M2 were
+# chosen against, at the size of one finger of M2.
+REFERENCE_DEVICES = {MosDevice("nfet_01v8", 8.0, 8.0)}
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -843,7 +848,8 @@ def build(output, runs):
     notes += [f"{i.name} in {i.cell} is not placed below {TOP_CELL}, so it has a table but no point"
               for i in instances if i.kit and (is_mos(i) or is_bipolar(i)) and id(i) not in placed_names]
 
-    devices = sorted({mos_device(i) for i in instances if i.kit and is_mos(i)}, key=lambda d: d.name)
+    devices = sorted({mos_device(i) for i in instances if i.kit and is_mos(i)} | REFERENCE_DEVICES,
+                     key=lambda d: d.name)
     mos_corners = list(dict.fromkeys((c.process, c.temp) for c in corners))
     pnp_models = sorted({PNP_MODEL} | {i.model for i in instances
                                        if i.kit and i.model.lower().startswith("pnp_")})
