@@ -10,8 +10,9 @@
 * The 5 V nfet is kept for its low drain-induced barrier lowering. Its Early
 * voltage at VDS 0.9 V is 71 V against 9.4 V for nfet_01v8 (5 nA/sq, tt,
 * L = 8). Its current still runs 7.7 % below saturation at VDS = 0.1 V and
-* 2.8 % at 0.2 V (L = 8, 0 C). The generator current follows that tail by 1/ln K, so the
-* headroom of M2 at 0 C and 1.1 V sets the line and low-supply drift.
+* 2.8 % at 0.2 V (L = 8, 0 C). The generator current follows that tail by
+* 1/ln K, so the headroom of M2 at 0 C and 1.1 V sets the line and the
+* low-supply drift.
 * M1 is small on purpose: one square at 226 nA/sq (tt, gm/ID 16.9/V) keeps
 * the pair near moderate inversion, which flattens the bow of Vref over
 * temperature. Fingers of 8 um keep M1 and each finger of M2 in one width bin.
