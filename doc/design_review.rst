@@ -90,10 +90,12 @@ second reading of the plan and were checked here by simulation.
      - The generator current had a slope factor that this circuit was
        said not to have.
      - minor
-     - In this kit the drop across Rs is about 1.46·VT·ln K, because the
-       slope factor and the body effect of M2 do not cancel. The current
-       is sized from that measured ratio.
-     - generator bench (current and V(Rs)/VT against temperature).
+     - In this kit the drop across Rs is about 1.47·VT·ln K at 27 C,
+       because the slope factor and the body effect of M2 do not cancel
+       and M1 sits near moderate inversion. Rs is sized from the measured
+       drop.
+     - generator bench (``make generator``), current and V(Rs)/VT
+       against temperature. No row uses it, so CI does not run it.
    * - DR10
      - A supply dip to between about 0.1 and 0.7 V that returns while C1
        is still charged was expected to leave the generator unstarted.
