@@ -30,16 +30,8 @@ set num_threads=1
 
 save v(src) v(vdd) v(vref) v(xdut.pgate) i(vsup)
 tran 1u 23.5m 0 10u
-
-let vsrc  = v(src)
-let vdd   = v(vdd)
-let vref  = v(vref)
-let pgate = v(xdut.pgate)
-let idd   = -i(vsup)
-
-set wr_singlescale
-set wr_vecnames
-wrdata startup.txt vsrc vdd vref pgate idd
 .endc
+
+.include $ROOT/benches/record.inc
 
 .end

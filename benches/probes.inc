@@ -26,8 +26,10 @@ let ib2  = -@q.xdut.xcore.xq2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ib]
 * resistor values from their branch currents
 * The xhigh_po body is a behavioural element, so its value is not a device
 * parameter that can be probed.
-let rs = v(xdut.xbias.nsrc) / igen
-let r2 = (v(xdut.ia) - v(xdut.xcore.nb)) / (ia - ie1 - ie2)
-let r3 = (v(vref) - v(xdut.xcore.nb)) / (ib + ib1)
-let r1 = v(xdut.xcore.nb) / (ia - ie1 - ie2 + ib + ib1 + ib2)
+let ir2 = ia - ie1 - ie2
+let ir3 = ib + ib1
+let rs  = v(xdut.xbias.nsrc) / igen
+let r2  = (v(xdut.ia) - v(xdut.xcore.nb)) / ir2
+let r3  = (v(vref) - v(xdut.xcore.nb)) / ir3
+let r1  = v(xdut.xcore.nb) / (ir2 + ir3 + ib2)
 .endc

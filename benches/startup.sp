@@ -32,16 +32,8 @@ set num_threads=1
 * to 2 ms.
 save v(src) v(vdd) v(vref) v(xdut.pgate) i(vsup)
 tran 1u 37m 0 10u
-
-let vsrc  = v(src)
-let vdd   = v(vdd)
-let vref  = v(vref)
-let pgate = v(xdut.pgate)
-let idd   = -i(vsup)
-
-set wr_singlescale
-set wr_vecnames
-wrdata startup.txt vsrc vdd vref pgate idd
 .endc
+
+.include $ROOT/benches/record.inc
 
 .end

@@ -173,11 +173,9 @@ def band_power(frequency, density):
     ratio = frequency[1:] / frequency[:-1]
     exponent = np.log(density[1:] / density[:-1]) / np.log(ratio)
     near_flicker = np.isclose(exponent, -1.0)
-    safe = np.where(near_flicker, 0.0, exponent + 1.0)
-    power = np.where(near_flicker,
-                     density[:-1] * frequency[:-1] * np.log(ratio),
-                     density[:-1] * frequency[:-1] * (ratio ** safe - 1.0) / np.where(near_flicker, 1.0, safe))
-    return float(power.sum())
+    rise = np.where(near_flicker, 1.0, exponent + 1.0)
+    shape = np.where(near_flicker, np.log(ratio), (ratio ** rise - 1.0) / rise)
+    return float(np.sum(density[:-1] * frequency[:-1] * shape))
 
 
 RESISTORS = ("r1", "r2", "r3", "rs")
