@@ -19,8 +19,8 @@ btemp celsius 0 v=temper
 .param seed_pgate=0 seed_ngate=0 seed_nkick=0 seed_nsrc=0
 .param seed_ia=0 seed_nb=0 seed_vref=0
 .nodeset v(xdut.pgate)={seed_pgate} v(xdut.ngate)={seed_ngate}
-.nodeset v(xdut.xstartup.nkick)={seed_nkick} v(xdut.xbias.nsrc)={seed_nsrc}
-.nodeset v(xdut.ia)={seed_ia} v(xdut.xcore.nb)={seed_nb} v(vref)={seed_vref}
+.nodeset v(xdut.nkick)={seed_nkick} v(xdut.nsrc)={seed_nsrc}
+.nodeset v(xdut.ia)={seed_ia} v(xdut.nb)={seed_nb} v(vref)={seed_vref}
 
 .control
 set num_threads=1
@@ -42,13 +42,13 @@ let seed = v(xdut.pgate)[last]
 alterparam seed_pgate = $&seed
 let seed = v(xdut.ngate)[last]
 alterparam seed_ngate = $&seed
-let seed = v(xdut.xstartup.nkick)[last]
+let seed = v(xdut.nkick)[last]
 alterparam seed_nkick = $&seed
-let seed = v(xdut.xbias.nsrc)[last]
+let seed = v(xdut.nsrc)[last]
 alterparam seed_nsrc = $&seed
 let seed = v(xdut.ia)[last]
 alterparam seed_ia = $&seed
-let seed = v(xdut.xcore.nb)[last]
+let seed = v(xdut.nb)[last]
 alterparam seed_nb = $&seed
 let seed = v(vref)[last]
 alterparam seed_vref = $&seed

@@ -3,10 +3,9 @@
 * generator.sp    generator current and Rs drop over temperature
 * ---------------------------------------------------------------------------
 
-* igen is the current of Rs itself, read at rend1, the head resistor in series
-* with the body inside the kit's res_xhigh_po subcircuit. The kit model at this
-* corner and temperature therefore sets it, whatever Rs is drawn.
-.save all @r.xdut.xbias.xrs.rend1[i]
+* igen is the drain current of M2, so this bench needs the schematic
+* (signoff sim ... --schematic). No row reads it.
+.save all @m.xdut.xbias.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 .param vstart = {vdd}
 .include $ROOT/benches/fixture.inc
@@ -21,8 +20,8 @@ set wr_vecnames
 dc temp 0 70 1
 let idd   = -i(vsup)
 let pgate = v(xdut.pgate)
-let vrs   = v(xdut.xbias.nsrc)
-let igen  = @r.xdut.xbias.xrs.rend1[i]
+let vrs   = v(xdut.nsrc)
+let igen  = @m.xdut.xbias.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 wrdata generator.txt idd vdd pgate vref vrs igen
 .endc

@@ -6,21 +6,28 @@
 * AC current injectors across each resistor
 * The xhigh_po body is noiseless in ngspice, so its thermal noise is added by
 * the measurement from these transfer impedances.
-iinj_r1 xdut.xcore.nb 0            dc 0 ac 0
-iinj_r2 xdut.ia xdut.xcore.nb      dc 0 ac 0
-iinj_r3 vref xdut.xcore.nb         dc 0 ac 0
-iinj_rs xdut.xbias.nsrc 0          dc 0 ac 0
+iinj_r1 xdut.nb 0           dc 0 ac 0
+iinj_r2 xdut.ia xdut.nb     dc 0 ac 0
+iinj_r3 vref xdut.nb        dc 0 ac 0
+iinj_rs xdut.nsrc 0         dc 0 ac 0
+
+* reference resistors
+* Two lengths give the sheet and head resistance of the kit's unit at this
+* corner, from which the measurement values every resistor of the netlist.
+vref_short nref_short 0 dc 0.1
+vref_long  nref_long  0 dc 0.1
+xref_short nref_short 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=10
+xref_long  nref_long  0 0 sky130_fd_pr__res_xhigh_po_1p41 l=100
 
 .control
 op
-.endc
-
-.include $ROOT/benches/probes.inc
-
-.control
+let idd   = -i(vsup)
+let pgate = v(xdut.pgate)
+let rshort = 0.1 / -i(vref_short)
+let rlong  = 0.1 / -i(vref_long)
 set wr_singlescale
 set wr_vecnames
-wrdata op.txt idd vdd pgate vref rs r1 r2 r3
+wrdata op.txt idd vdd pgate vref rshort rlong
 
 noise v(vref) vsup dec 20 10 100k
 setplot noise1

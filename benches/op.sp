@@ -5,13 +5,14 @@
 
 .control
 op
-.endc
-
-.include $ROOT/benches/probes.inc
-
-.control
+let idd   = -i(vsup)
+let pgate = v(xdut.pgate)
+let vds2  = v(xdut.pgate) - v(xdut.nsrc)
+let vsd5a = v(vdd) - v(xdut.ia)
+let nb    = v(xdut.nb)
+let ia    = v(xdut.ia)
 set wr_singlescale
 set wr_vecnames
-wrdata op.txt idd vdd pgate vref vds2 vsd5a igen ia ib ie1 ib1 ie2 ib2 rs r1 r2 r3
+wrdata op.txt idd vdd pgate vref vds2 vsd5a nb ia
 .endc
 .end

@@ -3,10 +3,11 @@
 * ---------------------------------------------------------------------------
 .subckt ilmref vdd vss vref
 
-Xstartup vdd vss pgate ngate ilmref_startup
-Xbias    vdd vss pgate ngate ilmref_bias
-Xmirror  vdd pgate ia vref   ilmref_mirror
-Xcore    ia vref vss         ilmref_core
+* nkick, nsrc and nb are brought up to the top, where the layout labels them
+Xstartup vdd vss pgate ngate nkick ilmref_startup
+Xbias    vdd vss pgate ngate nsrc  ilmref_bias
+Xmirror  vdd pgate ia vref         ilmref_mirror
+Xcore    ia vref vss nb            ilmref_core
 
 * estimated wire loads until the layout exists
 Cw_pgate pgate vss 40f

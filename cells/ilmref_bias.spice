@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * ilmref_bias.spice    weak-inversion PTAT current generator
 * ---------------------------------------------------------------------------
-.subckt ilmref_bias vdd vss pgate ngate
+.subckt ilmref_bias vdd vss pgate ngate nsrc
 
 * ---------------------------------------------------------------------------
 * K = 20 nfet pair
@@ -13,16 +13,28 @@
 * 2.8 % at 0.2 V (L = 8, 0 C). The generator current follows that tail by
 * 1/ln K, so the headroom of M2 at 0 C and 1.1 V sets the line and the
 * low-supply drift.
-* M1 is small on purpose: one square at 226 nA/sq (tt, gm/ID 16.9/V) keeps
-* the pair near moderate inversion, which flattens the bow of Vref over
-* temperature. Fingers of 8 um keep M1 and each finger of M2 in one width bin.
-* M2 runs at 9.1 nA/sq (tt, gm/ID 17.5/V, VDSsat 0.136 V) and keeps 0.175 V
+* M1 stays near one square at 226 nA/sq (tt, gm/ID 16.9/V), which keeps the
+* pair near moderate inversion and flattens the bow of Vref over temperature.
+* It is built as two parallel stacks of two 8 x 8 um fingers, so it keeps
+* W/L = 1 and the L = 8 bin at four times the area. Its offset moves Vref by
+* 0.7 mV per mV, and a single 16 x 16 um device falls in another bin that
+* raises Vref at sf by 2 mV.
+* M2 runs at 9.1 nA/sq (tt, gm/ID 17.5/V, VDSsat 0.136 V) and keeps 0.172 V
 * of VDS at ss_cold.
-XM1  ngate ngate vss  vss sky130_fd_pr__nfet_g5v0d10v5 w=8   l=8 nf=1  ad=2.32 as=2.32  pd=16.58 ps=16.58
+XM1a ngate ngate m1_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8   l=8 nf=1  ad=2.32 as=2.32  pd=16.58 ps=16.58
+XM1b m1_1  ngate vss  vss sky130_fd_pr__nfet_g5v0d10v5 w=8   l=8 nf=1  ad=2.32 as=2.32  pd=16.58 ps=16.58
+XM1c ngate ngate m1_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8   l=8 nf=1  ad=2.32 as=2.32  pd=16.58 ps=16.58
+XM1d m1_2  ngate vss  vss sky130_fd_pr__nfet_g5v0d10v5 w=8   l=8 nf=1  ad=2.32 as=2.32  pd=16.58 ps=16.58
 XM2  pgate ngate nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38
 
-* degeneration, sets I = 180 nA at tt and 27 C
-XRs  nsrc  vss   vss      sky130_fd_pr__res_xhigh_po w=1.41 l=460
+* degeneration, 7 straight units, sets I = 183 nA at tt and 27 C
+XRs_1 nsrc  rs_1  vss sky130_fd_pr__res_xhigh_po_1p41 l=66.4
+XRs_2 rs_1  rs_2  vss sky130_fd_pr__res_xhigh_po_1p41 l=66.4
+XRs_3 rs_2  rs_3  vss sky130_fd_pr__res_xhigh_po_1p41 l=66.4
+XRs_4 rs_3  rs_4  vss sky130_fd_pr__res_xhigh_po_1p41 l=66.4
+XRs_5 rs_4  rs_5  vss sky130_fd_pr__res_xhigh_po_1p41 l=66.4
+XRs_6 rs_5  rs_6  vss sky130_fd_pr__res_xhigh_po_1p41 l=66.4
+XRs_7 rs_6  vss   vss sky130_fd_pr__res_xhigh_po_1p41 l=66.4
 
 * ---------------------------------------------------------------------------
 * pfet 1.25:1

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * ilmref_startup.spice    power-up kick for the generator
 * ---------------------------------------------------------------------------
-.subckt ilmref_startup vdd vss pgate ngate
+.subckt ilmref_startup vdd vss pgate ngate nkick
 
 * charger, 3.5 squares at the gate voltage of the mirror
 * The mirror runs at under 1 nA per square, so a single square charged C1 too

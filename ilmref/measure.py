@@ -134,17 +134,36 @@ OP_COLUMNS = ("idd", "vdd", "pgate", "vref")
 def op_figures(table):
     check_running(table)
     first = {name: float(values[0]) for name, values in table.items()}
-    emitter = first["ie1"] + first["ie2"]
     return {
         "vref_mv":     first["vref"] * 1e3,
         "idd_ua":      first["idd"] * 1e6,
+        "vds_m2_mv":   first["vds2"] * 1e3,
+        "vsd_m5a_mv":  first["vsd5a"] * 1e3,
+    }
+
+
+def split_figures(table):
+    check_running(table)
+    first = {name: float(values[0]) for name, values in table.items()}
+    emitter = first["ie1"] + first["ie2"]
+    base = first["ib1"] + first["ib2"]
+
+    # base-current terms R1*(I_B1 + I_B2) + R3*I_B1 of Vref, with R1 and R3
+    # taken from the drop across them over the current through them
+    current_r1 = first["ia"] - emitter + first["ib"] + first["ib1"] + first["ib2"]
+    current_r3 = first["ib"] + first["ib1"]
+    drop_r3 = first["vref"] - first["v_nb"]
+    base_term = first["v_nb"] * base / current_r1 + drop_r3 * first["ib1"] / current_r3
+    return {
         "igen_na":     first["igen"] * 1e9,
+        "ia_over_i":   first["ia"] / first["igen"],
         "s_na":        emitter * 1e9,
         "s_ratio":     emitter / first["ia"],
         "ib_na":       first["ib"] * 1e9,
         "ib_over_ib1": first["ib"] / first["ib1"],
-        "vds_m2_mv":   first["vds2"] * 1e3,
-        "vsd_m5a_mv":  first["vsd5a"] * 1e3,
+        "beta":        (emitter - base) / base,
+        "veb2_mv":     (first["v_ia"] - first["v_nb"]) * 1e3,
+        "base_mv":     base_term * 1e3,
     }
 
 
@@ -178,12 +197,94 @@ def band_power(frequency, density):
     return float(np.sum(density[:-1] * frequency[:-1] * shape))
 
 
-RESISTORS = ("r1", "r2", "r3", "rs")
+RESISTOR_MODEL = "sky130_fd_pr__res_xhigh_po_1p41"
+CHAINS = {"r1": ("nb", "vss"), "r2": ("ia", "nb"), "r3": ("vref", "nb"), "rs": ("nsrc", "vss")}
+RESISTORS = tuple(CHAINS)
+REFERENCE_LENGTHS = (10.0, 100.0)
 INTEGRATION_TOLERANCE = 0.02
 
 
-def noise_figures(op_table, noise_table, spectrum, impedances, celsius):
+def netlist_resistors(text):
+    """Resistor units of each subcircuit of a SPICE netlist, as (node, node, l)."""
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+
+    units, subcircuit = {}, None
+    for line in lines:
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            subcircuit = fields[1]
+            units[subcircuit] = []
+        elif keyword == ".ends":
+            subcircuit = None
+        elif keyword.startswith("x") and subcircuit is not None:
+            named = [index for index, field in enumerate(fields) if "=" in field]
+            model_index = (named[0] if named else len(fields)) - 1
+            model = fields[model_index]
+            if "res_" not in model:
+                continue
+            if model != RESISTOR_MODEL:
+                raise MeasureError(f"{fields[0]}: resistor model {model} is not {RESISTOR_MODEL}")
+            parameters = dict(field.split("=", 1) for field in fields[model_index + 1:])
+            try:
+                length = float(parameters["l"])
+            except (KeyError, ValueError):
+                raise MeasureError(f"{fields[0]}: no length") from None
+            units[subcircuit].append((fields[1], fields[2], length))
+    return units
+
+
+def chain_lengths(units, start, end):
+    """Unit lengths of the one series chain from start to end, or None."""
+    neighbours = {}
+    for index, (first, second, _) in enumerate(units):
+        if first != second:
+            neighbours.setdefault(first, []).append((index, second))
+            neighbours.setdefault(second, []).append((index, first))
+
+    named = {net for ends in CHAINS.values() for net in ends}
+    chains = []
+    for index, node in neighbours.get(start, []):
+        lengths, used = [units[index][2]], {index}
+        while node not in named and len(neighbours[node]) == 2:
+            index, node = next(edge for edge in neighbours[node] if edge[0] not in used)
+            lengths.append(units[index][2])
+            used.add(index)
+        if node == end:
+            chains.append(lengths)
+    if len(chains) > 1:
+        raise MeasureError(f"{len(chains)} resistor chains from {start} to {end}")
+    return chains[0] if chains else None
+
+
+def chain_resistances(netlist, short, long):
+    """Resistance of every chain of CHAINS, from the two reference resistors."""
+    low, high = REFERENCE_LENGTHS
+    slope = (long - short) / (high - low)
+    offset = short - slope * low
+    if slope <= 0 or offset < 0:
+        raise MeasureError(f"reference resistors read {short:g} and {long:g} ohm")
+
+    units = netlist_resistors(netlist)
+    values = {}
+    for name, (start, end) in CHAINS.items():
+        found = [lengths for lengths in (chain_lengths(subcircuit, start, end) for subcircuit in units.values())
+                 if lengths is not None]
+        if len(found) != 1:
+            raise MeasureError(f"{len(found)} subcircuits hold a resistor chain from {start} to {end}")
+        values[name] = sum(offset + slope * length for length in found[0])
+    return values
+
+
+def noise_figures(op_table, noise_table, spectrum, impedances, netlist, celsius):
     check_running(op_table)
+    values = chain_resistances(netlist, float(op_table["rshort"][0]), float(op_table["rlong"][0]))
     low, high = noise_table["fstart"][0], noise_table["fstop"][0]
     if not (np.isclose(low, BAND[0]) and np.isclose(high, BAND[1])):
         raise MeasureError(f".noise band is {low:g} to {high:g} Hz, not {BAND[0]:g} to {BAND[1]:g} Hz")
@@ -203,17 +304,14 @@ def noise_figures(op_table, noise_table, spectrum, impedances, celsius):
         impedance = impedances[name]
         if impedance["scale"].shape != frequency.shape or not np.allclose(impedance["scale"], frequency):
             raise MeasureError(f"transfer of {name} is not on the noise frequency grid")
-        value = float(op_table[name][0])
-        if value <= 0:
-            raise MeasureError(f"{name} reads {value:g} ohm")
-        resistor += 4 * BOLTZMANN * (celsius + 273.15) / value * impedance["z"] ** 2
+        resistor += 4 * BOLTZMANN * (celsius + 273.15) / values[name] * impedance["z"] ** 2
 
     resistor_total = math.sqrt(band_power(frequency, resistor))
     return {
         "vn_uv":       math.hypot(simulated_total, resistor_total) * 1e6,
         "vn_sim_uv":   simulated_total * 1e6,
         "vn_res_uv":   resistor_total * 1e6,
-    }
+    } | {f"{name}_kohm": value * 1e-3 for name, value in values.items()}
 
 
 def generator_figures(table):
@@ -282,22 +380,30 @@ def startup_figures(table):
 STARTUP_COLUMNS = ("vsrc", "vdd", "vref", "pgate", "idd")
 
 BENCHES = {
-    "op":        lambda folder: op_figures(read_table(folder / "op.txt", OP_COLUMNS + (
-        "vds2", "vsd5a", "igen", "ia", "ib", "ie1", "ib1", "ie2"))),
+    "op":        lambda folder: op_figures(read_table(folder / "op.txt", OP_COLUMNS + ("vds2", "vsd5a"))),
+    "split":     lambda folder: split_figures(read_table(folder / "split.txt", OP_COLUMNS + (
+        "igen", "ia", "ib", "ie1", "ib1", "ie2", "ib2", "v_nb", "v_ia"))),
     "line":      lambda folder: line_figures(read_table(folder / "line.txt", OP_COLUMNS)),
     "noise":     lambda folder: noise_figures(
-        read_table(folder / "op.txt", OP_COLUMNS + RESISTORS),
+        read_table(folder / "op.txt", OP_COLUMNS + ("rshort", "rlong")),
         read_table(folder / "noise.txt", ("vn", "fstart", "fstop")),
         read_table(folder / "spectrum.txt", ("density",)),
         {name: read_table(folder / f"impedance_{name}", ("z",)) for name in RESISTORS},
+        read_netlist(folder / "cells.spice"),
         corner_temperature()),
     "generator": lambda folder: generator_figures(read_table(folder / "generator.txt", OP_COLUMNS + ("vrs", "igen"))),
     "startup":   lambda folder: startup_figures(read_table(folder / "startup.txt", STARTUP_COLUMNS)),
 }
 
 
+def read_netlist(path):
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: missing")
+    return path.read_text()
+
+
 # benches whose operating points are seeded by the power-up of fixture.inc
-POWERED_UP = ("op", "line", "noise", "generator")
+POWERED_UP = ("op", "split", "line", "noise", "generator")
 
 
 def check_powerup(folder):

@@ -122,29 +122,51 @@ def test_line_short_of_floor_fails():
 # ---------------------------------------------------------------------------
 
 def op_table(**overrides):
-    values = dict(RUNNING, vds2=0.25, vsd5a=0.44, igen=358e-9, ia=900e-9, ib=360e-9,
-                  ie1=250e-9, ib1=20e-9, ie2=50e-9)
+    values = dict(RUNNING, vds2=0.25, vsd5a=0.44, igen=360e-9, ia=900e-9, ib=360e-9,
+                  ie1=250e-9, ib1=20e-9, ie2=50e-9, ib2=5e-9, v_nb=0.160, v_ia=0.800)
     values.update(overrides)
     return {"scale": np.array([1.2]), **{name: np.array([value]) for name, value in values.items()}}
 
 
-def test_op_figures_units_and_ratios():
+def test_op_figures_units():
     figures = measure.op_figures(op_table())
     assert figures["vref_mv"] == pytest.approx(170.0)
     assert figures["idd_ua"] == pytest.approx(2.0)
-    assert figures["s_na"] == pytest.approx(300.0)
-    assert figures["s_ratio"] == pytest.approx(300 / 900)
-    assert figures["ib_over_ib1"] == pytest.approx(18.0)
     assert figures["vds_m2_mv"] == pytest.approx(250.0)
     assert figures["vsd_m5a_mv"] == pytest.approx(440.0)
 
 
-def test_op_dead_circuit_is_refused():
+def test_split_figures_ratios():
+    figures = measure.split_figures(op_table())
+    assert figures["igen_na"] == pytest.approx(360.0)
+    assert figures["ia_over_i"] == pytest.approx(2.5)
+    assert figures["s_na"] == pytest.approx(300.0)
+    assert figures["s_ratio"] == pytest.approx(300 / 900)
+    assert figures["ib_over_ib1"] == pytest.approx(18.0)
+    assert figures["beta"] == pytest.approx(275 / 25)
+    assert figures["veb2_mv"] == pytest.approx(640.0)
+    # I(R1) = 600 + 380 + 5 nA through 160 mV, I(R3) = 380 nA through 10 mV
+    assert figures["base_mv"] == pytest.approx(160 * 25 / 985 + 10 * 20 / 380)
+
+
+@pytest.mark.parametrize("figures", [measure.op_figures, measure.split_figures])
+def test_op_dead_circuit_is_refused(figures):
     with pytest.raises(measure.NotRunning):
-        measure.op_figures(op_table(idd=3e-9, pgate=1.19, vref=1e-6))
+        figures(op_table(idd=3e-9, pgate=1.19, vref=1e-6))
 
 
-def noise_inputs(density, vn=None, band=(10.0, 1e5), resistance=100e3, transfer=50e3):
+# Reference resistors of 10 and 100 kOhm give 1 kOhm per um and no head, so a
+# unit of l = 100 reads 100 kOhm.
+ONE_UNIT_CHAINS = """.subckt top vdd vss vref
+XR1 nb vss vss sky130_fd_pr__res_xhigh_po_1p41 l=100
+XR2 ia nb vss sky130_fd_pr__res_xhigh_po_1p41 l=100
+XR3 vref nb vss sky130_fd_pr__res_xhigh_po_1p41 l=100
+XRs nsrc vss vss sky130_fd_pr__res_xhigh_po_1p41 l=100
+.ends top
+"""
+
+
+def noise_inputs(density, vn=None, band=(10.0, 1e5), transfer=50e3):
     frequency = np.logspace(np.log10(band[0]), np.log10(band[1]), 81)
     spectrum = {"scale": frequency, "density": np.broadcast_to(density(frequency), frequency.shape).copy()}
     if vn is None:
@@ -152,9 +174,9 @@ def noise_inputs(density, vn=None, band=(10.0, 1e5), resistance=100e3, transfer=
     noise = {"scale": np.array([vn]), "vn": np.array([vn]), "fstart": np.array([band[0]]),
              "fstop": np.array([band[1]])}
     op = {"scale": np.array([1.2]), **{name: np.array([value]) for name, value in RUNNING.items()}}
-    op.update({name: np.array([resistance]) for name in measure.RESISTORS})
+    op.update(rshort=np.array([10e3]), rlong=np.array([100e3]))
     impedances = {name: {"scale": frequency, "z": np.full(frequency.size, transfer)} for name in measure.RESISTORS}
-    return op, noise, spectrum, impedances
+    return op, noise, spectrum, impedances, ONE_UNIT_CHAINS
 
 
 def test_band_power_flat_and_flicker():
@@ -166,8 +188,7 @@ def test_band_power_flat_and_flicker():
 
 def test_noise_adds_resistor_thermal_noise():
     # 20 nV/rtHz flat from the simulator, four 100 kOhm bodies each through 50 kOhm
-    op, noise, spectrum, impedances = noise_inputs(lambda f: 20e-9)
-    figures = measure.noise_figures(op, noise, spectrum, impedances, 27.0)
+    figures = measure.noise_figures(*noise_inputs(lambda f: 20e-9), 27.0)
     simulated = 20e-9 * np.sqrt(1e5 - 10)
     resistor = np.sqrt(4 * 4 * measure.BOLTZMANN * 300.15 / 100e3 * 50e3 ** 2 * (1e5 - 10))
     assert figures["vn_sim_uv"] == pytest.approx(simulated * 1e6, rel=1e-6)
@@ -192,10 +213,47 @@ def test_noise_total_disagreeing_with_spectrum_fails():
 
 
 def test_noise_of_dead_circuit_is_refused():
-    op, noise, spectrum, impedances = noise_inputs(lambda f: 20e-9)
+    op, noise, spectrum, impedances, netlist = noise_inputs(lambda f: 20e-9)
     op["idd"] = np.array([2e-9])
     with pytest.raises(measure.NotRunning):
-        measure.noise_figures(op, noise, spectrum, impedances, 27.0)
+        measure.noise_figures(op, noise, spectrum, impedances, netlist, 27.0)
+
+
+def test_noise_resistor_values_follow_the_references():
+    op, noise, spectrum, impedances, netlist = noise_inputs(lambda f: 20e-9)
+    figures = measure.noise_figures(op, noise, spectrum, impedances, netlist, 27.0)
+    op.update(rshort=np.array([20e3]), rlong=np.array([200e3]))
+    doubled = measure.noise_figures(op, noise, spectrum, impedances, netlist, 27.0)
+    assert figures["r2_kohm"] == pytest.approx(100.0)
+    assert doubled["r2_kohm"] == pytest.approx(200.0)
+    assert doubled["vn_res_uv"] == pytest.approx(figures["vn_res_uv"] / np.sqrt(2), rel=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Resistor chains of a netlist
+# ---------------------------------------------------------------------------
+
+# references of 1.2 and 10.2 kOhm: 100 ohm per um and 200 ohm of heads a unit
+@pytest.mark.parametrize("name", ["chains_hierarchy.spice", "chains_flat.spice"])
+def test_chain_resistances_of_schematic_and_extraction(name):
+    values = measure.chain_resistances((CASES / name).read_text(), 1.2e3, 10.2e3)
+    assert values["r2"] == pytest.approx(3 * (200 + 100 * 50))
+    assert values["r1"] == pytest.approx(2 * (200 + 100 * 50))
+    assert values["r3"] == pytest.approx(200 + 100 * 20)
+    assert values["rs"] == pytest.approx(2 * (200 + 100 * 70))
+
+
+@pytest.mark.parametrize("name", ["chains_parallel.spice", "chains_no_r3.spice", "chains_other_model.spice",
+                                  "chains_no_length.spice"])
+def test_ambiguous_or_incomplete_chains_fail(name):
+    with pytest.raises(measure.MeasureError):
+        measure.chain_resistances((CASES / name).read_text(), 1.2e3, 10.2e3)
+
+
+@pytest.mark.parametrize("short, long", [(10.2e3, 1.2e3), (-1e3, 10e3)])
+def test_garbled_reference_resistors_fail(short, long):
+    with pytest.raises(measure.MeasureError):
+        measure.chain_resistances((CASES / "chains_flat.spice").read_text(), short, long)
 
 
 def test_generator_ratio_to_thermal_voltage():

@@ -1,12 +1,18 @@
+* ilmref branch currents from power-up, schematic only
 * ---------------------------------------------------------------------------
-* probes.inc    branch currents of the ilmref operating point
+* split.sp    current split of generator, mirror and core
 * ---------------------------------------------------------------------------
 
+* Device currents need the schematic (signoff sim ... --schematic), because
+* the extracted netlist renumbers its devices. No row reads this bench.
+
+.param vstart = {vdd}
+.include $ROOT/benches/fixture.inc
+
 .control
+op
 let idd   = -i(vsup)
 let pgate = v(xdut.pgate)
-let vds2  = v(xdut.pgate) - v(xdut.xbias.nsrc)
-let vsd5a = v(vdd) - v(xdut.ia)
 
 * device currents
 let igen = @m.xdut.xbias.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -22,14 +28,11 @@ let ib1  = ib1 - @q.xdut.xcore.xq1e.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ib] - @q.
 let ib1  = ib1 - @q.xdut.xcore.xq1g.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ib] - @q.xdut.xcore.xq1h.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ib]
 let ie2  = @q.xdut.xcore.xq2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
 let ib2  = -@q.xdut.xcore.xq2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ib]
+let v_nb = v(xdut.nb)
+let v_ia = v(xdut.ia)
 
-* resistor values from their branch currents
-* The xhigh_po body is a behavioural element, so its value is not a device
-* parameter that can be probed.
-let ir2 = ia - ie1 - ie2
-let ir3 = ib + ib1
-let rs  = v(xdut.xbias.nsrc) / igen
-let r2  = (v(xdut.ia) - v(xdut.xcore.nb)) / ir2
-let r3  = (v(vref) - v(xdut.xcore.nb)) / ir3
-let r1  = v(xdut.xcore.nb) / (ir2 + ir3 + ib2)
+set wr_singlescale
+set wr_vecnames
+wrdata split.txt idd vdd pgate vref igen ia ib ie1 ib1 ie2 ib2 v_nb v_ia
 .endc
+.end
