@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# tempbench.py    Vref against temperature, resistor coefficients restored
+# tempbench.py    temperature and line benches, resistor coefficient restored
 # ---------------------------------------------------------------------------
 
 import os
@@ -66,7 +66,7 @@ def point_header(header, parameters_path, parameters, celsius, folder):
     return TEMP_LINE.sub(f".temp {celsius}", text, count=1)
 
 
-DECK = """* ilmref temperature point {celsius} C
+POINT_DECK = """* ilmref temperature point {celsius} C
 .include {header}
 .include {netlist}
 .param vstart = {{vdd}}
@@ -84,26 +84,67 @@ wrdata {data} point idd vdd pgate vref
 .end
 """
 
+LINE_DECK = """* ilmref line regulation at {celsius} C
+.include {header}
+.include {netlist}
+.param vstart = {{vdd}}
+.include {fixture}
 
-def run_point(header, parameters_path, parameters, netlist, celsius, folder):
-    header_path = folder / f"header_{celsius}c.spice"
+.control
+dc vsup 1.1 1.95 0.025
+let idd   = -i(vsup)
+let pgate = v(xdut.pgate)
+set wr_singlescale
+set wr_vecnames
+wrdata {data} idd vdd pgate vref
+.endc
+.end
+"""
+
+
+def run_deck(template, header, parameters_path, parameters, netlist, celsius, folder, name, columns):
+    header_path = folder / f"header_{name}.spice"
     header_path.write_text(point_header(header, parameters_path, parameters, celsius, folder))
-    data = folder / f"temp_{celsius}c.txt"
-    deck = folder / f"temp_{celsius}c.sp"
-    deck.write_text(DECK.format(celsius=celsius, header=header_path, netlist=netlist,
-                                fixture=FIXTURE, data=data.name))
-    log = folder / f"temp_{celsius}c.log"
+    data = folder / f"{name}.txt"
+    deck = folder / f"{name}.sp"
+    deck.write_text(template.format(celsius=celsius, header=header_path, netlist=netlist,
+                                    fixture=FIXTURE, data=data.name))
+    log = folder / f"{name}.log"
     with log.open("w") as output:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT)
     text = log.read_text()
     if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
-        raise BenchError(f"ngspice failed at {celsius} C, see {log}")
+        raise BenchError(f"ngspice failed in {name}, see {log}")
     measure.check_powerup(folder)
-    return measure.read_table(data, measure.OP_COLUMNS + ("point",))
+    return measure.read_table(data, columns)
 
 
-def main():
+def drift(header, parameters_path, parameters, netlist, folder):
+    points = [run_deck(POINT_DECK, header, parameters_path, parameters, netlist, celsius, folder,
+                       f"temp_{celsius}c", measure.OP_COLUMNS + ("point",))
+              for celsius in TEMPERATURES]
+    table = {name: np.concatenate([point[name] for point in points]) for name in points[0]}
+    table["celsius"] = table["point"]
+    return measure.temp_figures(table)
+
+
+def line(header, parameters_path, parameters, netlist, folder):
+    celsius = measure.corner_temperature()
+    table = run_deck(LINE_DECK, header, parameters_path, parameters, netlist, celsius, folder,
+                     "line", measure.OP_COLUMNS)
+    return measure.line_figures(table)
+
+
+BENCHES = {"temp": drift, "line": line}
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    bench = arguments[0] if arguments else "temp"
+    if bench not in BENCHES:
+        print(f"tempbench: no bench {bench!r}, only {', '.join(BENCHES)}", file=sys.stderr)
+        return 2
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header_file = Path(os.environ["SIGNOFF_HEADER"])
@@ -112,19 +153,15 @@ def main():
         print(f"tempbench: {error.args[0]} is not set", file=sys.stderr)
         return 2
 
-    def drift():
+    def figures():
         header = header_file.read_text()
         include = RES_INCLUDE.search(header)
         if not include:
             raise BenchError("the header includes no resistor parameters")
         parameters = Path(include.group(1)).read_text()
-        points = [run_point(header, include.group(1), parameters, netlist, celsius, folder)
-                  for celsius in TEMPERATURES]
-        table = {name: np.concatenate([point[name] for point in points]) for name in points[0]}
-        table["celsius"] = table["point"]
-        return measure.temp_figures(table)
+        return BENCHES[bench](header, include.group(1), parameters, netlist, folder)
 
-    return measure.report("tempbench", drift)
+    return measure.report(f"tempbench {bench}", figures)
 
 
 if __name__ == "__main__":

@@ -55,7 +55,7 @@ def test_missing_or_odd_card_fails(tmp_path, header, parameters):
 def test_command_without_run_folder_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
-    assert tempbench.main() == 2
+    assert tempbench.main([]) == 2
 
 
 def test_command_with_header_lacking_resistor_card_fails(monkeypatch, tmp_path):
@@ -64,4 +64,8 @@ def test_command_with_header_lacking_resistor_card_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    assert tempbench.main() == 2
+    assert tempbench.main([]) == 2
+
+
+def test_command_with_unknown_bench_fails():
+    assert tempbench.main(["noise"]) == 2
