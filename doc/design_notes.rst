@@ -34,13 +34,57 @@ At tt the fix moved the drift at 1.1 V from 1.77 to 1.95 mV and at 1.95 V
 from 1.02 to 0.84 mV (first-cut cells).
 
 The other benches run at the corner temperature with the sheet value of
-25 C. The body resistance of the card is 0.5 % lower at 27 C, 6.3 % higher
-at 0 C and 10.6 % lower at 70 C than simulated there. The currents move by
-the same share. Vref depends on resistor ratios and moves only through
-VEB2, by an estimated 0.2 mV at 0 C and 0.5 mV at 70 C (R1/R2 times VT
-times the log of the current ratio), which was not simulated. The start-up
-was checked by hand with the coefficient put back and restarts in 0.21 ms
-at ss_cold and 0.22 ms at ff_hot.
+25 C. With the card's coefficient the body at ss_cold (0 C, high R) is
+6.7 % above that value and at ff_hot (70 C, low R) 9.9 % below it. The op, line and startup runs of the
+committed cells at ss_cold and ff_hot were repeated once with the card's
+coefficient restored (a copy of each run folder with the scaled parameter
+card, run with the sign-off start-up file). The table below gives the
+result.
+
+.. list-table:: Figures with the resistor coefficient restored
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - 25 C sheet
+     - Restored
+     - Move against a fifth of the margin
+   * - Vref
+     - ff_hot
+     - 171.52 mV
+     - 172.62 mV
+     - 1.10 against 2.50 mV
+   * - Vref
+     - ss_cold
+     - 168.79 mV
+     - 168.52 mV
+     - 0.27 against 2.76 mV
+   * - line
+     - ff_hot
+     - 2.263 mV/V
+     - 2.268 mV/V
+     - 0.005 against 0.147 mV/V
+   * - line
+     - ss_cold
+     - 2.791 mV/V
+     - 2.748 mV/V
+     - 0.042 against 0.042 mV/V
+   * - startup, worst of eight runs
+     - both
+     - 0.043 %
+     - 0.042 %
+     - under 0.01 against 0.19 %
+
+The line figure at ss_cold moved by a fifth of its margin, so the line
+bench now runs through the temperature command at the corner temperature
+and restores the coefficient in every run. The other benches keep the
+25 C sheet value.
+
+The kit's reference files define res_xhigh_po_1p41, the name that Magic
+extracts, through a base model whose body is 3.9 % lower than
+res_xhigh_po of the same size. The combined library that sign-off loads
+defines it instead as res_xhigh_po with w = 1.41, so both names simulate
+alike here. The schematic uses the extracted name.
 
 1.2 xhigh_po is noiseless in .noise
 -----------------------------------
@@ -184,19 +228,84 @@ and S/I_a is 0.41 at ss_cold.
 3.5 Drift at the sf beta crossing
 ---------------------------------
 
-At sf the effective beta of pnp_05v5 is about half of tt. The drift there
-is 2.63 mV at 1.1 V and 1.90 mV at 1.95 V (first cut 6.05 and 2.85 mV),
-against 1.5 mV, and the row stays open. The tilt comes from the PNP alone:
-tt with the PNP beta set to its sf value tilts Vref by +2.00 mV over 0 to
-70 C, and sf with the PNP reset to typical tilts it by +0.07 mV. The base-
-current terms R1·(I_B1 + I_B2) + R3·I_B1 are about
-(R1/R2)·VEB2·s/((1 - s)·beta) with s = S/I_a. They rise from 6.76 to
-8.17 mV over 0 to 70 C at tt and from 11.5 to 15.0 mV at sf. R1/R2 is
-fixed by the slope at tt, and I_b does not suppress these terms, only the
-split between Q1 and Q2.
+At sf the effective beta of pnp_05v5 is about half of tt, and the drift
+there is 2.93 mV at 1.1 V and 2.15 mV at 1.95 V against 1.5 mV. The row
+stays open. The tilt comes from the PNP base currents. Equation (4) holds
+the base-current term B = R1·(I_B1 + I_B2) + R3·I_B1. Its main part is
+P - Q with P = R1·I_a/(beta + 1) and Q = (R1/R2)·VEB2/(beta + 1). R1·I_a
+is PTAT while beta grows with temperature, so P falls by about 14 % over
+0 to 70 C. VEB2 falls from 634 to 497 mV, so Q falls by about 47 %, and B
+rises. In closed form the rise and the offset of B at a corner scale with
+beta_tt/beta_corner.
+
+The table below holds the closed form against the split bench (B and the
+effective beta at 0, 27 and 70 C, 1.2 V) and the temperature and op
+benches of the committed cells. The tilt and offset are taken against tt.
+
+.. list-table:: Base-current term against the measured tilt and offset
+   :header-rows: 1
+
+   * - Corner
+     - beta at 27 C
+     - B at 27 C
+     - Rise of B
+     - Tilt, closed form
+     - Tilt measured (1.1 V, 1.95 V)
+     - Offset, closed form
+     - Offset measured
+   * - tt
+     - 11.28
+     - 5.84 mV
+     - 1.82 mV
+     - 0
+     - 0, 0
+     - 0
+     - 0
+   * - ss_cold
+     - 12.69
+     - 5.23 mV
+     - 1.46 mV
+     - -0.20 mV
+     - -0.69, -0.71 mV
+     - -0.65 mV
+     - -1.30 mV
+   * - ff_hot
+     - 10.05
+     - 6.53 mV
+     - 2.22 mV
+     - +0.22 mV
+     - +0.85, +0.86 mV
+     - +0.71 mV
+     - +1.40 mV
+   * - sf
+     - 5.89
+     - 10.20 mV
+     - 4.00 mV
+     - +1.67 mV
+     - +2.56, +2.19 mV
+     - +5.34 mV
+     - +3.20 mV
+   * - fs
+     - 16.79
+     - 4.12 mV
+     - 1.03 mV
+     - -0.60 mV
+     - -0.92, -0.76 mV
+     - -1.92 mV
+     - -0.80 mV
+
+At the beta crossings the simulated rise of B (4.00 - 1.82 = 2.18 mV at sf)
+matches the measured tilt at 1.95 V, and the closed form falls 0.5 mV
+short of it, because beta does not grow by the same factor at every
+corner. At ss_cold and ff_hot the tilt holds a further 0.5 mV from the
+MOS and resistor corners. The offsets at sf and fs are smaller than B
+alone, because the generator current moves the other way there. The
+closed form therefore explains the sign and most of the size of the
+drift at sf, and it shows that no sizing that keeps B near 6 mV at tt can
+bring the tilt at sf under 1.5 mV.
 
 The attempts are recorded in the table below. The tilt is the change of
-Vref over 0 to 70 C at sf minus that at tt, at 1.2 V.
+Vref over 0 to 70 C at sf minus that at tt, at 1.2 V for S1 to S4.
 
 .. list-table:: Attempts on the drift at sf
    :header-rows: 1
@@ -218,9 +327,150 @@ Vref over 0 to 70 C at sf minus that at tt, at 1.2 V.
      - an offset of the slope at tt
      - the corner tilts are tt 0, ss -0.70, ff +0.72, sf +2.14 and fs
        -0.76 mV, so any offset that helps sf breaks ss and fs.
+   * - S5
+     - a sink of the whole base current S/(beta + 1) out of nb
+     - not simulated. The sink needs a copy of S, which flows only in
+       the PNP emitters. A replica PNP fed from a fraction of I_a gives
+       I_a/beta, which removes P alone and leaves -Q, so the tilt grows.
+       A replica fed from VEB2/R2 doubles Q. Either replica stacks the
+       VGS of an nfet mirror at a fraction of a nA on a VEB, which leaves
+       0.10 to 0.18 V for its feed at 1.1 V, ss and 0 C. No circuit that
+       meets both conditions was found on paper, so none went to review
+       or simulation.
 
-Sizing of the generator, mirror and core cannot reach the row at sf. A
-change of the core is needed, such as cancelling the base currents or
-taking a larger share of the PTAT voltage from VT·ln N. The spread at sf
-passes with little margin (177.45 mV against 177.61 mV), and I_b/I_B1 is
-6.5 there, below the rule of 10.
+Sizing of the generator, mirror and core cannot reach the row at sf. The
+row stays pending with its best figure. The present sizing (3.7) costs
+0.30 mV of drift at sf at 1.1 V against the first resized cells (2.63 mV)
+and wins 1.65 mV of spread margin there.
+
+3.6 Resistor units
+------------------
+
+The layout draws R1 and R2 from one straight unit, so R2/R1 must be a
+ratio of whole numbers. With R1 four units and R2 28 (7:1, unit 64.7 um)
+and Rs seven units, Vref read 170.71 mV at tt but its slope was +0.59 mV
+over 0 to 70 C at 1.1 V, and its zero-slope value was near 168.2 mV,
+below the typical window. The value at which the slope vanishes scales
+with R1/R2, because the PTAT part must match the CTAT fraction. The next
+ratio, 27:4, moves that value by 3.7 % (about +6 mV), which a smaller I_a
+brings back, because a smaller P raises the rise of B. The scratch runs
+below were made on the schematic with the whole configuration at every
+corner (signoff run, spec only).
+
+.. list-table:: Sizing runs for the resistor units
+   :header-rows: 1
+
+   * - R2:R1
+     - M1
+     - I_a/I
+     - Rs unit
+     - Vref at tt
+     - Tilt at tt, 1.1 V
+     - Spread at sf, mean + 3 sigma
+   * - 28:4
+     - 8 x 8
+     - 2.5
+     - 64.7 um
+     - 170.71 mV
+     - +0.59 mV
+     - 178.43 mV
+   * - 28:4
+     - 8 x 8
+     - 2.3
+     - 64.7 um
+     - 169.0 mV
+     - +0.91 mV
+     - 175.78 mV
+   * - 28:4
+     - 16 x 16
+     - 2.5
+     - 64.7 um
+     - 171.2 mV
+     - +0.77 mV
+     - 180.50 mV
+   * - 27:4
+     - 8 x 8
+     - 2.25
+     - 64.7 um
+     - 171.3 mV
+     - +0.57 mV
+     - 177.89 mV
+   * - 27:4
+     - 2 x 2 of 8 x 8
+     - 2.18
+     - 66.4 um
+     - 170.05 mV
+     - +0.37 mV
+     - 175.80 mV
+
+The last row is the committed sizing. A single 16 x 16 um M1 lowered the
+3-sigma spread but fell in another model bin, whose sf corner raised the
+generator current by 2.3 % and Vref at sf by 2 mV.
+
+3.7 Spread margin at sf
+-----------------------
+
+The spread row at sf read 177.45 mV against 177.61 mV with the first
+resized cells, a margin smaller than the sampling error of 30 draws. M1
+carried about 0.47 mV of the 0.78 mV sigma at tt, because its offset
+moves Vref by 0.7 mV per mV. M1 is now two parallel stacks of two
+8 x 8 um fingers, which keeps W/L = 1 and the L = 8 bin at four times the
+area. With the smaller I_a the offset of Vref at sf against tt fell from
+5.0 to 3.2 mV. The row now reads 175.80 mV (mean 173.43 mV, 3 sigma
+2.37 mV), 1.81 mV inside the limit, at a cost of 0.30 mV of drift at sf.
+
+4. Crossings
+============
+
+The op, line and startup benches of the committed cells were run once
+outside CI at the crossings that the ranges allow (``signoff sim`` in a
+scratch copy with the crossings added as corners, no mismatch). The table
+below gives the figures.
+
+.. list-table:: Crossing runs
+   :header-rows: 1
+
+   * - Crossing
+     - Vref
+     - VDS of M2
+     - line
+     - startup, worst
+   * - sf, 0 C, 1.1 V, low R and C
+     - 171.16 mV
+     - 132 mV
+     - 3.72 mV/V (missed)
+     - 0.048 %
+   * - ff, 70 C, 1.1 V
+     - 168.93 mV
+     - 300 mV
+     - 2.26 mV/V
+     - 0.041 %
+   * - fs, 0 C, 1.95 V
+     - 171.14 mV
+     - 1059 mV
+     - 2.36 mV/V
+     - 0.041 %
+   * - ss, 70 C, 1.95 V
+     - 169.53 mV
+     - 1126 mV
+     - 2.27 mV/V
+     - 0.039 %
+   * - tt, MIM high, poly low
+     - 170.47 mV
+     - 312 mV
+     - 2.55 mV/V
+     - 0.041 %
+   * - tt, MIM low, poly high
+     - 169.84 mV
+     - 328 mV
+     - 2.41 mV/V
+     - 0.046 %
+
+The line misses at sf, 0 C and low R. The low resistors raise the
+generator current, the slow nfet and the cold raise the gate voltage of
+the pfets, and M2 keeps only 132 mV of drain voltage at 1.1 V, where its
+current still runs several percent short of saturation. The case stays
+in ``signoff/pending`` as a missed crossing. Mending it needs more
+headroom at the floor (a lower current per square in the pfets on pgate
+or a smaller drop across Rs), which moves every other row and was not
+attempted.
