@@ -6,9 +6,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables run test signoff generator clean
+.PHONY: all deps tables layout picture run test signoff generator split clean
 
-all: tables
+all: tables layout
 
 # python packages
 deps:
@@ -18,8 +18,16 @@ deps:
 tables: deps
 	$(PYTHON) scripts/sizing_tables.py build/tables
 
+# hard cell GDS from the gdstk script
+layout: deps
+	$(PYTHON) layout/ilmref.py build/gds/ilmref.gds
+
+# small PNG of the drawn cell for the docs
+picture: layout
+	$(PYTHON) scripts/layout_png.py build/gds/ilmref.gds ilmref doc/ilmref_layout.png
+
 # typical reference: Vref and supply current at tt
-run: deps
+run: deps layout
 	$(SIGNOFF) sim signoff/ilmref.toml op --corner tt --samples 0
 
 # measurement and script tests
@@ -28,10 +36,14 @@ test: deps
 
 # generator current against temperature at tt
 generator: deps
-	$(SIGNOFF) sim signoff/ilmref.toml generator --corner tt --samples 0
+	$(SIGNOFF) sim signoff/ilmref.toml generator --corner tt --samples 0 --schematic
+
+# current split of generator, mirror and core at tt (schematic)
+split: deps
+	$(SIGNOFF) sim signoff/ilmref.toml split --corner tt --samples 0 --schematic
 
 # every sign-off configuration, whole
-signoff: deps
+signoff: deps layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:

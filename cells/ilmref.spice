@@ -9,10 +9,4 @@ Xbias    vdd vss pgate ngate nsrc  ilmref_bias
 Xmirror  vdd pgate ia vref         ilmref_mirror
 Xcore    ia vref vss nb            ilmref_core
 
-* estimated wire loads until the layout exists
-Cw_pgate pgate vss 40f
-Cw_ngate ngate vss 20f
-Cw_ia    ia    vss 30f
-Cw_vref  vref  vss 30f
-
 .ends ilmref
