@@ -19,8 +19,9 @@
 * W/L = 1 and the L = 8 bin at four times the area. Its offset moves Vref by
 * 0.7 mV per mV, and a single 16 x 16 um device falls in another bin that
 * raises Vref at sf by 2 mV.
-* M2 runs at 9.1 nA/sq (tt, gm/ID 17.5/V, VDSsat 0.136 V) and keeps 0.172 V
-* of VDS at ss_cold.
+* M2 runs at 9.1 nA/sq (tt, gm/ID 17.5/V, VDSsat 0.136 V) and keeps 0.175 V
+* of VDS at ss_cold. Its 20 fingers are separate 8 x 8 um devices in the
+* layout, which put Vref at sf 1 mV above this nf form.
 XM1a ngate ngate m1_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8   l=8 nf=1  ad=2.32 as=2.32  pd=16.58 ps=16.58
 XM1b m1_1  ngate vss  vss sky130_fd_pr__nfet_g5v0d10v5 w=8   l=8 nf=1  ad=2.32 as=2.32  pd=16.58 ps=16.58
 XM1c ngate ngate m1_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8   l=8 nf=1  ad=2.32 as=2.32  pd=16.58 ps=16.58
@@ -40,18 +41,16 @@ XRs_7 rs_6  vss   vss sky130_fd_pr__res_xhigh_po_1p41 l=66.4
 * pfet 1.25:1
 * ---------------------------------------------------------------------------
 
-* W/L = 200 puts every pfet on pgate at 0.91 nA/sq (tt, VSG 0.753 V, gm/ID
-* 21.0/V) and 0.72 nA/sq at ss_cold (VSG 0.814 V), low enough to keep the
-* drain of M2 out of its tail at 1.1 V.
-* L = 4 is the top of the 2 to 4 um bin, which has the lowest output
-* conductance of pfet_01v8 (L = 4.1 already lands in a bin 1.5x worse).
-* Fingers of 4 um are used because the finger-by-finger bin and the bin of
-* the whole device agree there. Narrower fingers gain VSG in the whole-device
-* bin only, and their own bin has 2.4x the output conductance.
-XM4  pgate pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=800  l=4 nf=200 ad=116 as=117.16 pd=858    ps=866.58
+* Every pfet on pgate is drawn as separate 5 x 4 um fingers at W/L = 250
+* (0.73 nA/sq at tt). The fingers of the layout, simulated one by one, set
+* the line regulation. Across finger widths of 3 to 7 um at L = 4 the line
+* at sf was lowest at 5 um (2.92 mV/V against 3.19 mV/V at 4 um), and longer
+* fingers lost more headroom at M2 than they won in output conductance.
+* The nf form below simulates Vref about 1 mV lower at sf than the fingers.
+XM4  pgate pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=1000 l=4 nf=200 ad=145    as=146.45 pd=1058   ps=1068.58
 
 * M3 is 1.25x M4, so K acts as 25 and the tail of M2 and the output
 * conductance of M3 reach the current through 1/ln 25 instead of 1/ln 20.
-XM3  ngate pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=1000 l=4 nf=250 ad=145 as=146.16 pd=1072.5 ps=1081.08
+XM3  ngate pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=1250 l=4 nf=250 ad=181.25 as=182.7  pd=1322.5 ps=1333.08
 
 .ends ilmref_bias

@@ -29,8 +29,8 @@ second reading of the plan and were checked here by simulation.
      - PNP base-current flicker through about 1.1 MOhm at vref gives
        118 to 150 uV from 10 Hz to 100 kHz when I_b is only 4 times I_B1.
      - blocks noise
-     - I_b set equal to the generator current I (11.7 times I_B1 at
-       tt, 6.5 at sf), R3 of 28 um (about 40 kOhm), no capacitor at nb.
+     - I_b set equal to the generator current I (15.3 times I_B1 at
+       tt, 8.7 at sf), R3 of 28.1 um (about 42 kOhm), no capacitor at nb.
      - noise row (noise bench, tt). The bench also prints the resistor
        thermal share. The PNP flicker share is not printed yet and stays
        pending with the model.
@@ -38,7 +38,8 @@ second reading of the plan and were checked here by simulation.
      - Small mirror devices and a 2 x 2 um M1 give 6 to 10 mV of
        3-sigma spread, so ss reaches about 160 mV.
      - blocks spread
-     - pfets of 3200 um² or more in weak inversion, M1 of 64 um²,
+     - pfets of 3200 um² or more in weak inversion, M1 of 256 um² (two
+       stacks of two 8 x 8 um fingers),
        resistors 1.41 um wide.
      - spread row (30 mismatch samples at tt, ss_cold and ff_hot). The
        sensitivity table of the datasheet is not built yet.
@@ -46,7 +47,7 @@ second reading of the plan and were checked here by simulation.
      - Effective beta of x0.53 at sf raises Vref by about 12 mV with
        14 mV of 1/beta terms.
      - risks spread and drift
-     - I_b at least ten times I_B1 at tt (11.7), which holds dV near
+     - I_b at least ten times I_B1 at tt (15.3), which holds dV near
        R3·I_b. At sf it is 6.5.
      - drift, line, start-up and spread rows at the sf and fs corners.
        Drift at sf misses and is pending.
@@ -56,15 +57,17 @@ second reading of the plan and were checked here by simulation.
      - risks drift
      - S held at 0.3·I_a or more at 0 C. The 1/beta bow is stated as
        uncompensated.
-     - op bench prints s_ratio at every corner, drift row.
+     - split bench (``make split``, schematic) prints s_ratio, 0.32 at
+       ss_cold and 0 C. Drift row.
    * - DR5
      - A weak-inversion pfet gate near 0.85 to 0.91 V at ss and 0 C
        leaves M2 with 70 to 95 mV at 1.1 V.
      - risks drift at 1.1 V and line
      - pfets at W/L of 200 and 250 at 0.91 nA per square, half the
        planned current, and thick-oxide M1 and M2 with low drain
-       sensitivity. M2 keeps 175 mV at ss_cold.
-     - op bench prints vds_m2_mv and vsd_m5a_mv, drift row at 1.1 V.
+       sensitivity. M2 keeps 172 mV at ss_cold.
+     - op bench prints vds_m2_mv and vsd_m5a_mv from node voltages,
+       drift row at 1.1 V.
    * - DR6
      - The zero-current state solves every DC analysis, so a bench can
        pass a reference that never started.
@@ -79,7 +82,8 @@ second reading of the plan and were checked here by simulation.
      - Q1 drawn with seven units moves Vref by less than 0.6 mV, so that
        fault would not be caught.
      - fault not caught
-     - The circuit fault is M5b with one extra finger.
+     - The circuit fault is an M5b slip sized to move Vref by several mV
+       (DR15).
      - that fault is not built yet (pending).
    * - DR8
      - A single beta in the model misses the transistors by up to 1.7 mV.
@@ -123,7 +127,7 @@ second reading of the plan and were checked here by simulation.
      - risks spread and drift
      - Held. sf and fs are corners of the sign-off configuration, so
        every row runs there, with a 30-sample spread row of its own.
-       Drift at sf stays at 2.63 mV (1.1 V) and 1.90 mV (1.95 V), and a
+       Drift at sf stays at 2.93 mV (1.1 V) and 2.15 mV (1.95 V), and a
        core change is needed (design notes, 3.5).
      - drift row and spread_crossing row at sf and fs. Drift at sf is
        pending.

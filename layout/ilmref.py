@@ -73,7 +73,7 @@ def placed(pins, dx, dy):
 # ---------------------------------------------------------------------------
 
 FINGER_L     = 4.0                  # gate length, along x
-FINGER_W     = 4.0                  # gate width, along y
+FINGER_W     = 5.0                  # gate width, along y
 PFET_SD      = 0.29                 # diffusion between gates (licon.11 on both sides)
 PFET_PAIR    = 2 * (FINGER_L + PFET_SD)
 PFET_ROWS    = 27                   # 3 mod 4, so rows pair up under the gate straps
