@@ -119,11 +119,12 @@ figure at tt, with no ngspice error.
 1.5 pfet bins and finger width
 ------------------------------
 
-A single pfet_01v8 instance wider than about 1000 um has no model bin, so
-M5a is two instances. L = 4 is the top of the 2 to 4 um bin, and
-L = 4.1 falls in the next bin with 1.5 times the output conductance. The
-gate voltage at a fixed current per square also falls with finger width
-(reverse narrow-width effect of the card).
+M5a is two instances, because the first cells met no model for a single
+pfet_01v8 instance wider than about 1000 um. The present M3 (w = 1250,
+nf = 250) simulates, so that limit was not seen again. The gate voltage at
+a fixed current per square falls with finger width (reverse narrow-width
+effect of the card), and a device written with nf does not simulate like
+the same fingers drawn apart (3.8).
 
 1.6 Slope factor of the generator
 ---------------------------------
@@ -216,7 +217,8 @@ every row. The gain came from ngspice choosing the model bin by the total
 width, so the wide-device bin was extrapolated to narrow fingers. Simulated
 finger by finger in their own bin, as an extraction would see them, the
 same devices have 2.4 times the output conductance and miss line by 4.1 to
-4.5 mV/V. Fingers are held at 4 um, where both views agree.
+4.5 mV/V. Fingers were then held at 4 um, where the two views were taken
+to agree. The extracted netlist showed that they still differ at sf (3.8).
 
 3.4 Emitter current when cold
 -----------------------------
@@ -419,6 +421,31 @@ area. With the smaller I_a the offset of Vref at sf against tt fell from
 5.0 to 3.2 mV. The row now reads 175.80 mV (mean 173.43 mV, 3 sigma
 2.37 mV), 1.81 mV inside the limit, at a cost of 0.30 mV of drift at sf.
 
+3.8 Fingers drawn apart
+-----------------------
+
+The first extracted run (``signoff run signoff/ilmref.toml`` on the drawn
+cell with 4 x 4 um pfet fingers) missed the line row at sf with
+3.19 mV/V, where the schematic gave 2.97 mV/V, and Vref at sf read
+174.29 mV against 173.27 mV. Every other row kept its figure within
+0.1 mV. The schematic was then rewritten in a scratch copy with every
+finger as its own instance, and it reproduced the extracted figures
+exactly. The devices written with nf (pfets and M2) are therefore not
+equal to their drawn fingers at sf, and only the extracted netlist
+counts. M2 drawn apart alone moved Vref at sf by +1.04 mV.
+
+The fix was found on the finger-by-finger schematic at sf. A smaller K
+(10) raised the line to 3.44 mV/V and a larger one (40) left it at
+3.12 mV/V. Longer fingers at the same width lost headroom at M2
+(L = 6: 3.15, L = 8: 3.34 mV/V). The finger width at L = 4 gave 3.59, 3.19,
+3.04, 2.92, 3.00, 3.07 and 3.16 mV/V at 3, 4, 4.5, 5, 5.5, 6 and 7 um.
+Most of the line is the first 0.1 V above the floor, where M2 runs with
+180 mV of drain voltage, and the rest is the output conductance of the
+mirror (ideal copies of M5a alone removed 0.3 mV of the 2.7 mV). The
+fingers are now 5 x 4 um, which grows the pfet array from 131 to 158 um
+in height. The line at sf is 2.92 mV/V on the finger-by-finger schematic,
+a margin of 0.08 mV/V, and every other row holds.
+
 4. Crossings
 ============
 
@@ -474,3 +501,63 @@ in ``signoff/pending`` as a missed crossing. Mending it needs more
 headroom at the floor (a lower current per square in the pfets on pgate
 or a smaller drop across Rs), which moves every other row and was not
 attempted.
+
+5. Layout
+=========
+
+5.1 Floorplan and checks
+------------------------
+
+``layout/ilmref.py`` draws the whole reference with gdstk. The pfet array
+(M3, M4, M5a, M5b) takes the left, 27 rows of 21 drain-sharing pairs of
+5 x 4 um fingers in one n-well, point-symmetric about its centre with M3
+at the centre slot, and with dummy fingers at every row end and 24 spare
+dummy pairs. The core sits at the top right, with the 3 x 3 PNP array
+(Q2 at the centre, the kit's fixed layout at a pitch of 6.44 um with
+shared collector rings, in a p-tap guard ring) beside one row of
+resistor units (R3, a dummy, the 31 units of R1 and R2 with R1 at
+positions 3, 11, 19 and 27, a dummy, the seven Rs units and a dummy). The
+generator pair and the start-up sit at the bottom right, with M1 as two
+series stacks at the centre of the middle row of M2, and C1 in the corner
+farthest from the PNPs. Seven met3 straps run in a channel between the
+groups. The table below gives the figures of ``signoff run
+signoff/ilmref_drawn.toml``.
+
+.. list-table:: Drawn cell
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - size
+     - 309.8 x 158.4 um (0.049 mm²)
+   * - pfet array
+     - 199.7 x 158.4 um
+   * - extracted devices
+     - 1272 (1189 pfet_01v8 with the dummies, 30 nfet_g5v0d10v5, 42
+       resistor units, 9 PNP units, 1 MIM, 1 pfet_01v8_lvt)
+   * - wiring capacitance
+     - 8.29 pF, most of it between the full-width met2 tracks of the
+       pfet array (vdd, pgate, ngate, ia, vref)
+   * - DRC (KLayout and Magic), LVS
+     - clean, 61 schematic devices matched
+
+The plan's area goal of 0.03 mm² is missed, because the gate area of the
+pfets alone is 0.023 mm² at 5 x 4 um fingers.
+
+5.2 Extracted netlist
+---------------------
+
+The extracted rows moved against the schematic as follows. Vref at tt is
+170.07 mV on both. At sf the extracted Vref is 1 mV higher, and with
+4 x 4 um fingers the line at sf missed (3.8). The start-up error grew
+from 0.05 to 0.13 %, because the wiring adds capacitance on pgate and
+ngate. The whole sign-off run of ``signoff/ilmref.toml`` took 22 min 46 s
+on 8 cores (spec check 1057 s, faults 308 s), against about 1.5 min on
+the schematic.
+
+With C1 returned to vdd (the planted start-up fault) the reference is
+kicked by leakage and the wiring capacitance to vdd alone. Of the 20
+startup runs, 2 (ss_cold, 1.1 V) never started, 17 started late and read
+errors of 99.5 to 99.9 %, and one (ff_hot, 1.95 V, 1 ms ramp) started in
+time and read 0.11 %. The wiring can therefore start the generator at a
+fast and hot corner, but the start-up circuit is needed everywhere else.

@@ -14,7 +14,9 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. Each finding below has a failing case, a
 severity, the fix taken and the test or run that covers it. Findings
 DR1 to DR11 come from the first review of the plan. R1 and R2 come from a
-second reading of the plan and were checked here by simulation.
+second reading of the plan and were checked here by simulation. DR12 to
+DR18 come from the review of the revised plan (layout, base-current term
+and model), two of them from runs of the first landed circuit.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -131,3 +133,70 @@ second reading of the plan and were checked here by simulation.
        core change is needed (design notes, 3.5).
      - drift row and spread_crossing row at sf and fs. Drift at sf is
        pending.
+   * - DR12
+     - R2/R1 drawn as exactly 7 equal units moves Vref out of the typical
+       window while LVS still passes.
+     - blocks vref_typical and the model row
+     - The unit went into the schematic first. With 7:1 the value at which
+       the slope of Vref vanishes was near 168.2 mV, so R2/R1 is 27/4
+       (unit 64.7 um), I_a is 2.18 I and Rs is seven straight units of
+       66.4 um. Slope, drift and spread were rerun before drawing (design
+       notes, 3.6). Units are straight.
+     - vref_typical (170.07 mV) and drift on the extracted netlist.
+   * - DR13
+     - The op and noise benches read @m and @q vectors and name inner
+       nets of the blocks, which the flat extracted netlist does not have.
+     - blocks every row on the extracted netlist
+     - nkick, nsrc and nb are ports of their blocks and are labelled in
+       the top cell with pgate, ngate and ia. Row figures come from node
+       voltages and source currents. The noise bench values each
+       resistor from two reference resistors and the netlist it runs.
+       The current split moved to the split bench (``make split``,
+       schematic only), which gates nothing.
+     - every row on the extracted netlist (``signoff run
+       signoff/ilmref.toml``), and the chain tests of the measurement.
+   * - DR14
+     - The spread margin at sf (0.16 mV) was below the sampling error of
+       30 draws.
+     - risks spread_crossing
+     - M1 as two stacks of two 8 x 8 um fingers and a smaller I_a. The
+       schematic margin grew to 1.81 mV at a cost of 0.30 mV of drift at
+       sf (design notes, 3.7).
+     - spread_crossing on the extracted netlist, 176.04 mV against
+       177.61 mV (1.57 mV of margin).
+   * - DR15
+     - Once the rows run on the extracted netlist, a patch to a cell
+       file no longer reaches them, and one extra M5b finger moves
+       nothing.
+     - blocks the faults check
+     - The start-up fault patches the layout script as well as the cell,
+       and its build step draws the GDS again. The layout fault, an R1
+       unit strapped to its R2 neighbour, patches the layout script only.
+       The M5b slip waits for the model and stays pending.
+     - faults startup_kick_removed_op and _startup (vref_typical,
+       startup) and r1_r2_short (LVS of ilmref_drawn.toml).
+   * - DR16
+     - A sink shaped as I_a/beta or VEB2/(R2·beta) leaves part of the
+       base term or doubles it.
+     - blocks drift at sf (open)
+     - Not built. The closed form of the base term P - Q is held against
+       the five corners (design notes, 3.5), and attempt S5 records why
+       no whole-base-current sink fits at 1.1 V.
+     - drift row at sf, 2.85 mV extracted, pending.
+   * - DR17
+     - op, line and start-up run their resistors at the 25 C sheet
+       value at ss_cold and ff_hot.
+     - risks rows at ss_cold and ff_hot
+     - Run once with the coefficient restored. Only the line at ss_cold
+       moved by a fifth of its margin, so the line bench now restores it
+       in every run (design notes, 1.1).
+     - the recorded run, and the line row through the temperature
+       command.
+   * - DR18
+     - The extracted netlist runs about 20 times slower and may break
+       the CI time.
+     - risks CI time
+     - Transients and coverage kept as they were. The spec check of
+       ``signoff/ilmref.toml`` took 1057 s on 8 cores on the extracted
+       netlist.
+     - the recorded time of the whole ``.ci/run`` in the README.

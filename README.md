@@ -23,36 +23,41 @@ R1 and R3. Every block is plain, with no cascode and no amplifier.
 
 ## 1 Results
 
-The table below gives every row of the specification as it stands on the
-schematic, at the corners tt, ss_cold and ff_hot and at the beta crossings
-sf and fs (27 C). No layout is drawn yet, so no figure is from an extracted
-netlist.
+The table below gives every row of the specification at the corners tt,
+ss_cold and ff_hot and at the beta crossings sf and fs (27 C). Every
+figure comes from the extracted netlist of the drawn cell, in the run
+`signoff run signoff/ilmref.toml` of the committed sources (spec check of
+1057 s on 8 cores). The margin is the limit minus the worst figure.
 
-| Row | Limit | Figure | Worst case | Bench | Status |
-|---|---|---|---|---|---|
-| vref_typical | 169.15 to 170.85 mV | 169.72 mV | tt | op | met |
-| vref_corners | 155 to 185 mV | 168.34 to 174.52 mV | fs, sf | op | met |
-| supply_current | at most 4 uA | 1.04 uA | tt, 1.2 V, 27 C | op | met |
-| drift | at most 1.5 mV | 1.11 mV | ff_hot, 1.1 V | temp | met at tt, ss_cold, ff_hot, fs |
-| drift at sf | at most 1.5 mV | 2.63 mV | sf, 1.1 V | temp | missed, pending |
-| line | at most 3 mV/V | 2.94 mV/V | sf | line | met |
-| startup | at most 1 % | 0.043 % | ff_hot, 1.95 V, 10 us ramp | startup | met |
-| spread | 162.31 to 177.61 mV | 166.85 to 173.29 mV | ss_cold, ff_hot | op, 30 samples | met |
-| spread at sf, fs | 162.31 to 177.61 mV | 166.12 to 177.45 mV | fs, sf | op, 30 samples | met |
-| noise | at most 100 uV | 66.7 uV | tt | noise | met |
-| model | within 0.5 mV | none | | model | not built, pending |
-| drift_stretch | at most 0.8 mV | 0.61 mV | tt, 1.1 V | temp | met |
-| line_stretch | at most 1 mV/V | 2.94 mV/V | sf | line | missed (stretch) |
-| dip_restart | at most 1 % | 0.00013 % | ss_cold, dip to 0.1 V | dip | met |
+| Row | Limit | Figure | Margin | Worst case | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|
+| vref_typical | 169.15 to 170.85 mV | 170.07 mV | 0.78 mV | tt | op | extracted | met |
+| vref_corners | 155 to 185 mV | 168.42 to 174.32 mV | 10.68 mV | sf | op | extracted | met |
+| supply_current | at most 4 uA | 0.99 uA | 3.01 uA | tt, 1.2 V, 27 C | op | extracted | met |
+| drift | at most 1.5 mV | 1.25 mV | 0.25 mV | ff_hot, 1.1 V | temp | extracted | met at tt, ss_cold, ff_hot, fs |
+| drift at sf | at most 1.5 mV | 2.85 mV | -1.35 mV | sf, 1.1 V | temp | extracted | missed, pending |
+| line | at most 3 mV/V | 2.92 mV/V | 0.08 mV/V | sf | line | extracted | met |
+| startup | at most 1 % | 0.13 % | 0.87 % | ss_cold, 1.95 V, 1 ms ramp | startup | extracted | met |
+| spread | 162.31 to 177.61 mV | 167.40 to 173.04 mV | 4.57 mV | ff_hot | op, 30 samples | extracted | met |
+| spread at sf, fs | 162.31 to 177.61 mV | 166.83 to 176.04 mV | 1.57 mV | sf | op, 30 samples | extracted | met |
+| noise | at most 100 uV | 57.5 uV | 42.5 uV | tt | noise | extracted | met |
+| model | within 0.5 mV | none | | | model | | not built, pending |
+| drift_stretch | at most 0.8 mV | 0.72 mV | 0.08 mV | tt, 1.1 V | temp | extracted | met (stretch) |
+| line_stretch | at most 1 mV/V | 2.92 mV/V | -1.92 mV/V | sf | line | extracted | missed (stretch) |
+| dip_restart | at most 1 % | 0.007 % | 0.99 % | ss_cold, dip to 0.1 V | dip | extracted | met |
 
-Every figure above is from the schematic, in the run
-`signoff run signoff/ilmref.toml` of the committed cells. Each figure is the
-worst over the corners, supply ends and ramps of its row, and the spread
-figures are the lowest mean minus 3 sigma and the highest mean plus 3 sigma.
-The corners sf and fs, the spread row there and dip_restart are the
-project's own. Vref of the typical reference is 169.72 mV from 1.04 uA, and the
-output noise includes the thermal noise of the xhigh_po resistors, which
-ngspice leaves out and the noise bench adds.
+The spread figures are the lowest mean minus 3 sigma and the highest mean
+plus 3 sigma. The corners sf and fs, the spread row there and dip_restart
+are the project's own. The output noise includes the thermal noise of the
+xhigh_po resistors, which ngspice leaves out and the noise bench adds.
+
+The cell is drawn by `layout/ilmref.py` and judged by
+`signoff run signoff/ilmref_drawn.toml`, which ended SIGNOFF PASS: zero
+DRC errors in KLayout and Magic, an LVS match of all 61 schematic
+devices, and extraction. The cell is 309.8 x 158.4 um (0.049 mm², above
+the 0.03 mm² goal of the plan, because the pfet array alone takes
+0.032 mm²) with 8.29 pF of extracted wiring capacitance. Its picture is
+`doc/ilmref_layout.png`.
 
 Rows still missed, with their best figure and reason, and every part not
 built yet stand in `signoff/pending`, which CI prints.
@@ -73,8 +78,11 @@ The two commands below do all the set-up on a fresh machine.
 | `make test` | installs the Python packages and runs the measurement and script tests |
 
 Other targets are `make tables` (gm/ID and PNP tables in `build/tables`),
-`make signoff` (every configuration, whole) and `make generator` (the
-generator current against temperature at tt). CI runs `.ci/run`.
+`make layout` (the GDS in `build/gds`), `make picture` (the layout PNG),
+`make signoff` (every configuration, whole), and `make generator` and
+`make split` (generator current against temperature and the current split
+of the core at tt, both on the schematic, because they read device
+currents). CI runs `.ci/run`.
 
 ## 3 Files
 
@@ -83,9 +91,11 @@ The files are laid out as follows.
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, sizes with their reasons |
-| `benches/` | ngspice benches (op, line, noise, startup, dip, generator) and their shared fixture |
-| `ilmref/` | measurement of the bench data and the temperature bench |
+| `layout/ilmref.py` | gdstk script that draws the whole hard cell |
+| `benches/` | ngspice benches (op, noise, startup, dip, split, generator) and their shared fixture |
+| `ilmref/` | measurement of the bench data, and the temperature and line benches |
 | `scripts/sizing_tables.py` | gm/ID and PNP tables from ngspice sweeps |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `scripts/layout_png.py` | small PNG of the GDS |
+| `signoff/` | sign-off configurations (rows in `ilmref.toml`, the drawn cell in `ilmref_drawn.toml`), the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
 | `doc/` | design review table and design notes |
