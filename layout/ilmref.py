@@ -741,6 +741,21 @@ def draw_pfet_head(cell, x, y0, y1):
     box(cell, "npc", x - 0.7, y0 + 0.2, x - 0.33, y1 - 0.2)
 
 
+def draw_long_pfet(cell, x, width, length):
+    """One pfet across the start-up n-well, source below and drain above the gate."""
+    top = D0 + length + 0.5
+    box(cell, "diff", x, D0, x + width, top + 0.5)
+    box(cell, "psdm", x - 0.125, D0 - 0.125, x + width + 0.125, top + 0.625)
+    box(cell, "poly", x - 0.7, D0 + 0.5, x + width + 0.2, top)
+    cuts(cell, "licon", x + 0.1, D0 + 0.165, x + width - 0.1, D0 + 0.335, space=0.19)
+    cuts(cell, "licon", x + 0.1, top + 0.165, x + width - 0.1, top + 0.335, space=0.19)
+    cuts(cell, "mcon", x + 0.1, top + 0.165, x + width - 0.1, top + 0.335)
+    cuts(cell, "via1", x + 0.2, top + 0.175, x + width - 0.2, top + 0.325)
+    box(cell, "li", x + 0.02, top + 0.085, x + width - 0.02, top + 0.415)
+    box(cell, "met1", x, top, x + width, top + 0.5)
+    draw_pfet_head(cell, x, D0 + 0.5, top)
+
+
 def draw_startup(cell):
     # n-well and its tap, vdd on li
     tap_y = NW_Y0 + 0.3
@@ -751,16 +766,7 @@ def draw_startup(cell):
     box(cell, "li", 0.5, tap_y, X7 + 1.4, D0 + 0.415)
 
     # M6 charger
-    box(cell, "diff", X6, D0, X6 + 35.0, D0 + 11.0)
-    box(cell, "psdm", X6 - 0.125, D0 - 0.125, X6 + 35.125, D0 + 11.125)
-    box(cell, "poly", X6 - 0.7, D0 + 0.5, X6 + 35.2, D0 + 10.5)
-    cuts(cell, "licon", X6 + 0.1, D0 + 0.165, X6 + 34.9, D0 + 0.335, space=0.19)
-    cuts(cell, "licon", X6 + 0.1, D0 + 10.665, X6 + 34.9, D0 + 10.835, space=0.19)
-    cuts(cell, "mcon", X6 + 0.1, D0 + 10.665, X6 + 34.9, D0 + 10.835)
-    cuts(cell, "via1", X6 + 0.2, D0 + 10.675, X6 + 34.8, D0 + 10.825)
-    box(cell, "li", X6 + 0.02, D0 + 10.585, X6 + 34.98, D0 + 10.915)
-    box(cell, "met1", X6, D0 + 10.5, X6 + 35.0, D0 + 11.0)
-    draw_pfet_head(cell, X6, D0 + 0.5, D0 + 10.5)
+    draw_long_pfet(cell, X6, 35.0, 10.0)
 
     # M6 gate down to the pgate bus of the top row
     bus = row_bottom(len(PAIR_ROWS) - 1) + BUS["pgate"][0]
@@ -768,17 +774,8 @@ def draw_startup(cell):
     cuts(cell, "via1", X6 - 0.59, bus + 0.2, X6 - 0.44, bus + 1.8)
 
     # M7 low-threshold pull-up
-    box(cell, "diff", X7, D0, X7 + 1.0, D0 + 9.0)
-    box(cell, "psdm", X7 - 0.125, D0 - 0.125, X7 + 1.125, D0 + 9.125)
-    box(cell, "poly", X7 - 0.7, D0 + 0.5, X7 + 1.2, D0 + 8.5)
+    draw_long_pfet(cell, X7, 1.0, 8.0)
     box(cell, "lvtn", X7 - 0.18, D0 + 0.32, X7 + 1.18, D0 + 8.68)
-    cuts(cell, "licon", X7 + 0.1, D0 + 0.165, X7 + 0.9, D0 + 0.335, space=0.19)
-    cuts(cell, "licon", X7 + 0.1, D0 + 8.665, X7 + 0.9, D0 + 8.835, space=0.19)
-    cuts(cell, "mcon", X7 + 0.1, D0 + 8.665, X7 + 0.9, D0 + 8.835)
-    cuts(cell, "via1", X7 + 0.2, D0 + 8.675, X7 + 0.8, D0 + 8.825)
-    box(cell, "li", X7 + 0.02, D0 + 8.585, X7 + 0.98, D0 + 8.915)
-    box(cell, "met1", X7, D0 + 8.5, X7 + 1.0, D0 + 9.0)
-    draw_pfet_head(cell, X7, D0 + 0.5, D0 + 8.5)
     box(cell, "met1", X7 - 0.75, D0 + 0.72, X7 - 0.28, D0 + 11.2)
     cuts(cell, "via1", X7 - 0.59, D0 + 10.3, X7 - 0.44, D0 + 11.0)
 
