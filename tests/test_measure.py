@@ -381,3 +381,8 @@ def test_noise_needs_corner_temperature(monkeypatch, text):
 def test_corner_temperature_is_read(monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "70")
     assert measure.corner_temperature() == 70.0
+
+
+def test_noise_without_netlist_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_netlist(tmp_path / "cells.spice")
