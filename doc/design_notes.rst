@@ -449,58 +449,61 @@ a margin of 0.08 mV/V, and every other row holds.
 4. Crossings
 ============
 
-The op, line and startup benches of the committed cells were run once
-outside CI at the crossings that the ranges allow (``signoff sim`` in a
-scratch copy with the crossings added as corners, no mismatch). The table
-below gives the figures.
+The op, line and startup benches were run once outside CI at the
+crossings that the ranges allow, on the extracted netlist of the drawn
+cell with 5 x 4 um pfet fingers (``signoff sim`` in a scratch copy with
+the crossings added as corners, no mismatch). The table below gives the
+figures. A first pass on the schematic with 4 x 4 um fingers gave the
+same picture (line 3.72 mV/V at the first crossing).
 
-.. list-table:: Crossing runs
+.. list-table:: Crossing runs, extracted
    :header-rows: 1
 
    * - Crossing
      - Vref
-     - VDS of M2
+     - VDS of M2 at the corner supply
      - line
-     - startup, worst
+     - startup, worst of four
    * - sf, 0 C, 1.1 V, low R and C
-     - 171.16 mV
-     - 132 mV
-     - 3.72 mV/V (missed)
-     - 0.048 %
+     - 172.29 mV
+     - 133 mV
+     - 3.65 mV/V (missed)
+     - 0.124 %
    * - ff, 70 C, 1.1 V
-     - 168.93 mV
-     - 300 mV
-     - 2.26 mV/V
-     - 0.041 %
+     - 169.37 mV
+     - 304 mV
+     - 2.21 mV/V
+     - 0.116 %
    * - fs, 0 C, 1.95 V
-     - 171.14 mV
-     - 1059 mV
-     - 2.36 mV/V
-     - 0.041 %
+     - 170.19 mV
+     - 1065 mV
+     - 2.38 mV/V
+     - 0.118 %
    * - ss, 70 C, 1.95 V
-     - 169.53 mV
-     - 1126 mV
-     - 2.27 mV/V
-     - 0.039 %
+     - 169.10 mV
+     - 1131 mV
+     - 2.15 mV/V
+     - 0.120 %
    * - tt, MIM high, poly low
-     - 170.47 mV
-     - 312 mV
-     - 2.55 mV/V
-     - 0.041 %
+     - 170.50 mV
+     - 315 mV
+     - 2.45 mV/V
+     - 0.111 %
    * - tt, MIM low, poly high
-     - 169.84 mV
-     - 328 mV
-     - 2.41 mV/V
-     - 0.046 %
+     - 169.86 mV
+     - 331 mV
+     - 2.38 mV/V
+     - 0.128 %
 
 The line misses at sf, 0 C and low R. The low resistors raise the
 generator current, the slow nfet and the cold raise the gate voltage of
-the pfets, and M2 keeps only 132 mV of drain voltage at 1.1 V, where its
-current still runs several percent short of saturation. The case stays
-in ``signoff/pending`` as a missed crossing. Mending it needs more
-headroom at the floor (a lower current per square in the pfets on pgate
-or a smaller drop across Rs), which moves every other row and was not
-attempted.
+the pfets, and M2 keeps only 133 mV of drain voltage at 1.1 V, where its
+current still runs short of saturation. The case stays in
+``signoff/pending`` as a missed crossing. Mending it needs more headroom
+at the floor (a lower current per square in the pfets on pgate or a
+smaller drop across Rs), which moves every other row and was not
+attempted. A smaller K was tried for the line at sf (3.8) and made it
+worse.
 
 5. Layout
 =========
