@@ -9,10 +9,8 @@ let idd   = -i(vsup)
 let pgate = v(xdut.pgate)
 let vds2  = v(xdut.pgate) - v(xdut.nsrc)
 let vsd5a = v(vdd) - v(xdut.ia)
-let nb    = v(xdut.nb)
-let ia    = v(xdut.ia)
 set wr_singlescale
 set wr_vecnames
-wrdata op.txt idd vdd pgate vref vds2 vsd5a nb ia
+wrdata op.txt idd vdd pgate vref vds2 vsd5a
 .endc
 .end
