@@ -196,7 +196,7 @@ and model), two of them from runs of the first landed circuit.
      - The extracted netlist runs about 20 times slower and may break
        the CI time.
      - risks CI time
-     - Transients and coverage kept as they were. The spec check of
-       ``signoff/ilmref.toml`` took 1057 s on 8 cores on the extracted
-       netlist.
+     - Transients and coverage kept as they were. A whole ``.ci/run``
+       took 30 min 56 s on 8 cores, about a minute over the aim, and
+       197 min of CPU time, which a machine with fewer cores will feel.
      - the recorded time of the whole ``.ci/run`` in the README.

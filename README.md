@@ -59,6 +59,12 @@ the 0.03 mm² goal of the plan, because the pfet array alone takes
 0.032 mm²) with 8.29 pF of extracted wiring capacitance. Its picture is
 `doc/ilmref_layout.png`.
 
+A whole `.ci/run` in a fresh clone with an empty HOME took 30 min 56 s on
+8 cores (197 min of CPU time), most of it in the extracted runs of
+`signoff/ilmref.toml` (spec 1294 s, faults 505 s). It ended SIGNOFF OPEN
+for `ilmref.toml`, with drift and model open, and SIGNOFF PASS for
+`ilmref_drawn.toml`.
+
 Rows still missed, with their best figure and reason, and every part not
 built yet stand in `signoff/pending`, which CI prints.
 
