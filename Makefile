@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables layout picture run test signoff generator split clean
+.PHONY: all deps tables layout picture run test signoff generator split psrr model records plots clean
 
 all: tables layout
 
@@ -41,6 +41,25 @@ generator: deps
 # current split of generator, mirror and core at tt (schematic)
 split: deps
 	$(SIGNOFF) sim signoff/ilmref.toml split --corner tt --samples 0 --schematic
+
+# supply rejection and output impedance at tt
+psrr: deps layout
+	$(SIGNOFF) sim signoff/ilmref.toml psrr --corner tt --samples 0
+
+# model against the extracted Vref(T) at tt, as the model row runs it
+model: deps layout
+	$(SIGNOFF) sim signoff/ilmref.toml model --corner tt --samples 0
+
+# model records at every corner, from block parameters alone
+# signoff sim exits 1 here, because it holds model_vref to the typical window
+# at every corner. The script fails on any corner that left no model files.
+records: deps layout
+	-$(SIGNOFF) sim signoff/ilmref.toml model_blocks --corner tt,ss_cold,ff_hot,sf,fs --samples 0 -j 1
+	$(PYTHON) scripts/model_records.py build/signoff/ilmref.sim.model_blocks/spec/model_blocks doc/model_records.rst
+
+# datasheet plots from the last sign-off run and the psrr run
+plots: deps
+	$(PYTHON) scripts/datasheet_plots.py doc
 
 # every sign-off configuration, whole
 signoff: deps layout

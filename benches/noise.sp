@@ -29,11 +29,17 @@ set wr_singlescale
 set wr_vecnames
 wrdata op.txt idd vdd pgate vref rshort rlong
 
-noise v(vref) vsup dec 20 10 100k
+* The last argument adds the noise of every device, as spectra in plot
+* noise1 and band totals in plot noise2. The extracted netlist numbers its
+* devices anew, so both plots are written whole, and the measurement places
+* each device by the nets of its terminals.
+noise v(vref) vsup dec 20 10 100k 1
 setplot noise1
+wrdata devices_density.txt all
 let density = onoise_spectrum
 wrdata spectrum.txt density
 setplot noise2
+wrdata devices_total.txt all
 let vn     = onoise_total
 let fstart = 10
 let fstop  = 100k

@@ -129,10 +129,11 @@ the same fingers drawn apart (3.8).
 1.6 Slope factor of the generator
 ---------------------------------
 
-The drop across Rs is 1.47·VT·ln K at 27 C (generator bench at tt,
-113.75 mV at K = 20), not VT·ln K. M1 runs at 142 nA per square, in
-moderate inversion, against 7.2 nA per square for M2, which adds to the
-slope factor. Rs was sized from the measured drop.
+The drop across Rs is 1.51·VT·ln K at 27 C (generator bench at tt on the
+present cells, schematic, 125.77 mV or 4.86 VT with K acting as 25), not
+VT·ln K. The first cut measured 1.47·VT·ln 20. M1 runs near moderate
+inversion, which adds to the slope factor. Rs was sized from the measured
+drop.
 
 2. Start-up
 ===========

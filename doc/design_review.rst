@@ -33,9 +33,10 @@ and model), two of them from runs of the first landed circuit.
      - blocks noise
      - I_b set equal to the generator current I (15.3 times I_B1 at
        tt, 8.7 at sf), R3 of 28.1 um (about 42 kOhm), no capacitor at nb.
-     - noise row (noise bench, tt). The bench also prints the resistor
-       thermal share. The PNP flicker share is not printed yet and stays
-       pending with the model.
+     - noise row (noise bench, tt). The bench prints the share of every
+       device group from the ngspice noise summary (Q1 40.7 uV, of which
+       40.1 uV flicker, extracted), and the model carries the same
+       shares.
    * - DR2
      - Small mirror devices and a 2 x 2 um M1 give 6 to 10 mV of
        3-sigma spread, so ss reaches about 160 mV.
@@ -43,14 +44,14 @@ and model), two of them from runs of the first landed circuit.
      - pfets of 3200 um² or more in weak inversion, M1 of 256 um² (two
        stacks of two 8 x 8 um fingers),
        resistors 1.41 um wide.
-     - spread row (30 mismatch samples at tt, ss_cold and ff_hot). The
-       sensitivity table of the datasheet is not built yet.
+     - spread row (30 mismatch samples at tt, ss_cold and ff_hot), and
+       the sensitivity table of the datasheet (model, Section 8).
    * - DR3
      - Effective beta of x0.53 at sf raises Vref by about 12 mV with
        14 mV of 1/beta terms.
      - risks spread and drift
      - I_b at least ten times I_B1 at tt (15.3), which holds dV near
-       R3·I_b. At sf it is 6.5.
+       R3·I_b. At sf it is 8.7 (model at 27 C, block parameters).
      - drift, line, start-up and spread rows at the sf and fs corners.
        Drift at sf misses and is pending.
    * - DR4
@@ -85,18 +86,19 @@ and model), two of them from runs of the first landed circuit.
        fault would not be caught.
      - fault not caught
      - The circuit fault is an M5b slip sized to move Vref by several mV
-       (DR15).
-     - that fault is not built yet (pending).
+       (DR15). The datasheet gives dVref/d(ln N) from the model.
+     - faults m5b_slip_op and m5b_slip_model.
    * - DR8
      - A single beta in the model misses the transistors by up to 1.7 mV.
      - risks model row
-     - The model takes two betas from the PNP table.
-     - model row, not built yet (pending).
+     - The model takes VEB and base current of one unit against VEB, so
+       Q1 and Q2 each get the beta of their own current density.
+     - model row, 0.036 mV worst at tt against the extracted Vref(T).
    * - DR9
      - The generator current had a slope factor that this circuit was
        said not to have.
      - minor
-     - In this kit the drop across Rs is about 1.47·VT·ln K at 27 C,
+     - In this kit the drop across Rs is about 1.5·VT·ln K at 27 C,
        because the slope factor and the body effect of M2 do not cancel
        and M1 sits near moderate inversion. Rs is sized from the measured
        drop.
@@ -172,9 +174,11 @@ and model), two of them from runs of the first landed circuit.
      - The start-up fault patches the layout script as well as the cell,
        and its build step draws the GDS again. The layout fault, an R1
        unit strapped to its R2 neighbour, patches the layout script only.
-       The M5b slip waits for the model and stays pending.
+       The M5b slip patches the cell and the layout script alike, moves
+       the extracted Vref by 7.9 mV and the model's by 7.9 mV.
      - faults startup_kick_removed_op and _startup (vref_typical,
-       startup) and r1_r2_short (LVS of ilmref_drawn.toml).
+       startup), m5b_slip_op and _model (vref_typical, model_vref) and
+       r1_r2_short (LVS of ilmref_drawn.toml).
    * - DR16
      - A sink shaped as I_a/beta or VEB2/(R2·beta) leaves part of the
        base term or doubles it.

@@ -77,6 +77,10 @@ def read_table(path, names):
     data = np.array(rows)
     table = {"scale": data[:, 0]}
     for index, name in enumerate(header[1:], start=1):
+        # wrdata writes a complex vector as two columns of one name, and may
+        # repeat the scale of a plot among its vectors
+        if name in table and not np.array_equal(table[name], data[:, index]):
+            raise MeasureError(f"{path.name}: column {name} repeated with other values")
         table[name] = data[:, index]
     missing = [name for name in names if name not in table]
     if missing:
@@ -204,8 +208,8 @@ REFERENCE_LENGTHS = (10.0, 100.0)
 INTEGRATION_TOLERANCE = 0.02
 
 
-def netlist_resistors(text):
-    """Resistor units of each subcircuit of a SPICE netlist, as (node, node, l)."""
+def netlist_lines(text):
+    """Lines of a SPICE netlist with continuations joined and comments left out."""
     lines = []
     for line in text.splitlines():
         line = line.strip()
@@ -213,9 +217,13 @@ def netlist_resistors(text):
             lines[-1] += " " + line[1:]
         elif line and not line.startswith("*"):
             lines.append(line)
+    return lines
 
+
+def netlist_resistors(text):
+    """Resistor units of each subcircuit of a SPICE netlist, as (node, node, l)."""
     units, subcircuit = {}, None
-    for line in lines:
+    for line in netlist_lines(text):
         fields = line.split()
         keyword = fields[0].lower()
         if keyword == ".subckt":
@@ -240,8 +248,8 @@ def netlist_resistors(text):
     return units
 
 
-def chain_lengths(units, start, end):
-    """Unit lengths of the one series chain from start to end, or None."""
+def chain_units(units, start, end):
+    """Indices into units of the one series chain from start to end, or None."""
     neighbours = {}
     for index, (first, second, _) in enumerate(units):
         if first != second:
@@ -251,16 +259,21 @@ def chain_lengths(units, start, end):
     named = {net for ends in CHAINS.values() for net in ends}
     chains = []
     for index, node in neighbours.get(start, []):
-        lengths, used = [units[index][2]], {index}
+        members = [index]
         while node not in named and len(neighbours[node]) == 2:
-            index, node = next(edge for edge in neighbours[node] if edge[0] not in used)
-            lengths.append(units[index][2])
-            used.add(index)
+            index, node = next(edge for edge in neighbours[node] if edge[0] not in members)
+            members.append(index)
         if node == end:
-            chains.append(lengths)
+            chains.append(members)
     if len(chains) > 1:
         raise MeasureError(f"{len(chains)} resistor chains from {start} to {end}")
     return chains[0] if chains else None
+
+
+def chain_lengths(units, start, end):
+    """Unit lengths of the one series chain from start to end, or None."""
+    members = chain_units(units, start, end)
+    return None if members is None else [units[index][2] for index in members]
 
 
 def chain_resistances(netlist, short, long):
@@ -282,6 +295,18 @@ def chain_resistances(netlist, short, long):
     return values
 
 
+def resistor_densities(frequency, impedances, values, celsius):
+    """Noise power density at vref of each resistor chain, in V^2/Hz."""
+    # thermal noise current 4kT/R of every xhigh_po body, through its transfer impedance
+    densities = {}
+    for name in RESISTORS:
+        impedance = impedances[name]
+        if impedance["scale"].shape != frequency.shape or not np.allclose(impedance["scale"], frequency):
+            raise MeasureError(f"transfer of {name} is not on the noise frequency grid")
+        densities[name] = 4 * BOLTZMANN * (celsius + 273.15) / values[name] * impedance["z"] ** 2
+    return densities
+
+
 def noise_figures(op_table, noise_table, spectrum, impedances, netlist, celsius):
     check_running(op_table)
     values = chain_resistances(netlist, float(op_table["rshort"][0]), float(op_table["rlong"][0]))
@@ -298,14 +323,7 @@ def noise_figures(op_table, noise_table, spectrum, impedances, netlist, celsius)
     if abs(own_total / simulated_total - 1) > INTEGRATION_TOLERANCE:
         raise MeasureError(f"spectrum integrates to {own_total:.4g} V, ngspice gives {simulated_total:.4g} V")
 
-    # thermal noise current 4kT/R of every xhigh_po body, through its transfer impedance
-    resistor = np.zeros_like(frequency)
-    for name in RESISTORS:
-        impedance = impedances[name]
-        if impedance["scale"].shape != frequency.shape or not np.allclose(impedance["scale"], frequency):
-            raise MeasureError(f"transfer of {name} is not on the noise frequency grid")
-        resistor += 4 * BOLTZMANN * (celsius + 273.15) / values[name] * impedance["z"] ** 2
-
+    resistor = sum(resistor_densities(frequency, impedances, values, celsius).values())
     resistor_total = math.sqrt(band_power(frequency, resistor))
     return {
         "vn_uv":       math.hypot(simulated_total, resistor_total) * 1e6,
@@ -374,6 +392,287 @@ def startup_figures(table):
 
 
 # ---------------------------------------------------------------------------
+# Noise shares of the device groups
+# ---------------------------------------------------------------------------
+
+# The extracted netlist numbers its devices anew, so a device is placed by
+# the nets on its terminals, which the layout labels. Nets are those of the
+# cell ilmref, which the benches instantiate as xdut.
+DUT_INSTANCE = "xdut"
+DUT_CELL = "ilmref"
+LABELLED_NETS = ("vdd", "vss", "vref", "pgate", "ngate", "nkick", "nsrc", "ia", "nb")
+
+# elements of the bench around the reference: source resistance, load and the
+# two reference resistors, whose heads are noisy but sit across ideal sources
+BENCH_DEVICES = ("rsrc", "xcl", "xref_short", "xref_long")
+
+PFET_MODEL      = "sky130_fd_pr__pfet_01v8"
+PFET_LVT_MODEL  = "sky130_fd_pr__pfet_01v8_lvt"
+NFET_MODEL      = "sky130_fd_pr__nfet_g5v0d10v5"
+PNP_FAMILY      = "sky130_fd_pr__pnp_05v5"    # any size
+CAPACITOR_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+# pfets on pgate, by the net of the end that is not on vdd, as Magic may name
+# either end of a finger its drain. M6 of the start-up charges nkick.
+PFET_DRAINS = {"vref": "m5b", "ia": "m5a", "pgate": "m4", "ngate": "m3", "nkick": "other"}
+PNP_BASES = {"vref": "q1", "nb": "q2"}
+
+DEVICE_GROUPS = ("q1", "q2", "m5b", "m5a", "m4", "m3", "m1", "m2")
+SHARE_GROUPS = DEVICE_GROUPS + RESISTORS + ("other",)
+SHARE_TOLERANCE = 0.02
+SHARE_SPECTRUM = "share_spectrum.txt"
+
+# vectors of the plots noise1 and noise2 that belong to no device
+NOISE_PLOT_VECTORS = ("onoise_spectrum", "onoise_total")
+FLICKER_PART = "1overf"
+
+
+def netlist_devices(text, top=DUT_CELL, prefix=DUT_INSTANCE):
+    """Kit devices under the cell top, as {path: (model, nets)}, in lower case.
+
+    A path is the instance path that ngspice gives under prefix. Nets of the
+    cell top keep their names, inner nets take the path of their instance.
+    """
+    subcircuits, cell = {}, None
+    for line in netlist_lines(text.lower()):
+        fields = line.split()
+        if fields[0] == ".subckt":
+            cell = fields[1]
+            subcircuits[cell] = ([field for field in fields[2:] if "=" not in field], [])
+        elif fields[0] == ".ends":
+            cell = None
+        elif fields[0].startswith("x") and cell is not None:
+            named = [index for index, field in enumerate(fields) if "=" in field]
+            model_index = (named[0] if named else len(fields)) - 1
+            if model_index < 2:
+                raise MeasureError(f"{fields[0]}: no nodes")
+            subcircuits[cell][1].append((fields[0], fields[model_index], fields[1:model_index]))
+    if top not in subcircuits:
+        raise MeasureError(f"netlist has no subcircuit {top}")
+
+    devices = {}
+
+    def expand(cell, path, nets, inside):
+        if cell in inside:
+            raise MeasureError(f"subcircuit {cell} contains itself")
+        _, instances = subcircuits[cell]
+        for instance, model, nodes in instances:
+            nodes = [nets.get(node, node if cell == top else f"{path}.{node}") for node in nodes]
+            if model not in subcircuits:
+                devices[f"{path}.{instance}"] = (model, nodes)
+                continue
+            if len(nodes) != len(subcircuits[model][0]):
+                raise MeasureError(f"{instance}: {len(nodes)} nodes, subcircuit {model} has "
+                                   f"{len(subcircuits[model][0])}")
+            expand(model, f"{path}.{instance}", dict(zip(subcircuits[model][0], nodes)), inside | {cell})
+
+    expand(top, prefix, {}, frozenset())
+    return devices
+
+
+def m1_stacks(devices):
+    """Paths of the nfets of M1: series pairs from ngate to vss, gates on ngate."""
+    halves = {}
+    for path, (model, nets) in devices.items():
+        if model != NFET_MODEL or len(nets) != 4 or nets[1] != "ngate":
+            continue
+        ends = [nets[0], nets[2]]
+        for outer, side in (("ngate", "top"), ("vss", "bottom")):
+            if outer in ends:
+                middle = ends[1 - ends.index(outer)]
+                if middle not in LABELLED_NETS:
+                    halves.setdefault(middle, []).append((side, path))
+                break
+
+    # the middle net of a stack joins the two halves and nothing else
+    terminals = {}
+    for _, nets in devices.values():
+        for net in nets:
+            terminals[net] = terminals.get(net, 0) + 1
+    members = []
+    for middle, pair in halves.items():
+        if sorted(side for side, _ in pair) == ["bottom", "top"] and terminals[middle] == 2:
+            members.extend(path for _, path in pair)
+    return members
+
+
+def device_group(model, nets):
+    """Group of one device from its model and nets, or None."""
+    if len(set(nets)) == 1:
+        # dummy, every terminal on one net
+        return "other"
+    if model.startswith(PNP_FAMILY) and len(nets) == 3:
+        collector, base, emitter = nets
+        if collector == "vss" and emitter == "ia":
+            return PNP_BASES.get(base)
+    elif model == PFET_MODEL and len(nets) == 4 and nets[1] == "pgate":
+        drain, _, source, _ = nets
+        if source != "vdd":
+            drain, source = source, drain
+        if source == "vdd":
+            return PFET_DRAINS.get(drain)
+    elif model == NFET_MODEL and len(nets) == 4 and nets[1] == "ngate":
+        if {nets[0], nets[2]} == {"pgate", "nsrc"}:
+            return "m2"
+    elif model == PFET_LVT_MODEL and len(nets) == 4 and nets[1] == "nkick":
+        # M7, the start-up pull-up
+        if {nets[0], nets[2]} == {"ngate", "vdd"}:
+            return "other"
+    elif model == CAPACITOR_MODEL and set(nets) == {"nkick", "vss"}:
+        # C1 of the start-up
+        return "other"
+    return None
+
+
+def device_groups(devices):
+    """Group of every device path, None where no rule places it."""
+    groups = {path: device_group(model, nets) for path, (model, nets) in devices.items()}
+    groups.update(dict.fromkeys(m1_stacks(devices), "m1"))
+
+    resistors = [path for path, (model, nets) in devices.items()
+                 if model == RESISTOR_MODEL and len(nets) == 3 and nets[0] != nets[1]]
+    units = [(devices[path][1][0], devices[path][1][1], None) for path in resistors]
+    for name, (start, end) in CHAINS.items():
+        for index in chain_units(units, start, end) or []:
+            groups[resistors[index]] = name
+    return groups
+
+
+def place_device(name, groups):
+    """Group of an ngspice noise device name, None if it has none."""
+    # ngspice names a device inside subcircuits <letter>.<instance path>.<device>
+    _, dot, rest = name.partition(".")
+    components = rest.split(".") if dot else [name]
+    if components[0] in BENCH_DEVICES:
+        return "other"
+    for count in range(len(components), 0, -1):
+        path = ".".join(components[:count])
+        if path in groups:
+            return groups[path]
+    return None
+
+
+def noise_contributions(table, prefix):
+    """Vectors of each device in an ngspice noise plot, as {device: {part: values}}.
+
+    The part "" is the whole device. BSIM4 joins its parts with a dot
+    (onoise.m.xdut.x1.msky130_fd_pr__pfet_01v8.1overf), the other models with
+    an underscore (onoise_q.xdut.x0.qsky130_fd_pr__pnp_05v5_w3p40l3p40_1overf).
+    """
+    vectors = {name[len(prefix) + 1:]: values for name, values in table.items()
+               if name.startswith(prefix) and len(name) > len(prefix) + 1 and name[len(prefix)] in "._"
+               and name not in NOISE_PLOT_VECTORS}
+    devices = {}
+    for rest in sorted(vectors, key=len):
+        cut = max(rest.rfind("."), rest.rfind("_"))
+        if cut > 0 and rest[:cut] in devices:
+            devices[rest[:cut]][rest[cut + 1:]] = vectors[rest]
+        else:
+            devices[rest] = {"": vectors[rest]}
+    return devices
+
+
+def noise_shares(summary, densities, netlist, chains):
+    """Share of each group in the output noise, in uV rms, and its density in V/rtHz.
+
+    summary and densities are the plots noise2 and noise1 of a .noise with a
+    device summary, chains the density of each resistor chain from
+    resistor_densities on the frequencies of densities.
+    """
+    totals = noise_contributions(summary, "onoise_total")
+    spectra = noise_contributions(densities, "onoise")
+    if not totals:
+        raise MeasureError("the noise summary names no device")
+    if set(totals) != set(spectra):
+        odd = sorted(set(totals) ^ set(spectra))
+        raise MeasureError(f"noise summary and spectra differ in {len(odd)} devices, first {odd[0]}")
+
+    frequency = densities["scale"]
+    for name in RESISTORS:
+        if chains[name].shape != frequency.shape:
+            raise MeasureError(f"density of {name} is not on the noise frequency grid")
+
+    groups = device_groups(netlist_devices(netlist))
+    power = dict.fromkeys(SHARE_GROUPS, 0.0)
+    density = {group: np.zeros_like(frequency) for group in SHARE_GROUPS}
+    count = dict.fromkeys(SHARE_GROUPS, 0)
+    flicker, unplaced = 0.0, []
+    for device, parts in totals.items():
+        group = place_device(device, groups)
+        if group is None:
+            unplaced.append(device)
+            continue
+        power[group] += float(parts[""][0]) ** 2
+        density[group] += spectra[device][""] ** 2
+        count[group] += 1
+        if group == "q1":
+            if FLICKER_PART not in parts:
+                raise MeasureError(f"{device}: no flicker part in the noise summary")
+            flicker += float(parts[FLICKER_PART][0]) ** 2
+    if unplaced:
+        raise MeasureError(f"{len(unplaced)} noisy devices in no group, first {sorted(unplaced)[0]}")
+    empty = [group for group in DEVICE_GROUPS if count[group] == 0]
+    if empty:
+        raise MeasureError(f"no noisy device in group {', '.join(empty)}")
+
+    simulated = float(summary["onoise_total"][0]) ** 2
+    placed = sum(power.values())
+    if simulated <= 0 or abs(placed / simulated - 1) > SHARE_TOLERANCE:
+        raise MeasureError(f"device shares add up to {math.sqrt(placed):.4g} V, "
+                           f"ngspice gives {math.sqrt(max(simulated, 0)):.4g} V")
+    spectrum = densities["onoise_spectrum"] ** 2
+    if np.any(spectrum <= 0) or np.max(np.abs(sum(density.values()) / spectrum - 1)) > SHARE_TOLERANCE:
+        raise MeasureError("device spectra do not add up to the ngspice spectrum")
+
+    # An xhigh_po unit is a noiseless body between two ordinary head
+    # resistors, which ngspice counts. The heads stay in the share of their
+    # chain, beside the thermal noise of the whole unit from its transfer
+    # impedance, so they weigh twice there (about 0.15 % of its power).
+    for name in RESISTORS:
+        power[name] += band_power(frequency, chains[name])
+        density[name] += chains[name]
+
+    shares = {}
+    for group in SHARE_GROUPS:
+        shares[f"{group}_uv"] = math.sqrt(power[group]) * 1e6
+        if group == "q1":
+            shares["q1_flicker_uv"] = math.sqrt(flicker) * 1e6
+    return shares, {group: np.sqrt(values) for group, values in density.items()}
+
+
+def write_share_spectrum(path, frequency, densities):
+    """Density of each group in V/rtHz, one row per frequency, as wrdata writes."""
+    lines = [" ".join(("frequency",) + SHARE_GROUPS)]
+    for index, point in enumerate(frequency):
+        values = [point] + [densities[group][index] for group in SHARE_GROUPS]
+        lines.append(" ".join(f"{value:.8e}" for value in values))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def noise_bench(folder):
+    """Figures of the noise bench, and the share spectrum written beside them."""
+    folder = Path(folder)
+    op_table = read_table(folder / "op.txt", OP_COLUMNS + ("rshort", "rlong"))
+    spectrum = read_table(folder / "spectrum.txt", ("density",))
+    impedances = {name: read_table(folder / f"impedance_{name}", ("z",)) for name in RESISTORS}
+    netlist = read_netlist(folder / "cells.spice")
+    celsius = corner_temperature()
+    figures = noise_figures(op_table, read_table(folder / "noise.txt", ("vn", "fstart", "fstop")),
+                            spectrum, impedances, netlist, celsius)
+
+    summary = read_table(folder / "devices_total.txt", ("onoise_total",))
+    densities = read_table(folder / "devices_density.txt", ("onoise_spectrum",))
+    frequency = densities["scale"]
+    if frequency.shape != spectrum["scale"].shape or not np.allclose(frequency, spectrum["scale"]):
+        raise MeasureError("device spectra are not on the noise frequency grid")
+    values = chain_resistances(netlist, float(op_table["rshort"][0]), float(op_table["rlong"][0]))
+    chains = resistor_densities(frequency, impedances, values, celsius)
+    shares, groups = noise_shares(summary, densities, netlist, chains)
+    write_share_spectrum(folder / SHARE_SPECTRUM, frequency, groups)
+    return figures | shares
+
+
+# ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
 
@@ -384,13 +683,7 @@ BENCHES = {
     "split":     lambda folder: split_figures(read_table(folder / "split.txt", OP_COLUMNS + (
         "igen", "ia", "ib", "ie1", "ib1", "ie2", "ib2", "v_nb", "v_ia"))),
     "line":      lambda folder: line_figures(read_table(folder / "line.txt", OP_COLUMNS)),
-    "noise":     lambda folder: noise_figures(
-        read_table(folder / "op.txt", OP_COLUMNS + ("rshort", "rlong")),
-        read_table(folder / "noise.txt", ("vn", "fstart", "fstop")),
-        read_table(folder / "spectrum.txt", ("density",)),
-        {name: read_table(folder / f"impedance_{name}", ("z",)) for name in RESISTORS},
-        read_netlist(folder / "cells.spice"),
-        corner_temperature()),
+    "noise":     noise_bench,
     "generator": lambda folder: generator_figures(read_table(folder / "generator.txt", OP_COLUMNS + ("vrs", "igen"))),
     "startup":   lambda folder: startup_figures(read_table(folder / "startup.txt", STARTUP_COLUMNS)),
 }
@@ -417,16 +710,40 @@ def bench_figures(bench, folder):
     return BENCHES[bench](folder)
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Print the figures of one ilmref bench run.")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+def folder_options(parser, arguments, label):
+    """Options of a post script, whose run folder is --dir or $SIGNOFF_DIR."""
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default: $SIGNOFF_DIR)")
     options = parser.parse_args(arguments)
     if not options.dir:
-        print("measure: no run folder (set SIGNOFF_DIR or --dir)", file=sys.stderr)
-        return 2
+        print(f"{label}: no run folder (set SIGNOFF_DIR or --dir)", file=sys.stderr)
+    return options
 
+
+COMMAND_FILES = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+
+
+def command_main(label, benches, arguments, run):
+    """Main of a command bench: the bench named first, the files that signoff gives."""
+    arguments = sys.argv[1:] if arguments is None else arguments
+    bench = arguments[0] if arguments else benches[0]
+    if bench not in benches:
+        print(f"{label}: no bench {bench!r}, only {', '.join(benches)}", file=sys.stderr)
+        return 2
+    missing = [name for name in COMMAND_FILES if name not in os.environ]
+    if missing:
+        print(f"{label}: {missing[0]} is not set", file=sys.stderr)
+        return 2
+    folder, header, netlist = (Path(os.environ[name]) for name in COMMAND_FILES)
+    return report(f"{label} {bench}", lambda: run(bench, folder, header, netlist))
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Print the figures of one ilmref bench run.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    options = folder_options(parser, arguments, "measure")
+    if not options.dir:
+        return 2
     return report(f"measure {options.bench}", lambda: bench_figures(options.bench, options.dir))
 
 

@@ -2,7 +2,6 @@
 # tempbench.py    temperature and line benches, resistor coefficient restored
 # ---------------------------------------------------------------------------
 
-import os
 import re
 import subprocess
 import sys
@@ -139,29 +138,22 @@ def line(header, parameters_path, parameters, netlist, folder):
 BENCHES = {"temp": drift, "line": line}
 
 
+def resistor_parameters(header):
+    """Path and text of the resistor parameters that the header includes."""
+    include = RES_INCLUDE.search(header)
+    if not include:
+        raise BenchError("the header includes no resistor parameters")
+    return include.group(1), Path(include.group(1)).read_text()
+
+
+def run(bench, folder, header_file, netlist):
+    header = header_file.read_text()
+    parameters_path, parameters = resistor_parameters(header)
+    return BENCHES[bench](header, parameters_path, parameters, netlist, folder)
+
+
 def main(arguments=None):
-    arguments = sys.argv[1:] if arguments is None else arguments
-    bench = arguments[0] if arguments else "temp"
-    if bench not in BENCHES:
-        print(f"tempbench: no bench {bench!r}, only {', '.join(BENCHES)}", file=sys.stderr)
-        return 2
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header_file = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        print(f"tempbench: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-
-    def figures():
-        header = header_file.read_text()
-        include = RES_INCLUDE.search(header)
-        if not include:
-            raise BenchError("the header includes no resistor parameters")
-        parameters = Path(include.group(1)).read_text()
-        return BENCHES[bench](header, include.group(1), parameters, netlist, folder)
-
-    return measure.report(f"tempbench {bench}", figures)
+    return measure.command_main("tempbench", list(BENCHES), arguments, run)
 
 
 if __name__ == "__main__":

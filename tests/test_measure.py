@@ -34,7 +34,7 @@ def running_columns(points, **overrides):
 # Data files
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["measure_short_row.txt", "measure_nan.txt", "measure_text.txt",
+@pytest.mark.parametrize("name", ["measure_short_row.txt", "measure_nan.txt", "measure_text.txt", "measure_complex.txt",
                                   "measure_no_vref.txt", "measure_empty.txt", "measure_absent.txt"])
 def test_garbled_or_missing_file_fails(name):
     with pytest.raises(measure.MeasureError):

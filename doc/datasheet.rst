@@ -1,0 +1,522 @@
+..
+   ---------------------------------------------------------------------------
+   datasheet.rst    ilmref, 170 mV op-amp-free reference in SKY130
+   ---------------------------------------------------------------------------
+
+================
+ilmref datasheet
+================
+
+1. Description
+==============
+
+ilmref is a 170 mV voltage reference for SKY130 that needs no operational
+amplifier. It runs from 1.1 to 1.95 V over 0 to 70 C on 0.99 uA (tt,
+1.2 V, 27 C) and is drawn as one hard cell of 309.8 x 158.4 um. It is a
+sub-threshold fractional band-gap derived from the reference design "A
+low-voltage band-gap reference circuit with second-order analyses"
+(Sections 2 and 3), with the vertical NPN pair of that design replaced by
+substrate PNPs (pnp_05v5) whose collectors sit on vss. A fraction of the
+emitter-base voltage of Q2, set by R1/R2, is added to a PTAT voltage that
+a weak-inversion current generator (Vittoz type, resistor Rs) drives
+through R1 and R3. No block has a cascode or an amplifier.
+
+Every figure below comes from ngspice 45 with the sky130A models or from
+the Python model of the circuit (``ilmref/model.py``), and is marked
+model, schematic or extracted beside the run that made it. "The sign-off
+run" is ``signoff run signoff/ilmref.toml`` of the committed sources, in
+which every row runs on the netlist that Magic extracts from the drawn
+cell. No silicon has been measured.
+
+1.1 Block diagram
+-----------------
+
+The four blocks and the nets between them are shown below.
+
+::
+
+    vdd ──┬──────────────────┬───────────────────────┬──────────────────────┐
+          │ ilmref_startup   │ ilmref_bias           │ ilmref_mirror        │
+          │  M6 charger      │  M3, M4 pfet 1.25:1   │  M5a ──► ia (2.18 I) │
+          │  C1 1 pF MIM     │  M1, M2 nfet, 1:20    │  M5b ──► vref (I)    │
+          │  M7 pull-up ─────┼─► ngate      pgate ───┼─► gates of M5a, M5b  │
+          │                  │  Rs                   │                      │
+    vss ──┴──────────────────┴───────────────────────┴──────────────────────┘
+
+    ia (I_a) ──┬── emitter Q1 (8 units), base ──────────── vref ◄── I_b (M5b)
+               ├── emitter Q2 (1 unit), base ──┐            │
+               │                               │            R3
+               └── R2 (27 units) ──────────────┴──── nb ────┘
+                                                     │
+                                                     R1 (4 units) ── vss
+
+The blocks hold the devices below (``cells/*.spice``).
+
+==============  ==========================================================  =========================================
+Block           Devices                                                     Function
+==============  ==========================================================  =========================================
+ilmref_startup  M6 pfet_01v8 35/10, C1 cap_mim_m3_1 22 x 22 um,              pulls ngate up while C1 is empty
+                M7 pfet_01v8_lvt 1/8
+ilmref_bias     M1 nfet_g5v0d10v5 two stacks of two 8/8, M2 160/8 (20),      PTAT current I, 184 nA at tt and 27 C
+                M4 pfet_01v8 1000/4, M3 1250/4, Rs 7 units 1.41 x 66.4 um
+ilmref_mirror   M5a two pfet_01v8 1090/4, M5b 1000/4                         I_a = 2.18 I into ia, I_b = I into vref
+ilmref_core     Q1 8 and Q2 1 pnp_05v5_W3p40L3p40, R2 27 and R1 4 units     adds (R1/R2)·VEB2 to the PTAT drop
+                1.41 x 64.7 um, R3 1.41 x 28.1 um
+==============  ==========================================================  =========================================
+
+1.2 Pins
+--------
+
+The cell has three pins, each a met3 shape on the cell edge drawn by
+``layout/ilmref.py``.
+
+====  =========  ======  ========================================================
+Pin   Direction  Edge    Description
+====  =========  ======  ========================================================
+vdd   supply     bottom  1.1 to 1.95 V
+vss   ground     bottom  ground, collectors of Q1 and Q2, PNP guard ring
+vref  output     top     170 mV, high impedance, for gate loads only (Section 7)
+====  =========  ======  ========================================================
+
+2. Electrical characteristics
+=============================
+
+The rows are judged at the three corners of the specification and at the
+two beta crossings that the project adds.
+
+=======  =======  ======  ===========  ==================
+Corner   Process  Supply  Temperature  Resistors, MIM caps
+=======  =======  ======  ===========  ==================
+tt       tt       1.2 V   27 C         typical
+ss_cold  ss       1.1 V   0 C          high
+ff_hot   ff       1.95 V  70 C         low
+sf       sf       1.2 V   27 C         typical
+fs       fs       1.2 V   27 C         typical
+=======  =======  ======  ===========  ==================
+
+Every bench feeds vdd through 10 ohm and loads vref with a 2 pF
+cap_mim_m3_1. The temperature bench sweeps 0 to 70 C in 5 C steps at 1.1
+and 1.95 V, and the line bench sweeps 1.1 to 1.95 V, both with the
+temperature coefficient of xhigh_po restored (ngspice drops it). The other
+benches keep the 25 C sheet value (Section 10).
+
+The table below gives every row with its worst figure over all corners,
+from the sign-off run. The margin is the distance from the worst figure to
+the nearer limit, negative where the row is missed. The spread figures are
+the lowest mean minus 3 sigma and the highest mean plus 3 sigma of 30
+mismatch samples at 27 C and 1.2 V.
+
+===============  ===================  =====================  =============================  ==========  ===========  ===================
+Row              Limit                Worst figure           Where                          Margin      Source       State
+===============  ===================  =====================  =============================  ==========  ===========  ===================
+vref_typical     169.15 to 170.85 mV  170.07 mV              tt                             0.78 mV     extracted    met
+vref_corners     155 to 185 mV        168.42 to 174.32 mV    sf                             10.68 mV    extracted    met
+supply_current   at most 4 uA         0.99 uA                tt, 1.2 V, 27 C                3.01 uA     extracted    met
+drift            at most 1.5 mV       1.25 mV                ff_hot, 1.1 V                  0.25 mV     extracted    met except at sf
+drift at sf      at most 1.5 mV       2.85 mV                sf, 1.1 V                      -1.35 mV    extracted    missed, pending
+line             at most 3 mV/V       2.92 mV/V              sf                             0.08 mV/V   extracted    met
+startup          at most 1 %          0.13 %                 ss_cold, 1.95 V, 1 ms ramp     0.87 %      extracted    met
+spread           162.31 to 177.61 mV  167.40 to 173.04 mV    ff_hot                         4.57 mV     extracted    met
+spread_crossing  162.31 to 177.61 mV  166.83 to 176.04 mV    sf                             1.57 mV     extracted    met
+noise            at most 100 uV       57.5 uV                tt                             42.5 uV     extracted    met
+model            at most 0.5 mV       0.036 mV               tt, 70 C                       0.46 mV     model and    met
+                                                                                                        extracted
+model_vref       169.15 to 170.85 mV  170.09 mV              tt, 27 C                       0.76 mV     model        met
+dip_restart      at most 1 %          0.007 %                ss_cold, dip to 0.1 V          0.99 %      extracted    met
+drift_stretch    at most 0.8 mV       0.72 mV                tt, 1.1 V                      0.08 mV     extracted    met (stretch)
+line_stretch     at most 1 mV/V       2.92 mV/V              sf                             -1.92 mV/V  extracted    missed (stretch)
+===============  ===================  =====================  =============================  ==========  ===========  ===================
+
+The rows spread_crossing, model_vref and dip_restart, and the corners sf
+and fs, are the project's own. The model row compares the model, solved
+from block parameters, with the extracted Vref at 16 temperatures from 0
+to 70 C (Section 4). A stretch row gates nothing.
+
+The figures at each corner follow, from the same run (extracted).
+
+=======================  =========  =========  =========  =========  =========
+Figure                   tt         ss_cold    ff_hot     sf         fs
+=======================  =========  =========  =========  =========  =========
+Vref (mV)                170.07     168.42     171.91     174.32     168.44
+supply current (uA)      0.99       0.78       1.35       0.99       0.99
+drift at 1.1 V (mV)      0.72       0.72       1.25       2.85       0.74
+drift at 1.95 V (mV)     0.50       0.93       0.90       2.05       0.89
+line (mV/V)              2.40       2.68       2.25       2.92       2.19
+start-up, worst (%)      0.11       0.13       0.12       0.12       0.11
+=======================  =========  =========  =========  =========  =========
+
+The drawn cell is judged by ``signoff run signoff/ilmref_drawn.toml``.
+
+=============================  ==================================
+Figure                         Value
+=============================  ==================================
+size                           309.8 x 158.4 um
+area                           49073 um² (0.049 mm²)
+pfet array (M3, M4, M5a, M5b)  199.7 x 158.4 um
+extracted wiring capacitance   8.29 pF
+DRC (KLayout and Magic)        no error
+LVS                            61 devices and 3 ports matched
+=============================  ==================================
+
+The pfet array takes most of the area, because its gate area alone is
+0.023 mm² at 5 x 4 um fingers. Antenna and density rules were not
+checked.
+
+3. Typical curves
+=================
+
+The curves below are drawn by ``scripts/datasheet_plots.py`` (``make
+plots``) from the run folders of the sign-off run and of the psrr bench.
+
+.. figure:: vref_temperature.png
+
+   Vref against temperature at every corner, at 1.1 and 1.95 V (sign-off
+   run, temperature bench, extracted).
+
+At tt and 1.1 V, Vref spans 0.72 mV and bows 0.55 mV above the straight
+line through its end points, with its peak near 30 C.
+
+.. figure:: vref_supply.png
+
+   Vref against supply at every corner (sign-off run, line bench,
+   extracted).
+
+.. figure:: noise_spectrum.png
+
+   Output noise density at tt with its five largest shares, and the part
+   that ngspice reports alone (``signoff sim signoff/ilmref.toml noise
+   --corner tt``, extracted).
+
+.. figure:: startup.png
+
+   Power-up at tt for the 10 us and 1 ms ramps to 1.1 V (sign-off run,
+   start-up bench, extracted).
+
+With the 10 us ramp Vref overshoots to about 210 mV and settles within
+0.6 ms, inside the 1 ms that the specification allows.
+
+.. figure:: psrr.png
+
+   Supply rejection and output impedance at tt with the 2 pF load
+   (``make psrr``, extracted).
+
+.. figure:: ilmref_layout.png
+
+   The drawn cell (``make picture``). The pfet array fills the left, the
+   PNP array and the resistor row sit at the top right, and the
+   generator, start-up and C1 at the bottom right.
+
+4. Substrate PNP against the NPN original
+=========================================
+
+4.1 Core equations
+------------------
+
+Q1 and Q2 share the emitter node ia. Q2 has R2 across its emitter and
+base, and R1 runs from its base node nb to vss. The base current of Q1 and
+the injected current I_b return to nb through R3, and S is the total
+emitter current of Q1 and Q2.
+
+::
+
+    Vref - V(nb) = VEB2 - VEB1 = dV                                  (1)
+    dV           = R3·(I_b + I_B1)                                   (2)
+    dV           = VT·ln(8·I_C2/I_C1)                                (3)
+    Vref         = (R1/R2)·VEB2 + dV + R1·(I_b + I_B1 + I_B2)        (4)
+    S            = I_a - VEB2/R2 = I_C1·(1 + 1/beta1) + I_C2·(1 + 1/beta2)   (5)
+
+In the reference design (Section 2) Q1 and Q2 are stacked, carry the same
+current, and the pair sets dV = VT·ln N, the main PTAT term, while the
+generator current reaches Vref only through the base current of Q2. A
+substrate PNP has its collector in the substrate, so the pair cannot be
+stacked. Here both emitters hang from ia and M5b holds dV near R3·I_b, so
+the pair only sets the split of S between Q1 and Q2. The PTAT part of Vref
+is the generator's drop across Rs, gained by (R1 + R3)/Rs.
+
+The model (``ilmref/model.py``) solves (1), (2), (4) and (5) at each
+temperature. The VEB and base current of a unit come from a table of one
+pnp_05v5 unit swept in VEB, so (3) holds through the table and the two
+betas follow the current density of each transistor. I comes from the
+generator and mirror blocks with their outputs held, I_a/I and I_b/I from
+the same run (I_a/I against V(ia)), and R1, R2, R3 and Rs from two
+reference resistors and the units of each chain. Every parameter is taken
+at each of 16 temperatures with the resistor coefficient restored (the
+``model`` and ``model_blocks`` benches).
+
+4.2 Shares of Vref
+------------------
+
+The terms of equation (4) at tt, 27 C and 1.2 V are given below (model,
+``make records``), beside the terms of the reference design.
+
+================  ===============================  ================  ========
+Share             NPN original                     ilmref            Value
+================  ===============================  ================  ========
+CTAT fraction     beta/(beta + 1)·(R1/R2)·VBE2     (R1/R2)·VEB2      86.38 mV
+generator PTAT    base current of Q2 only          R1·I_b            70.23 mV
+dV of the pair    VT·ln N (53.8 mV at N = 8)       R3·(I_b + I_B1)   8.13 mV
+base term         inside the terms above           R1·(I_B1 + I_B2)  5.35 mV
+Vref                                                                 170.08 mV
+================  ===============================  ================  ========
+
+4.3 PTAT current
+----------------
+
+The generator current and the PTAT share at tt are given below (model,
+block parameters with the Rs coefficient restored).
+
+==================================  =========  =========  =========
+Quantity                            0 C        27 C       70 C
+==================================  =========  =========  =========
+generator current I                 157.1 nA   184.0 nA   233.3 nA
+Rs                                  730.4 k    683.5 k    614.4 k
+generator PTAT share R1·I_b         64.04 mV   70.23 mV   80.06 mV
+I_a / I                             2.169      2.172      2.177
+S / I_a                             0.324      0.432      0.573
+==================================  =========  =========  =========
+
+The drop across Rs is 1.51·VT·ln 25 at 27 C (generator bench,
+schematic), not VT·ln K, because M1 sits near moderate inversion and the
+slope factor and body effect of M2 do not cancel. I rises faster than
+absolute temperature because Rs falls with the card's coefficient, and
+R1·I_b does not, because R1 falls with Rs.
+
+4.4 The pair's share
+--------------------
+
+In the reference design dVref/d(ln N) is VT, 25.9 mV at 27 C. Here N only
+moves the split of S and, through the two betas, the base term. The model
+gives dVref/d(ln N) = -2.3 mV at tt (Appendix A), so doubling N lowers
+Vref by 1.6 mV, against the 78.4 mV of the PTAT part (R1·I_b + dV). For
+that reason the planted circuit fault is a slip of M5b and not a Q1 drawn
+with seven units.
+
+4.5 Curvature term
+------------------
+
+The bow of each term over 0 to 70 C at tt is given below, as its largest
+departure from the straight line through its values at 0 and 70 C (model,
+Appendix A). A positive bow sits above the line in the middle.
+
+==============================  ========
+Term                            Bow
+==============================  ========
+CTAT fraction (R1/R2)·VEB2      +0.227 mV
+generator PTAT R1·I_b           +0.006 mV
+dV                              +0.023 mV
+base term R1·(I_B1 + I_B2)      +0.238 mV
+Vref                            +0.512 mV
+==============================  ========
+
+The transistor runs give a bow of 0.55 mV at 1.1 V and 0.46 mV at 1.95 V
+(sign-off run, temperature bench, extracted). In the reference design Q2
+runs close to saturation, so the reverse-gain term bends 1/beta2 upward
+above about 40 C and cancels the downward bow of VBE (Section 3). Here the
+base-collector junctions are reverse biased by Vref and V(nb), that term
+is absent, and the base term bows the same way as VEB. The curvature is
+not compensated, and it doubles.
+
+5. The 1/beta term at low beta
+==============================
+
+The 1/beta correction of the reference design does not survive in this
+core. The base term is still there, but it acts on the slope of Vref and
+scales with 1/beta. Its main part is B = P - Q with P = R1·I_a/(beta + 1)
+and Q = (R1/R2)·VEB2/(beta + 1). At tt P falls from 13.88 to 10.65 mV over
+0 to 70 C, because beta grows faster than R1·I_a, and Q falls from 9.38 to
+4.55 mV with VEB2 and beta together, so B rises by 1.60 mV (model). The
+slope of Vref at tt is set to absorb that rise. At a corner of lower beta P
+and Q both grow by beta_tt/beta_corner, and the part of the rise that the
+slope at tt does not absorb is left as a tilt.
+
+The terms at 27 C and the drift at each corner are given below (model,
+Appendix A, and sign-off run, extracted).
+
+=======  =====  =====  ========  ========  =======  ===========  ===================  =========
+Corner   beta1  beta2  P         Q         B        model drift  drift, 1.1 / 1.95 V  mean Vref
+=======  =====  =====  ========  ========  =======  ===========  ===================  =========
+tt       11.23  11.61  12.38 mV  7.03 mV   5.35 mV  0.55 mV      0.72 / 0.50 mV       170.07 mV
+ss_cold  12.60  13.15  11.05 mV  6.31 mV   4.73 mV  0.77 mV      0.72 / 0.93 mV       169.02 mV
+ff_hot   10.05  10.30  13.98 mV  7.80 mV   6.18 mV  0.94 mV      1.25 / 0.90 mV       171.39 mV
+sf       5.88   5.98   21.83 mV  12.48 mV  9.35 mV  2.38 mV      2.85 / 2.05 mV       174.33 mV
+fs       16.69  17.52  8.63 mV   4.86 mV   3.77 mV  0.89 mV      0.74 / 0.89 mV       168.44 mV
+=======  =====  =====  ========  ========  =======  ===========  ===================  =========
+
+The model drift is taken at each corner's own supply. The mean Vref is the
+mean of the 30 spread samples at 27 C and 1.2 V. At sf beta is 0.52 times
+that at tt, B grows by 4.0 mV and Vref by 4.3 mV, and the tilt raises the
+drift to 2.85 mV against the limit of 1.5 mV. A sizing that keeps the base
+term small at tt cannot hold that tilt at sf. Only a sink of the whole
+base current S/(beta + 1) out of nb would cancel P and Q together, and no
+such circuit fits at 1.1 V (``doc/design_notes.rst``, 3.5).
+
+6. Supply floor
+===============
+
+The floor is set by the generator stack, in which the source-gate
+voltage of the diode M4 sits on the drain voltage of M2 and the drop
+across Rs. The stacks at ss, 0 C and 1.1 V are given below (``signoff sim
+signoff/ilmref.toml op --corner ss_cold``, extracted).
+
+==========  ========================  ========
+Stack       Element                   Voltage
+==========  ========================  ========
+generator   VSG of M4                 810.8 mV
+            VDS of M2                 175.4 mV
+            I·Rs                      113.8 mV
+            sum                       1100.0 mV
+core feed   VSD of M5a                305.9 mV
+            VEB1                      625.7 mV
+            Vref                      168.4 mV
+==========  ========================  ========
+
+The pfets on pgate run at 0.58 nA per square there and still need
+810.8 mV of gate, against 750.2 mV at tt and 1.2 V. The thick-oxide M2
+runs 7.7 % short of its full current at a VDS of 0.1 V and 2.8 % at
+0.2 V (L = 8 um, 0 C), and the generator current follows that shortfall
+divided by ln K. M2 keeps 175.4 mV, about seven VT at 0 C. The M5a branch
+keeps 305.9 mV, so the generator stack is the one that sets the floor. At
+sf, 0 C and 1.1 V with low resistors M2 keeps only 133 mV, and the line
+misses there (Section 10).
+
+No block has a cascode, and none would fit. A cascode on M3 and M4 or on
+M2 would put one more saturation voltage into the generator stack, taken
+out of the 175 mV of M2, and one on M5a would take the same from its
+306 mV. Only M5b, whose drain sits at vref, has room, but its cascode
+would need a bias of its own and was not tried. The supply sensitivity is
+held down instead by the thick-oxide M1 and M2 (Early voltage of 71 V
+against 9.4 V for nfet_01v8 at a VDS of 0.9 V), pfets at L = 4 um, and K
+acting as 25.
+
+7. Output resistance and supply rejection
+=========================================
+
+vref is a high-impedance node. It is fed by the drain of M5b, returns to
+nb through R3 and carries the bases of Q1, so it is meant for the gates
+of a bias network. The figures below come from the psrr bench
+(``signoff sim signoff/ilmref.toml psrr --corner tt,ss_cold,ff_hot,sf,fs``,
+extracted, 2 pF load).
+
+=======  ============  ============  ============  ===========  ==========
+Corner   PSRR 10 Hz    PSRR 1 kHz    PSRR 100 kHz  Zout 10 Hz   Zout pole
+=======  ============  ============  ============  ===========  ==========
+tt       -48.6 dB      -36.1 dB      -14.3 dB      428 kOhm     105 kHz
+ss_cold  -39.4 dB      -32.7 dB      -13.7 dB      492 kOhm     83 kHz
+ff_hot   -56.2 dB      -38.2 dB      -14.8 dB      364 kOhm     138 kHz
+sf       -46.4 dB      -35.1 dB      -13.5 dB      427 kOhm     100 kHz
+fs       -49.7 dB      -36.6 dB      -14.5 dB      428 kOhm     107 kHz
+=======  ============  ============  ============  ===========  ==========
+
+The rejection at 10 Hz agrees within 0.1 dB with the slope of the line
+sweep at the corner's supply, except at ss_cold (1.5 dB), where 1.1 V is
+the end of that sweep. The bench keeps the 25 C sheet value of xhigh_po at
+ss_cold and ff_hot. The rejection begins to fall near 200 Hz.
+
+A buffer placed on vref later must draw no DC current from it, since
+1 nA moves Vref by 0.43 mV through the output resistance. Its input
+capacitance adds to the 2 pF that start-up, noise and rejection were run
+with, and lowers the output pole. It must supply its own rejection above
+a few kHz, and its offset and noise add to the 3-sigma spread of about
+1.7 mV and the 57.5 uV of output noise.
+
+8. Sensitivity and spread
+=========================
+
+Vref moves with each current of the generator and mirror, because its
+PTAT part is a product of current and resistance. The sensitivities at
+tt, in mV per unit relative error of each current, are given below
+(model, Appendix A). M3 reaches I through ln K, and a strong M4 lowers M3,
+M5a and M5b against itself.
+
+================================  =============
+Current                           Sensitivity
+================================  =============
+I_b (M5b)                         +78.6 mV
+I_a (M5a)                         +20.1 mV
+M3 against M4 (through ln K)      +30.7 mV
+M4                                -129.4 mV
+I, with every copy                +98.7 mV
+offset of M1 or M2 (mV per mV)    +0.79
+================================  =============
+
+A 1 % error of the M4 current therefore moves Vref by 1.3 mV. The spread
+measured on the extracted netlist is given below (spread and
+spread_crossing rows of the sign-off run, 30 samples at 27 C and 1.2 V).
+
+=======  ==============  ==============  =========  =======  ========
+Corner   Mean - 3 sigma  Mean + 3 sigma  Mean       3 sigma  Margin
+=======  ==============  ==============  =========  =======  ========
+tt       168.44 mV       171.71 mV       170.07 mV  1.64 mV  5.90 mV
+ss_cold  167.40 mV       170.65 mV       169.02 mV  1.62 mV  5.09 mV
+ff_hot   169.74 mV       173.04 mV       171.39 mV  1.65 mV  4.57 mV
+sf       172.61 mV       176.04 mV       174.33 mV  1.71 mV  1.57 mV
+fs       166.83 mV       170.05 mV       168.44 mV  1.61 mV  4.52 mV
+=======  ==============  ==============  =========  =======  ========
+
+The mismatch term is nearly the same at every corner. The margin at sf is
+small because the mean there sits 4.3 mV above tt (Section 5).
+
+9. Against the reference design
+===============================
+
+The published results of "A low-voltage band-gap reference circuit with
+second-order analyses" (Section 4 and Table II, measured on silicon) are
+set beside ilmref below. Each ilmref figure comes from the sign-off run
+(extracted) at the reference design's conditions where the range of
+ilmref allows.
+
+=============  ==================================================  ===================================================
+Figure         Reference design                                    ilmref
+=============  ==================================================  ===================================================
+process, pair  0.18 um triple-well CMOS, vertical NPN, N = 8       SKY130, substrate pnp_05v5, N = 8
+Vref at 25 C   169.4 mV                                            169.59 mV at 1.1 V, tt
+drift          0.76 % over -20 to 100 C at 1 V                     0.72 mV (0.42 %) over 0 to 70 C at 1.1 V, tt
+line           1.1 mV/V over 0.95 to 2.5 V                         2.40 mV/V over 1.1 to 1.95 V, tt
+power          2.4 uW at 1 V                                       1.08 uW at 1.1 V and 25 C, tt
+supply range   0.95 to 2.5 V                                       1.1 to 1.95 V
+area           0.029 mm² with a unity-gain buffer                  0.049 mm² without a buffer (drawn cell)
+=============  ==================================================  ===================================================
+
+The range of ilmref does not reach 1 V, -20 C or 100 C, so those
+conditions were not simulated, and the reference design's area includes
+its buffer.
+
+10. Known limits
+================
+
+The rows below are missed and stand in ``signoff/pending``, or are
+stretch rows.
+
+===================================  ===================================  ======  ===========================
+Item                                 Best figure                          Limit   State
+===================================  ===================================  ======  ===========================
+drift at sf                          2.85 mV at 1.1 V, 2.05 mV at 1.95 V  1.5 mV  missed, pending (Section 5)
+line at sf, 0 C, 1.1 V, low R and C  3.65 mV/V (extracted, outside CI)    3 mV/V  missed, pending (Section 6)
+line_stretch                         2.92 mV/V at sf                      1 mV/V  missed, stretch row
+===================================  ===================================  ======  ===========================
+
+The op, start-up, noise, psrr, spread and dip benches keep xhigh_po at its
+25 C sheet value at the corner temperature. With the coefficient
+restored, Vref moved by +1.10 mV at ff_hot and -0.27 mV at ss_cold in one
+run (``doc/design_notes.rst``, 1.1, schematic). Temperatures outside 0 to
+70 C and supplies outside 1.1 to 1.95 V were not simulated.
+
+The model leaves out the capacitance of the extracted wiring on vref, so
+its output pole is too high and its noise 2.4 uV above that of the noise
+bench at tt (59.9 against 57.5 uV). It takes the mirror and generator
+from their schematics, whose nf devices simulate Vref about 1 mV lower at
+sf than the fingers drawn apart, while at tt the two agree within
+0.02 mV. The model row is judged at tt alone.
+
+A supply dip of 200 us to 0.1, 0.3, 0.5 or 0.7 V restarted within
+0.007 % at every corner (dip_restart, extracted). Shorter or longer dips
+and levels between 0.7 and 1.1 V were not run on the extracted netlist.
+
+Appendix A. Model records
+=========================
+
+The tables below are written by ``scripts/model_records.py`` (``make
+records``) from the ``model_blocks`` bench at every corner. They are model
+figures from block parameters, at each corner's own supply.
+
+.. include:: model_records.rst

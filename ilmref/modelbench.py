@@ -1,0 +1,528 @@
+# ---------------------------------------------------------------------------
+# modelbench.py    model parameters from block benches, model against top
+# ---------------------------------------------------------------------------
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ilmref import measure, model, tempbench
+
+# 27 C is added to the temperature bench's grid, so the model's own Vref at
+# 27 C is printed and compared as well.
+TEMPERATURES = sorted(set(tempbench.TEMPERATURES) | {27})
+REPORT_CELSIUS = 27
+
+# ---------------------------------------------------------------------------
+# Block conditions
+# ---------------------------------------------------------------------------
+
+HOLD_IA   = 0.65                    # V(ia) while the generator starts (V)
+HOLD_VREF = 0.170                   # drain of M5b (V)
+IA_SWEEP  = (0.40, 0.90, 0.01)      # M5a drain grid (V)
+PNP_BASE  = 0.165                   # between Vref and V(nb) (V)
+VEB_SWEEP = (0.25, 0.85, 0.002)     # PNP unit grid (V)
+GENERATOR_WINDOW = (30e-9, 1.5e-6)  # running generator current (A)
+
+CORE_CELL = "ilmref_core"
+BIAS_CELL = "ilmref_bias"
+PNP_MODEL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+
+BLOCK_DECK = """* ilmref model blocks at {celsius} C
+.include {header}
+.include {netlist}
+
+* generator and mirror, outputs held
+.param supply_dc=0 seed_pgate=0 seed_ngate=0 seed_nkick=0 seed_nsrc=0
+vsup     vdd     0 dc {{supply_dc}} ac 1 pwl(0 0 10u {{vdd}})
+xstartup vdd     0 pgate ngate nkick ilmref_startup
+xbias    vdd     0 pgate ngate nsrc  ilmref_bias
+xmirror  vdd     pgate ia vref       ilmref_mirror
+vhold_a  ia      sense_a dc {hold_ia}
+vhold_b  vref    sense_b dc {hold_vref} ac 0
+.nodeset v(pgate)={{seed_pgate}} v(ngate)={{seed_ngate}} v(nkick)={{seed_nkick}} v(nsrc)={{seed_nsrc}}
+
+* output currents as noiseless voltages
+vsense_a sense_a 0 dc 0
+vsense_b sense_b 0 dc 0
+bout_a   out_a   0 v=i(vsense_a)
+bout_b   out_b   0 v=i(vsense_b)
+iinj_rs  nsrc    0 dc 0 ac 0
+
+* reference resistors
+vref_short nref_short 0 dc 0.1
+vref_long  nref_long  0 dc 0.1
+xref_short nref_short 0 0 sky130_fd_pr__res_xhigh_po_1p41 l={short}
+xref_long  nref_long  0 0 sky130_fd_pr__res_xhigh_po_1p41 l={long}
+
+.control
+set wr_singlescale
+set wr_vecnames
+set filetype=ascii
+
+* power-up, then seeds
+* The zero-current state solves the DC analysis as well, so the operating
+* point starts from the last sample of a ramped supply.
+tran 5u 3m
+let last = length(time) - 1
+let seed = v(pgate)[last]
+alterparam seed_pgate = $&seed
+let seed = v(ngate)[last]
+alterparam seed_ngate = $&seed
+let seed = v(nkick)[last]
+alterparam seed_nkick = $&seed
+let seed = v(nsrc)[last]
+alterparam seed_nsrc = $&seed
+let seed = v(vdd)[last]
+alterparam supply_dc = $&seed
+reset
+
+op
+let supply    = v(vdd)
+let gate      = v(pgate)
+let drop      = v(nsrc)
+let current_a = i(vhold_a)
+let current_b = i(vhold_b)
+let rshort    = 0.1 / -i(vref_short)
+let rlong     = 0.1 / -i(vref_long)
+wrdata {blocks} supply gate drop current_a current_b rshort rlong
+{analyses}
+.endc
+.end
+"""
+
+MIRROR_SWEEP = """
+dc vhold_a {start} {stop} {step}
+let drop      = v(nsrc)
+let current_a = i(vhold_a)
+let current_b = i(vhold_b)
+wrdata {mirror} drop current_a current_b
+"""
+
+# Each device's share of the output currents comes from the noise summary.
+# Rs is an xhigh_po body, which ngspice leaves noiseless, so its transfer
+# to I_b is taken from an AC injection instead.
+MIRROR_NOISE = """
+noise v(out_b) vsup dec {points} {fstart} {fstop} 1
+setplot previous
+write noise_b.raw
+noise v(out_a) vsup dec {points} {fstart} {fstop} 1
+setplot previous
+write noise_a.raw
+
+alter vsup acmag = 0
+alter iinj_rs acmag = 1
+ac dec {points} {fstart} {fstop}
+let transfer = mag(v(out_b))
+wrdata {transfer} transfer
+
+* drain capacitance of M5b on vref
+alter iinj_rs acmag = 0
+alter vhold_b acmag = 1
+ac dec {points} {fstart} {fstop}
+let capacitance = abs(imag(i(vhold_b))) / (2 * pi * real(frequency))
+wrdata capacitance_m5b capacitance
+"""
+
+PNP_DECK = """* ilmref model PNP unit at {celsius} C
+.include {header}
+
+vbase nbase 0 dc {base}
+vemit nemit 0 dc {base}
+xq    0 nbase nemit {model}
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vemit {start} {stop} {step}
+let veb     = v(nemit) - v(nbase)
+let emitter = -i(vemit)
+let base    = i(vbase)
+wrdata {data} veb emitter base
+.endc
+.end
+"""
+
+PNP_NOISE_DECK = """* ilmref model PNP noise at {celsius} C
+.include {header}
+
+* a Q1 unit and Q2 at their own VEB, base and collector currents sensed
+vemit1 emit1 0 dc {emit1} ac 1
+vbase1 base1 0 dc {base} ac 0
+vcoll1 coll1 0 dc 0
+xq1    coll1 base1 emit1 {model}
+vemit2 emit2 0 dc {emit2}
+vbase2 base2 0 dc {base}
+vcoll2 coll2 0 dc 0
+xq2    coll2 base2 emit2 {model}
+bbase1 out_base1 0 v=i(vbase1)
+bcoll1 out_coll1 0 v=i(vcoll1)
+bbase2 out_base2 0 v=i(vbase2)
+bcoll2 out_coll2 0 v=i(vcoll2)
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+foreach probe base1 coll1 base2 coll2
+  noise v(out_$probe) vemit1 dec {points} {fstart} {fstop}
+  setplot previous
+  let density = onoise_spectrum
+  wrdata pnp_noise_$probe density
+end
+
+* base capacitance of a Q1 unit
+alter vemit1 acmag = 0
+alter vbase1 acmag = 1
+ac dec {points} {fstart} {fstop}
+let capacitance = abs(imag(i(vbase1))) / (2 * pi * real(frequency))
+wrdata capacitance_q1 capacitance
+.endc
+.end
+"""
+
+NOISE_POINTS = 20                   # per decade, as the noise bench
+PNP_PROBES = ("base1", "coll1", "base2", "coll2")
+
+# Device groups of the block schematics, by instance name
+DEVICE_GROUPS = (("xm5a", "m5a"), ("xm5b", "m5b"), ("xm1", "m1"), ("xm2", "m2"), ("xm3", "m3"),
+                 ("xm4", "m4"), ("xm6", "startup"), ("xm7", "startup"), ("xrs_", "rs"), ("xref_", "bench"))
+SUMMARY_TOLERANCE = 0.02
+CAPACITANCE_FREQUENCY = 1e3
+
+BLOCK_COLUMNS  = ("supply", "gate", "drop", "current_a", "current_b", "rshort", "rlong")
+MIRROR_COLUMNS = ("drop", "current_a", "current_b")
+PNP_COLUMNS    = ("veb", "emitter", "base")
+
+
+class BenchError(measure.MeasureError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Netlist of the blocks
+# ---------------------------------------------------------------------------
+
+def subcircuit_text(netlist, name):
+    """Lines of one subcircuit, continuation lines joined."""
+    found, inside, lines = False, False, []
+    for line in netlist.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = fields[1] == name
+            found = found or inside
+        if inside:
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        if fields and fields[0].lower() == ".ends":
+            inside = False
+    if not found:
+        raise BenchError(f"the netlist has no subcircuit {name}")
+    return "\n".join(lines) + "\n"
+
+
+def core_units(core):
+    """Q1 and Q2 units of the core, by the net on their base."""
+    bases = []
+    for line in core.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "xXqQ" and any(field.lower() == PNP_MODEL.lower() for field in fields):
+            bases.append(fields[2])
+    q1, q2 = bases.count("vref"), bases.count("nb")
+    if q2 != 1 or q1 < 1 or q1 + q2 != len(bases):
+        raise BenchError(f"core holds {q1} units on vref and {q2} on nb of {len(bases)} PNPs, "
+                         "one unit on nb expected")
+    return q1
+
+
+def block_resistances(netlist, short, long):
+    text = subcircuit_text(netlist, CORE_CELL) + subcircuit_text(netlist, BIAS_CELL)
+    return measure.chain_resistances(text, short, long)
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+def run_ngspice(deck, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or re.search(r"^\s*Error", log.read_text(), re.MULTILINE):
+        raise BenchError(f"ngspice failed in {name}, see {log}")
+
+
+def simulate_blocks(header, parameters_path, parameters, netlist, folder, celsius):
+    header_path = folder / f"header_blocks_{celsius}c.spice"
+    header_path.write_text(tempbench.point_header(header, parameters_path, parameters, celsius, folder))
+    start, stop, step = IA_SWEEP
+    short, long = measure.REFERENCE_LENGTHS
+    blocks, mirror, pnp = (f"{kind}_{celsius}c.txt" for kind in ("blocks", "mirror", "pnp"))
+    sweep = MIRROR_SWEEP.format(start=start, stop=stop, step=step, mirror=mirror)
+    run_ngspice(BLOCK_DECK.format(celsius=celsius, header=header_path, netlist=netlist, hold_ia=HOLD_IA,
+                                  hold_vref=HOLD_VREF, short=short, long=long, blocks=blocks, analyses=sweep),
+                folder, f"blocks_{celsius}c")
+    start, stop, step = VEB_SWEEP
+    run_ngspice(PNP_DECK.format(celsius=celsius, header=header_path, base=PNP_BASE, model=PNP_MODEL,
+                                start=PNP_BASE + start, stop=PNP_BASE + stop, step=step, data=pnp),
+                folder, f"pnp_{celsius}c")
+    return (measure.read_table(folder / blocks, BLOCK_COLUMNS),
+            measure.read_table(folder / mirror, MIRROR_COLUMNS),
+            measure.read_table(folder / pnp, PNP_COLUMNS))
+
+
+def point_parameters(celsius, blocks, mirror, pnp, netlist):
+    """Parameters of one temperature from the block tables, as plain numbers."""
+    first = {name: float(values[0]) for name, values in blocks.items()}
+    vsg = first["supply"] - first["gate"]
+    if not measure.VSG_WINDOW[0] <= vsg <= measure.VSG_WINDOW[1]:
+        raise measure.NotRunning(f"generator VSG {vsg * 1e3:.4g} mV at {celsius} C")
+
+    values = block_resistances(netlist, first["rshort"], first["rlong"])
+    generator = first["drop"] / values["rs"]
+    if not GENERATOR_WINDOW[0] <= generator <= GENERATOR_WINDOW[1]:
+        raise measure.NotRunning(f"generator current {generator * 1e9:.4g} nA at {celsius} C")
+
+    # I from the drop across Rs at each point of the M5a sweep
+    sweep = mirror["scale"]
+    if sweep.size < 2 or np.any(np.diff(sweep) <= 0):
+        raise BenchError(f"M5a sweep at {celsius} C does not rise")
+    ratio_a = mirror["current_a"] / (mirror["drop"] / values["rs"])
+
+    return {
+        "celsius":     float(celsius),
+        "r1":          values["r1"],
+        "r2":          values["r2"],
+        "r3":          values["r3"],
+        "rs":          values["rs"],
+        "generator":   generator,
+        "ratio_a_veb": sweep.tolist(),
+        "ratio_a":     ratio_a.tolist(),
+        "ratio_b":     first["current_b"] / generator,
+        "units":       core_units(subcircuit_text(netlist, CORE_CELL)),
+        "junction":    {"veb": pnp["veb"].tolist(), "emitter": pnp["emitter"].tolist(),
+                        "base": pnp["base"].tolist()},
+    }
+
+
+def top_vref(header, parameters_path, parameters, netlist, folder, celsius):
+    table = tempbench.run_deck(tempbench.POINT_DECK, header, parameters_path, parameters, netlist, celsius,
+                               folder, f"top_{celsius}c", measure.OP_COLUMNS + ("point",))
+    measure.check_running(table)
+    return float(table["vref"][0])
+
+
+def read_raw(path):
+    """Vectors of an ASCII ngspice raw file with one real plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name}: missing")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise BenchError(f"{path.name}: not an ngspice raw file") from None
+    names = [line.split()[1] for line in lines[start:start + count]]
+    try:
+        numbers = [float(field) for line in lines[values_at:] for field in line.split()]
+    except ValueError:
+        raise BenchError(f"{path.name}: values are not real numbers") from None
+    if count < 2 or len(names) != count or len(numbers) != points * (count + 1):
+        raise BenchError(f"{path.name}: {len(numbers)} values for {points} points of {count} vectors")
+    table = np.array(numbers).reshape(points, count + 1)
+    if np.any(table[:, 0] != np.arange(points)) or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path.name}: garbled point index or value")
+    return {name: table[:, index + 1] for index, name in enumerate(names)}
+
+
+def device_groups(vectors, label):
+    """Noise density of each device group from a noise summary (per sqrt(Hz))."""
+    names = [name for name in vectors if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"]
+    if "onoise_spectrum" not in vectors or not names:
+        raise BenchError(f"{label}: no noise summary")
+    whole = [name for name in names
+             if not any(name != other and name.startswith((other + ".", other + "_")) for other in names)]
+
+    power = {}
+    for name in whole:
+        group = next((group for token in name.split(".")[1:] for prefix, group in DEVICE_GROUPS
+                      if token.startswith(prefix)), None)
+        if group is None:
+            raise BenchError(f"{label}: no device group for {name}")
+        power[group] = power.get(group, 0.0) + vectors[name] ** 2
+
+    total = vectors["onoise_spectrum"] ** 2
+    if np.any(np.abs(sum(power.values()) / total - 1) > SUMMARY_TOLERANCE):
+        raise BenchError(f"{label}: device shares do not add up to the total")
+    if np.any(power.pop("bench", 0.0) > SUMMARY_TOLERANCE * total):
+        raise BenchError(f"{label}: the reference resistors reach the output")
+    return {group: np.sqrt(value) for group, value in power.items()}
+
+
+def noise_sources(header_path, netlist, folder, point, solution):
+    celsius = int(point.celsius)
+    fstart, fstop = model.BAND
+    short, long = measure.REFERENCE_LENGTHS
+    analyses = MIRROR_NOISE.format(points=NOISE_POINTS, fstart=fstart, fstop=fstop, transfer="transfer_rs.txt")
+    run_ngspice(BLOCK_DECK.format(celsius=celsius, header=header_path, netlist=netlist, hold_ia=solution.v_ia,
+                                  hold_vref=solution.vref, short=short, long=long, blocks="noise_op.txt",
+                                  analyses=analyses),
+                folder, f"noise_{celsius}c")
+    run_ngspice(PNP_NOISE_DECK.format(celsius=celsius, header=header_path, model=PNP_MODEL, base=PNP_BASE,
+                                      emit1=PNP_BASE + solution.veb1, emit2=PNP_BASE + solution.veb2,
+                                      points=NOISE_POINTS, fstart=fstart, fstop=fstop),
+                folder, f"pnp_noise_{celsius}c")
+
+    current_b = read_raw(folder / "noise_b.raw")
+    current_a = read_raw(folder / "noise_a.raw")
+    frequency = current_b["frequency"]
+    if not np.allclose(current_a["frequency"], frequency):
+        raise BenchError("the two mirror noise runs differ in frequency")
+    groups_b = device_groups(current_b, "noise_b.raw")
+    groups_a = device_groups(current_a, "noise_a.raw")
+
+    # thermal noise of the Rs body through its measured transfer to I_b
+    transfer = measure.read_table(folder / "transfer_rs.txt", ("transfer",))
+    if not np.allclose(transfer["scale"], frequency):
+        raise BenchError("the Rs transfer is not on the noise frequency grid")
+    body = 4 * model.BOLTZMANN * (point.celsius + model.KELVIN) / point.rs
+    groups_b["rs"] = np.sqrt(groups_b.get("rs", 0.0) ** 2 + body * transfer["transfer"] ** 2)
+
+    pnp = {}
+    for probe in PNP_PROBES:
+        table = measure.read_table(folder / f"pnp_noise_{probe}", ("density",))
+        if not np.allclose(table["scale"], frequency):
+            raise BenchError(f"PNP noise of {probe} is not on the noise frequency grid")
+        pnp[probe] = table["density"]
+    # vref capacitance: the load, the Q1 bases and the M5b drain, taken at 1 kHz
+    capacitance = model.LOAD_CAPACITANCE
+    for name, count in (("capacitance_q1", point.units), ("capacitance_m5b", 1)):
+        table = measure.read_table(folder / name, ("capacitance",))
+        capacitance += count * float(np.interp(CAPACITANCE_FREQUENCY, table["scale"], table["capacitance"]))
+    return model.NoiseSources(frequency=frequency, current_b=groups_b, current_a=groups_a,
+                              base1=pnp["base1"], collector1=pnp["coll1"],
+                              base2=pnp["base2"], collector2=pnp["coll2"], capacitance=capacitance)
+
+
+def noise_figures(point, sources, folder):
+    shares, pole = model.noise_shares(point, sources)
+    power = {name: model.integrated(sources.frequency, density) for name, density in shares.items()}
+    with (folder / "model_noise.txt").open("w") as output:
+        output.write("frequency " + " ".join(shares) + "\n")
+        for index, frequency in enumerate(sources.frequency):
+            output.write(f"{frequency:.6g} " + " ".join(f"{math.sqrt(density[index]):.6g}"
+                                                       for density in shares.values()) + "\n")
+    figures = {"vn_uv": math.sqrt(sum(power.values())) * 1e6, "pole_khz": pole * 1e-3}
+    return figures | {f"{name}_uv": math.sqrt(value) * 1e6 for name, value in power.items()}
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def worst_error(celsius, modelled, simulated):
+    """Worst absolute difference of two Vref(T) curves on the same grid (V)."""
+    celsius, modelled, simulated = (np.asarray(values, dtype=float) for values in (celsius, modelled, simulated))
+    if not (celsius.shape == modelled.shape == simulated.shape) or celsius.size == 0:
+        raise BenchError("model and transistor curves are not on one temperature grid")
+    if celsius.size < measure.TEMP_POINTS:
+        raise BenchError(f"{celsius.size} temperature points, {measure.TEMP_POINTS} needed")
+    measure.require_span(celsius, measure.TEMP_RANGE, "temperature grid")
+    error = modelled - simulated
+    worst = int(np.argmax(np.abs(error)))
+    return float(error[worst]), float(celsius[worst])
+
+
+def model_figures(points, solutions):
+    at = {solution.celsius: solution for solution in solutions}
+    if REPORT_CELSIUS not in at:
+        raise BenchError(f"no model point at {REPORT_CELSIUS} C")
+    typical = at[REPORT_CELSIUS]
+    point = next(point for point in points if point.celsius == REPORT_CELSIUS)
+    terms = model.vref_terms(point, typical)
+    vrefs = np.array([solution.vref for solution in solutions])
+    return {
+        "vref_mv":        typical.vref * 1e3,
+        "drift_mv":       measure.peak_to_peak(vrefs) * 1e3,
+        "ctat_mv":        terms["ctat"] * 1e3,
+        "ptat_mv":        terms["ptat"] * 1e3,
+        "dv_mv":          terms["dv"] * 1e3,
+        "base_mv":        terms["base"] * 1e3,
+        "beta1":          typical.beta1,
+        "beta2":          typical.beta2,
+        "generator_na":   point.generator * 1e9,
+        "s_over_ia":      typical.s / typical.current_a,
+    }
+
+
+def run(bench, folder, header_file, netlist_file):
+    header = header_file.read_text()
+    parameters_path, parameters = tempbench.resistor_parameters(header)
+    netlist = netlist_file.read_text()
+
+    records = []
+    for celsius in TEMPERATURES:
+        tables = simulate_blocks(header, parameters_path, parameters, netlist_file, folder, celsius)
+        records.append(point_parameters(celsius, *tables, netlist))
+    parameter_file = folder / "model_parameters.json"
+    parameter_file.write_text(json.dumps({"corner": os.environ.get("SIGNOFF_CORNER", ""),
+                                          "points": records}, indent=1))
+
+    points = model.load_parameters(parameter_file)
+    solutions = [model.solve(point) for point in points]
+    figures = model_figures(points, solutions)
+
+    # noise at the corner temperature
+    celsius = measure.corner_temperature()
+    if celsius not in TEMPERATURES:
+        raise BenchError(f"corner temperature {celsius:g} C is not a model point")
+    index = TEMPERATURES.index(celsius)
+    header_path = folder / f"header_blocks_{TEMPERATURES[index]}c.spice"
+    sources = noise_sources(header_path, netlist_file, folder, points[index], solutions[index])
+    figures |= noise_figures(points[index], sources, folder)
+    if bench == "blocks":
+        return figures
+
+    simulated = [top_vref(header, parameters_path, parameters, netlist_file, folder, celsius)
+                 for celsius in TEMPERATURES]
+    error, where = worst_error([point.celsius for point in points],
+                               [solution.vref for solution in solutions], simulated)
+    with (folder / "model_vref.txt").open("w") as output:
+        output.write("celsius model transistor\n")
+        for point, solution, vref in zip(points, solutions, simulated):
+            output.write(f"{point.celsius:g} {solution.vref:.9g} {vref:.9g}\n")
+    return {"error_mv": abs(error) * 1e3,
+            "error_signed_mv": error * 1e3,
+            "error_celsius": where,
+            "top_vref_mv": simulated[TEMPERATURES.index(REPORT_CELSIUS)] * 1e3,
+            "top_drift_mv": measure.peak_to_peak(simulated) * 1e3} | figures
+
+
+BENCHES = ("model", "blocks")
+
+
+def main(arguments=None):
+    def figures(bench, folder, header_file, netlist_file):
+        try:
+            return run(bench, folder, header_file, netlist_file)
+        except model.ModelError as error:
+            raise BenchError(str(error)) from None
+
+    return measure.command_main("modelbench", BENCHES, arguments, figures)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

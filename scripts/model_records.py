@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model_records.py    model tables of ilmref at every corner
+# ---------------------------------------------------------------------------
+
+import argparse
+import math
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from ilmref import measure, model  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot", "sf", "fs")
+FINE_STEP = 1.0                     # C
+REPORT_CELSIUS = 27.0
+
+# K of the generator: M2/M1 = 20 and M3/M4 = 1.25 in cells/ilmref_bias.spice
+GENERATOR_K = 25.0
+
+# relative step of the sensitivities
+STEP = 1e-3
+
+NOISE_SHARES = ("q1", "q2", "m5b", "m5a", "m4", "m3", "m1", "m2", "startup", "rs", "r1", "r2", "r3")
+
+
+class RecordError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Model at fine steps
+# ---------------------------------------------------------------------------
+
+def point_at(points, celsius):
+    """Parameters between two model points, linear in temperature.
+
+    Junction currents are interpolated as logarithms on the common VEB grid,
+    which is exact for a saturation current that moves exponentially.
+    """
+    for point in points:
+        if point.celsius == celsius:
+            return point
+    upper = int(np.searchsorted([point.celsius for point in points], celsius))
+    if upper in (0, len(points)):
+        raise RecordError(f"{celsius:g} C lies outside the model points")
+    low, high = points[upper - 1], points[upper]
+    weight = (celsius - low.celsius) / (high.celsius - low.celsius)
+
+    def mix(first, second):
+        return (1 - weight) * np.asarray(first) + weight * np.asarray(second)
+
+    if not (np.array_equal(low.junction.veb, high.junction.veb) and np.array_equal(low.ratio_a_veb, high.ratio_a_veb)):
+        raise RecordError("model points have different grids")
+    junction = model.Junction(veb=low.junction.veb,
+                              emitter=np.exp(mix(np.log(low.junction.emitter), np.log(high.junction.emitter))),
+                              base=np.exp(mix(np.log(low.junction.base), np.log(high.junction.base))))
+    scalars = {name: float(mix(getattr(low, name), getattr(high, name)))
+               for name in ("r1", "r2", "r3", "rs", "generator", "ratio_b")}
+    return model.Point(celsius=celsius, ratio_a_veb=low.ratio_a_veb, ratio_a=mix(low.ratio_a, high.ratio_a),
+                       junction=junction, units=low.units, **scalars)
+
+
+def fine_curve(points):
+    grid = np.arange(points[0].celsius, points[-1].celsius + FINE_STEP / 2, FINE_STEP)
+    return grid, np.array([model.solve(point_at(points, celsius)).vref for celsius in grid])
+
+
+def bow(celsius, values):
+    """Largest departure from the straight line through both ends."""
+    line = values[0] + (values[-1] - values[0]) * (celsius - celsius[0]) / (celsius[-1] - celsius[0])
+    departure = values - line
+    return float(departure[np.argmax(np.abs(departure))])
+
+
+# ---------------------------------------------------------------------------
+# Sensitivities
+# ---------------------------------------------------------------------------
+
+def slope(point, change):
+    """dVref per unit relative change, by a central difference (V)."""
+    return (model.solve(change(point, STEP)).vref - model.solve(change(point, -STEP)).vref) / (2 * STEP)
+
+
+def sensitivities(point):
+    def scale_b(item, step):
+        return replace(item, ratio_b=item.ratio_b * (1 + step))
+
+    def scale_a(item, step):
+        return replace(item, ratio_a=item.ratio_a * (1 + step))
+
+    def scale_generator(item, step):
+        return replace(item, generator=item.generator * (1 + step))
+
+    def scale_units(item, step):
+        return replace(item, units=item.units * math.exp(step))
+
+    generator = slope(point, scale_generator)
+    m5b, m5a = slope(point, scale_b), slope(point, scale_a)
+    # M3 moves I through ln K; a strong M4 lowers M3, M5a and M5b against it
+    m3 = generator / math.log(GENERATOR_K)
+    return {
+        "M5b (I_b)":              m5b,
+        "M5a (I_a)":              m5a,
+        "M3 (through ln K)":      m3,
+        "M4":                     -(m5a + m5b + m3),
+        "generator I (I_a, I_b)": generator,
+        "ln N (Q1 units)":        slope(point, scale_units),
+    }, generator / (point.generator * point.rs)
+
+
+# ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
+
+def table(heading, rows):
+    """A simple reStructuredText table."""
+    cells = [heading] + rows
+    widths = [max(len(row[index]) for row in cells) for index in range(len(heading))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+
+    return "\n".join([rule, line(heading), rule, *map(line, rows), rule, ""])
+
+
+def corner_records(folder):
+    points = model.load_parameters(folder / "model_parameters.json")
+    at = {point.celsius: point for point in points}
+    if REPORT_CELSIUS not in at:
+        raise RecordError(f"{folder}: no point at {REPORT_CELSIUS:g} C")
+    point = at[REPORT_CELSIUS]
+    solution = model.solve(point)
+    celsius, vref = fine_curve(points)
+    terms = [model.vref_terms(item, model.solve(item)) for item in points]
+    coarse = np.array([item.celsius for item in points])
+    noise = measure.read_table(folder / "model_noise.txt", NOISE_SHARES)
+    shares = {name: model.integrated(noise["scale"], noise[name] ** 2) for name in NOISE_SHARES}
+    return {
+        "point": point, "solution": solution, "terms": model.vref_terms(point, solution),
+        "celsius": celsius, "vref": vref,
+        "bows": {name: bow(coarse, np.array([item[name] for item in terms])) for name in ("ctat", "ptat", "dv", "base")},
+        "sensitivities": sensitivities(point),
+        "noise": shares,
+    }
+
+
+def render(records):
+    corners = list(records)
+    millivolt = "{:.2f}".format
+    out = [".. Generated by scripts/model_records.py from the model_blocks runs",
+           "   (make records). Model figures from block parameters. Do not edit.", ""]
+
+    out += ["Vref of the model at each corner, at the corner's supply, from 0 to 70 C in 1 C steps.", ""]
+    rows = []
+    for corner in corners:
+        record = records[corner]
+        vref = record["vref"] * 1e3
+        peak = record["celsius"][np.argmax(vref)]
+        rows.append([corner, millivolt(vref[0]), millivolt(vref[27]), millivolt(vref[-1]),
+                     f"{np.ptp(vref):.3f}", f"{peak:.0f}"])
+    out += [table(["corner", "0 C (mV)", "27 C (mV)", "70 C (mV)", "drift (mV)", "peak at (C)"], rows)]
+
+    out += ["The terms of Vref at 27 C, with the base term split as P - Q.", ""]
+    rows = []
+    for corner in corners:
+        record = records[corner]
+        terms, solution, point = record["terms"], record["solution"], record["point"]
+        rows.append([corner] + [millivolt(terms[name] * 1e3) for name in ("ctat", "ptat", "dv", "base", "p", "q")]
+                    + [millivolt(solution.vref * 1e3), f"{solution.beta1:.2f}", f"{solution.beta2:.2f}",
+                       f"{point.generator * 1e9:.1f}", f"{solution.s / solution.current_a:.3f}"])
+    out += [table(["corner", "CTAT", "R1 I_b", "dV", "base", "P", "Q", "Vref", "beta1", "beta2", "I (nA)", "S/I_a"],
+                  rows)]
+
+    out += ["The bow of each term over 0 to 70 C (departure from its straight line at the worst point, mV).", ""]
+    rows = [[corner] + [f"{records[corner]['bows'][name] * 1e3:+.3f}" for name in ("ctat", "ptat", "dv", "base")]
+            + [f"{bow(records[corner]['celsius'], records[corner]['vref']) * 1e3:+.3f}"] for corner in corners]
+    out += [table(["corner", "CTAT", "R1 I_b", "dV", "base", "Vref"], rows)]
+
+    out += ["Sensitivity of Vref at 27 C, in mV per unit relative error of each current, and per unit change of"
+            " ln N.", ""]
+    names = list(records[corners[0]]["sensitivities"][0])
+    rows = [[name] + [f"{records[corner]['sensitivities'][0][name] * 1e3:+.1f}" for corner in corners]
+            for name in names]
+    rows.append(["M1 or M2 offset (mV/mV)"] + [f"{records[corner]['sensitivities'][1]:+.3f}" for corner in corners])
+    out += [table(["current"] + corners, rows)]
+
+    out += ["Output noise of the model from 10 Hz to 100 kHz, each share in uV rms.", ""]
+    rows = [[name] + [f"{math.sqrt(records[corner]['noise'][name]) * 1e6:.1f}" for corner in corners]
+            for name in NOISE_SHARES]
+    rows.append(["total"] + [f"{math.sqrt(sum(records[corner]['noise'].values())) * 1e6:.1f}" for corner in corners])
+    out += [table(["share"] + corners, rows)]
+    return "\n".join(out)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Write the model tables of every corner.")
+    parser.add_argument("runs", type=Path, help="folder of the model_blocks runs, one folder a corner")
+    parser.add_argument("output", type=Path)
+    options = parser.parse_args(arguments)
+    try:
+        records = {corner: corner_records(options.runs / corner) for corner in CORNERS}
+    except (model.ModelError, measure.MeasureError, RecordError) as error:
+        print(f"model_records: {error}", file=sys.stderr)
+        return 2
+    options.output.write_text(render(records))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

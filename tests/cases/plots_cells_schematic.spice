@@ -1,0 +1,4 @@
+* The cells of bench temp
+* ilmref
+.subckt ilmref vdd vss vref
+.ends

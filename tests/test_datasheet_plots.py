@@ -1,0 +1,151 @@
+# ---------------------------------------------------------------------------
+# test_datasheet_plots.py    datasheet plots from small bench runs
+# ---------------------------------------------------------------------------
+
+import importlib.util
+import shutil
+import struct
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+# scripts/ is not a package, so the script is loaded from its path
+_spec = importlib.util.spec_from_file_location("datasheet_plots", ROOT / "scripts" / "datasheet_plots.py")
+plots = importlib.util.module_from_spec(_spec)
+sys.modules["datasheet_plots"] = plots
+_spec.loader.exec_module(plots)
+
+PNG_LIMIT = 200_000   # bytes
+PNG_SIZE  = (500, 320)
+
+
+# ---------------------------------------------------------------------------
+# Run folders from the cases
+# ---------------------------------------------------------------------------
+
+def run(folder, files, cells="plots_cells.spice"):
+    folder.mkdir(parents=True)
+    for case, name in files.items():
+        shutil.copy(CASES / case, folder / name)
+    shutil.copy(CASES / cells, folder / "cells.spice")
+    return folder
+
+
+def temp_runs(folder):
+    header, *rows = (CASES / "plots_temp.txt").read_text().splitlines()
+    for corner in plots.CORNERS:
+        for supply in plots.SUPPLIES:
+            point = run(folder / f"{corner}_vdd_{supply}", {})
+            for row in rows:
+                celsius = round(float(row.split()[1]))
+                (point / f"temp_{celsius}c.txt").write_text(f"{header}\n{row}\n")
+    return folder
+
+
+@pytest.fixture
+def runs(tmp_path):
+    base = tmp_path / "runs"
+    folders = {"temp": temp_runs(base / "temp"), "line": base / "line", "startup": base / "startup"}
+    for corner in plots.CORNERS:
+        run(folders["line"] / corner, {"plots_line.txt": "line.txt"})
+    for ramp, _ in plots.RAMPS:
+        run(folders["startup"] / f"tt_ramp_{ramp}_vdd_1.1", {"plots_startup.txt": "startup.txt"})
+    folders["noise"] = run(base / "noise" / "tt", {"plots_spectrum.txt": "spectrum.txt",
+                                                   "plots_share_spectrum.txt": "share_spectrum.txt"})
+    folders["psrr"] = run(base / "psrr" / "tt", {"psrr_op.txt": "op.txt", "psrr_powerup.txt": "powerup.txt",
+                                                 "psrr_rejection.txt": "psrr.txt", "psrr_zout.txt": "zout.txt"})
+    return folders
+
+
+def arguments(runs, out, *extra):
+    options = [str(out)]
+    for name, folder in runs.items():
+        options += [f"--{name}", str(folder)]
+    return options + list(extra)
+
+
+def png_size(path):
+    data = path.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    return struct.unpack(">II", data[16:24])
+
+
+# ---------------------------------------------------------------------------
+# Plots written
+# ---------------------------------------------------------------------------
+
+def test_every_plot_is_written_small(runs, tmp_path):
+    out = tmp_path / "doc"
+    assert plots.main(arguments(runs, out)) == 0
+    names = {path.name for path in out.iterdir()}
+    assert names == {"vref_temperature.png", "vref_supply.png", "noise_spectrum.png", "startup.png", "psrr.png"}
+    for path in out.iterdir():
+        assert path.stat().st_size < PNG_LIMIT
+        assert png_size(path) == PNG_SIZE
+
+
+def test_only_writes_the_chosen_plots(runs, tmp_path):
+    out = tmp_path / "doc"
+    assert plots.main(arguments(runs, out, "--only", "line", "psrr")) == 0
+    assert {path.name for path in out.iterdir()} == {"vref_supply.png", "psrr.png"}
+
+
+def test_main_noise_shares_are_the_largest(runs):
+    shares = plots.noise_data(runs["noise"])["shares"]
+    assert list(shares) == ["m5b", "m5a", "m1", "m4", "m3"]
+
+
+def test_runs_are_marked_extracted(runs):
+    assert plots.temp_data(runs["temp"])["source"] == "extracted"
+    shutil.copy(CASES / "plots_cells_schematic.spice", runs["psrr"] / "cells.spice")
+    assert plots.psrr_data(runs["psrr"])["source"] == "schematic"
+
+
+# ---------------------------------------------------------------------------
+# Missing or garbled runs
+# ---------------------------------------------------------------------------
+
+def fails(runs, tmp_path, capsys, word):
+    out = tmp_path / "doc"
+    assert plots.main(arguments(runs, out)) == 2
+    assert word in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_missing_share_spectrum_fails(runs, tmp_path, capsys):
+    (runs["noise"] / "share_spectrum.txt").unlink()
+    fails(runs, tmp_path, capsys, "share_spectrum.txt: missing")
+
+
+def test_garbled_share_spectrum_fails(runs, tmp_path, capsys):
+    shutil.copy(CASES / "plots_share_spectrum_short_row.txt", runs["noise"] / "share_spectrum.txt")
+    fails(runs, tmp_path, capsys, "share_spectrum.txt: line 4")
+
+
+def test_missing_temperature_point_fails(runs, tmp_path, capsys):
+    (runs["temp"] / "ff_hot_vdd_1.95" / "temp_35c.txt").unlink()
+    fails(runs, tmp_path, capsys, "temp_35c.txt: missing")
+
+
+def test_missing_corner_fails(runs, tmp_path, capsys):
+    shutil.rmtree(runs["line"] / "sf")
+    fails(runs, tmp_path, capsys, "line.txt: missing")
+
+
+def test_dead_psrr_run_fails(runs, tmp_path, capsys):
+    shutil.copy(CASES / "psrr_op_dead.txt", runs["psrr"] / "op.txt")
+    fails(runs, tmp_path, capsys, "not running")
+
+
+def test_garbled_impedance_fails(runs, tmp_path, capsys):
+    shutil.copy(CASES / "psrr_zout_garbled.txt", runs["psrr"] / "zout.txt")
+    fails(runs, tmp_path, capsys, "zout.txt")
+
+
+def test_mixed_netlists_fail(runs, tmp_path, capsys):
+    shutil.copy(CASES / "plots_cells_schematic.spice", runs["line"] / "tt" / "cells.spice")
+    fails(runs, tmp_path, capsys, "mix")

@@ -11,7 +11,7 @@ R1 and R3. Every block is plain, with no cascode and no amplifier.
 ```
  vdd ──┬──────────────────┬──────────────────────┬──────────────────────────┐
        │ ilmref_startup   │ ilmref_bias          │ ilmref_mirror            │
-       │  M6  charger     │  M3  M4   pfet 1:1   │  M5a ──► ia    M5b ──┐   │
+       │  M6  charger     │  M3  M4 pfet 1.25:1  │  M5a ──► ia    M5b ──┐   │
        │  C1  mim cap     │   │    │             │   ▲              ▲   │   │
        │  M7  pull-up ────┼─► ngate  pgate ──────┼───┴──────────────┘   │   │
        │                  │  M1  M2 (K = 20)  Rs │                      │   │
