@@ -501,12 +501,16 @@ restored, Vref moved by +1.10 mV at ff_hot and -0.27 mV at ss_cold in one
 run (``doc/design_notes.rst``, 1.1, schematic). Temperatures outside 0 to
 70 C and supplies outside 1.1 to 1.95 V were not simulated.
 
-The model leaves out the capacitance of the extracted wiring on vref, so
-its output pole is too high and its noise 2.4 uV above that of the noise
-bench at tt (59.9 against 57.5 uV). It takes the mirror and generator
-from their schematics, whose nf devices simulate Vref about 1 mV lower at
-sf than the fingers drawn apart, while at tt the two agree within
-0.02 mV. The model row is judged at tt alone.
+The model row is judged at tt alone, where the model follows the
+extracted Vref(T) within 0.04 mV. At the other corners it is off by an
+offset of 0.43 mV (ss_cold), 0.57 mV (ff_hot), 1.07 mV (sf) and 0.91 mV
+(fs), while its drift agrees within 0.05 mV (``signoff sim
+signoff/ilmref.toml model --corner tt,ss_cold,ff_hot,sf,fs``,
+``doc/design_notes.rst`` 6.1). It takes the mirror and generator from
+their schematics, whose pfets are written with nf. The model also leaves
+out the capacitance of the extracted wiring on vref, so its output pole
+is too high and its noise 2.4 uV above that of the noise bench at tt
+(59.9 against 57.5 uV).
 
 A supply dip of 200 us to 0.1, 0.3, 0.5 or 0.7 V restarted within
 0.007 % at every corner (dip_restart, extracted). Shorter or longer dips

@@ -565,3 +565,59 @@ startup runs, 2 (ss_cold, 1.1 V) never started, 17 started late and read
 errors of 99.5 to 99.9 %, and one (ff_hot, 1.95 V, 1 ms ramp) started in
 time and read 0.11 %. The wiring can therefore start the generator at a
 fast and hot corner, but the start-up circuit is needed everywhere else.
+
+6. Model
+========
+
+6.1 Model against the transistors
+---------------------------------
+
+The model (``ilmref/model.py``) solves equations (1), (2), (4) and (5) of
+the core with parameters from block runs at each of 16 temperatures
+(``ilmref/modelbench.py``): a table of one pnp_05v5 unit against VEB, the
+generator and mirror with their outputs held (I from the drop across Rs,
+I_a/I against V(ia), I_b/I), and the resistor chains from two reference
+resistors. The ``model`` bench also runs the top cell at the same
+temperatures and prints the worst difference. The table below gives that
+difference at every corner (``signoff sim signoff/ilmref.toml model
+--corner tt,ss_cold,ff_hot,sf,fs``, model against the extracted Vref).
+
+=======  ===========  ================  =====================  ==============
+Corner   Worst error  At                Vref at 27 C, model    drift, model
+                                        and extracted          and extracted
+=======  ===========  ================  =====================  ==============
+tt       -0.04 mV     70 C              170.09 / 170.11 mV     0.53 / 0.54 mV
+ss_cold  +0.43 mV     0 C               168.95 / 168.55 mV     0.75 / 0.72 mV
+ff_hot   -0.57 mV     0 C               172.44 / 172.99 mV     0.93 / 0.90 mV
+sf       -1.07 mV     0 C               173.32 / 174.35 mV     2.36 / 2.31 mV
+fs       +0.91 mV     0 C               169.34 / 168.47 mV     0.87 / 0.83 mV
+=======  ===========  ================  =====================  ==============
+
+The model row is judged at tt alone, where it holds with 0.46 mV of
+margin. Away from tt the error is an offset, while the drift agrees within
+0.05 mV. The model takes its mirror and generator from the schematics,
+whose pfets are written with nf, and those simulate Vref about 1 mV lower
+at sf than the fingers drawn apart (3.8) and higher at fs.
+
+6.2 Output pole and noise
+-------------------------
+
+The first model of the output pole took its capacitance from the load
+alone (186.7 kHz at tt), because the capacitance read from the block runs
+was zero. ngspice writes a vector of an AC plot as two columns of one name
+(real and imaginary), and the reader took the second. The decks now take
+the real part, and the reader fails on a repeated column whose values
+differ. With the Q1 bases (28 fF a unit) and the M5b drain (0.39 pF), the
+pole is 142.6 kHz and the model's noise at tt 59.9 uV, against 59.7 uV
+from the noise bench on the schematic and 57.5 uV extracted. The extracted
+wiring on vref lowers the pole to 105 kHz (psrr bench), which the model
+does not see.
+
+6.3 M5b slip
+------------
+
+The planted circuit fault gives M5b 220 fingers instead of 200, in the
+cell and the layout script alike, so LVS still matches. Vref rises to
+177.93 mV extracted and to 177.95 mV in the model
+(``signoff sim signoff/ilmref.toml op`` and ``model_blocks`` on the
+patched copy), so vref_typical and model_vref both fail.

@@ -210,23 +210,29 @@ class BenchError(measure.MeasureError):
 # ---------------------------------------------------------------------------
 
 def subcircuit_text(netlist, name):
-    """Lines of one subcircuit, continuation lines joined."""
-    found, inside, lines = False, False, []
+    """Lines of one subcircuit, continuation lines joined.
+
+    A schematic netlist may hold a block twice, once as a listed cell and
+    once below the top. The copies must agree.
+    """
+    definitions, lines = [], None
     for line in netlist.splitlines():
         fields = line.split()
-        if fields and fields[0].lower() == ".subckt":
-            inside = fields[1] == name
-            found = found or inside
-        if inside:
+        if fields and fields[0].lower() == ".subckt" and fields[1] == name:
+            lines = []
+            definitions.append(lines)
+        if lines is not None:
             if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
+                lines[-1] = " ".join([lines[-1], *line[1:].split()])
+            elif line.strip():
+                lines.append(" ".join(fields))
         if fields and fields[0].lower() == ".ends":
-            inside = False
-    if not found:
+            lines = None
+    if not definitions:
         raise BenchError(f"the netlist has no subcircuit {name}")
-    return "\n".join(lines) + "\n"
+    if any(definition != definitions[0] for definition in definitions):
+        raise BenchError(f"the netlist holds differing copies of subcircuit {name}")
+    return "\n".join(definitions[0]) + "\n"
 
 
 def core_units(core):

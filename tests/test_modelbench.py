@@ -113,3 +113,16 @@ def test_reference_resistor_on_the_output_fails():
 def test_garbled_or_missing_raw_fails(case):
     with pytest.raises(modelbench.BenchError):
         modelbench.read_raw(CASES / case)
+
+
+def test_repeated_block_counts_once():
+    core = modelbench.subcircuit_text(CELLS, "ilmref_core")
+    twice = CELLS + core
+    assert modelbench.subcircuit_text(twice, "ilmref_core") == core
+    assert modelbench.block_resistances(twice, 10.1e3, 100.1e3)["r2"] == pytest.approx(100.2e3)
+
+
+def test_differing_copies_fail():
+    core = modelbench.subcircuit_text(CELLS, "ilmref_core").replace("l=20", "l=30")
+    with pytest.raises(modelbench.BenchError):
+        modelbench.subcircuit_text(CELLS + core, "ilmref_core")

@@ -41,15 +41,25 @@ figure comes from the extracted netlist of the drawn cell, in the run
 | spread | 162.31 to 177.61 mV | 167.40 to 173.04 mV | 4.57 mV | ff_hot | op, 30 samples | extracted | met |
 | spread at sf, fs | 162.31 to 177.61 mV | 166.83 to 176.04 mV | 1.57 mV | sf | op, 30 samples | extracted | met |
 | noise | at most 100 uV | 57.5 uV | 42.5 uV | tt | noise | extracted | met |
-| model | within 0.5 mV | none | | | model | | not built, pending |
+| model | within 0.5 mV | 0.036 mV | 0.46 mV | tt, 70 C | model | model against extracted | met |
+| model_vref | 169.15 to 170.85 mV | 170.09 mV | 0.76 mV | tt, 27 C | model_blocks | model | met |
 | drift_stretch | at most 0.8 mV | 0.72 mV | 0.08 mV | tt, 1.1 V | temp | extracted | met (stretch) |
 | line_stretch | at most 1 mV/V | 2.92 mV/V | -1.92 mV/V | sf | line | extracted | missed (stretch) |
 | dip_restart | at most 1 % | 0.007 % | 0.99 % | ss_cold, dip to 0.1 V | dip | extracted | met |
 
 The spread figures are the lowest mean minus 3 sigma and the highest mean
-plus 3 sigma. The corners sf and fs, the spread row there and dip_restart
-are the project's own. The output noise includes the thermal noise of the
-xhigh_po resistors, which ngspice leaves out and the noise bench adds.
+plus 3 sigma. The corners sf and fs, the spread row there, model_vref and
+dip_restart are the project's own. The output noise includes the thermal
+noise of the xhigh_po resistors, which ngspice leaves out and the noise
+bench adds, and the bench prints the share of every device group (Q1
+40.7 uV, of which 40.1 uV flicker, M5b 21.4 uV, R1 21.9 uV). The model
+row compares the Python model, solved from block parameters, with the
+extracted Vref at 16 temperatures from 0 to 70 C.
+
+The datasheet (`doc/datasheet.rst`) gives every figure with its source,
+the shares of Vref, the 1/beta term at low beta, the supply floor, the
+supply rejection and the sensitivities of Vref to each current, with
+plots in `doc/`.
 
 The cell is drawn by `layout/ilmref.py` and judged by
 `signoff run signoff/ilmref_drawn.toml`, which ended SIGNOFF PASS: zero
@@ -65,8 +75,9 @@ A whole `.ci/run` in a fresh clone with an empty HOME took 30 min 56 s on
 for `ilmref.toml`, with drift and model open, and SIGNOFF PASS for
 `ilmref_drawn.toml`.
 
-Rows still missed, with their best figure and reason, and every part not
-built yet stand in `signoff/pending`, which CI prints.
+Rows still missed, with their best figure and reason, stand in
+`signoff/pending`, which CI prints. ilmref has no logic, so it has no
+logic bench, Icarus run or OpenROAD flow.
 
 ## 2 Use
 
@@ -88,7 +99,11 @@ Other targets are `make tables` (gm/ID and PNP tables in `build/tables`),
 `make signoff` (every configuration, whole), and `make generator` and
 `make split` (generator current against temperature and the current split
 of the core at tt, both on the schematic, because they read device
-currents). CI runs `.ci/run`.
+currents). `make model` runs the model against the extracted Vref(T) at
+tt, `make records` writes the model tables of every corner into
+`doc/model_records.rst`, `make psrr` runs the supply rejection and output
+impedance at tt, and `make plots` draws the datasheet plots from the last
+sign-off run and the psrr run. CI runs `.ci/run`.
 
 ## 3 Files
 
@@ -98,10 +113,12 @@ The files are laid out as follows.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, sizes with their reasons |
 | `layout/ilmref.py` | gdstk script that draws the whole hard cell |
-| `benches/` | ngspice benches (op, noise, startup, dip, split, generator) and their shared fixture |
-| `ilmref/` | measurement of the bench data, and the temperature and line benches |
+| `benches/` | ngspice benches (op, noise, psrr, startup, dip, split, generator) and their shared fixture |
+| `ilmref/` | measurement of the bench data, the temperature and line benches, the model (`model.py`) and its bench (`modelbench.py`) |
+| `scripts/model_records.py` | model tables of every corner for the datasheet |
+| `scripts/datasheet_plots.py` | datasheet plots from bench runs |
 | `scripts/sizing_tables.py` | gm/ID and PNP tables from ngspice sweeps |
 | `scripts/layout_png.py` | small PNG of the GDS |
 | `signoff/` | sign-off configurations (rows in `ilmref.toml`, the drawn cell in `ilmref_drawn.toml`), the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `doc/` | design review table and design notes |
+| `doc/` | datasheet, model records, design review table, design notes and plots |
