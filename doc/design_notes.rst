@@ -597,7 +597,15 @@ The model row is judged at tt alone, where it holds with 0.46 mV of
 margin. Away from tt the error is an offset, while the drift agrees within
 0.05 mV. The model takes its mirror and generator from the schematics,
 whose pfets are written with nf, and those simulate Vref about 1 mV lower
-at sf than the fingers drawn apart (3.8) and higher at fs.
+at sf than the fingers drawn apart (3.8) and higher at fs. Against the
+schematic top the model agrees within 0.010 mV at sf and 0.014 mV at fs
+(``signoff sim signoff/ilmref.toml model --corner sf,fs --schematic``),
+so the offsets are those of the nf form and not of the equations.
+
+signoff holds a figure far below its limit to be one that lacks its
+unit's prefix, and the schematic runs at sf and fs were refused so
+(0.010 mV against 0.5 mV). The model bench therefore lists error_mv in
+its as_printed key.
 
 6.2 Output pole and noise
 -------------------------
