@@ -184,8 +184,28 @@ line through its end points, with its peak near 30 C.
 .. figure:: noise_spectrum.png
 
    Output noise density at tt with its five largest shares, and the part
-   that ngspice reports alone (``signoff sim signoff/ilmref.toml noise
-   --corner tt``, extracted).
+   that ngspice reports alone (sign-off run, noise bench, extracted).
+
+The noise bench takes each device's share from the ngspice noise summary
+and places the device by the nets on its terminals. The shares at tt
+follow (sign-off run, extracted). The resistor shares hold the thermal
+noise of the xhigh_po bodies, which ngspice leaves out, and the model's
+shares are given beside them (model, ``make records``).
+
+==========================  ==========  =========
+Share                       Extracted   Model
+==========================  ==========  =========
+Q1, eight units             40.7 uV     41.4 uV
+of which flicker            40.1 uV
+Q2                          15.2 uV     15.4 uV
+M5b                         21.4 uV     23.0 uV
+M4                          14.7 uV     16.0 uV
+M1                          4.3 uV      4.6 uV
+M2, M3, M5a                 6.3 uV      7.0 uV
+R1                          21.9 uV     23.4 uV
+R2, R3, Rs                  14.5 uV     15.6 uV
+total                       57.5 uV     59.9 uV
+==========================  ==========  =========
 
 .. figure:: startup.png
 
@@ -269,7 +289,7 @@ block parameters with the Rs coefficient restored).
 Quantity                            0 C        27 C       70 C
 ==================================  =========  =========  =========
 generator current I                 157.1 nA   184.0 nA   233.3 nA
-Rs                                  730.4 k    683.5 k    614.4 k
+Rs (kOhm)                           730.4      683.5      614.4
 generator PTAT share R1·I_b         64.04 mV   70.23 mV   80.06 mV
 I_a / I                             2.169      2.172      2.177
 S / I_a                             0.324      0.432      0.573

@@ -69,11 +69,13 @@ the 0.03 mm² goal of the plan, because the pfet array alone takes
 0.032 mm²) with 8.29 pF of extracted wiring capacitance. Its picture is
 `doc/ilmref_layout.png`.
 
-A whole `.ci/run` in a fresh clone with an empty HOME took 30 min 56 s on
-8 cores (197 min of CPU time), most of it in the extracted runs of
-`signoff/ilmref.toml` (spec 1294 s, faults 505 s). It ended SIGNOFF OPEN
-for `ilmref.toml`, with drift and model open, and SIGNOFF PASS for
-`ilmref_drawn.toml`.
+The release bars were run once on each configuration. `signoff run
+signoff/ilmref.toml --release` ended SIGNOFF FAIL, because the drift row
+at sf stands open in `signoff/pending` and the locked file does not yet
+mark it out of reach. Every other row was met, the four planted faults
+were caught (faults 871 s, spec 1282 s, about 40 min in all on 8 cores)
+and the lock matched. `signoff run signoff/ilmref_drawn.toml --release`
+ended SIGNOFF PASS.
 
 Rows still missed, with their best figure and reason, stand in
 `signoff/pending`, which CI prints. ilmref has no logic, so it has no
