@@ -2,22 +2,18 @@
 # test_datasheet_plots.py    datasheet plots from small bench runs
 # ---------------------------------------------------------------------------
 
-import importlib.util
 import shutil
 import struct
-import sys
 from pathlib import Path
 
 import pytest
 
+import script_module
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
-# scripts/ is not a package, so the script is loaded from its path
-_spec = importlib.util.spec_from_file_location("datasheet_plots", ROOT / "scripts" / "datasheet_plots.py")
-plots = importlib.util.module_from_spec(_spec)
-sys.modules["datasheet_plots"] = plots
-_spec.loader.exec_module(plots)
+plots = script_module.load("datasheet_plots")
 
 PNG_LIMIT = 200_000   # bytes
 PNG_SIZE  = (500, 320)

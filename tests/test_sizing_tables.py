@@ -2,24 +2,20 @@
 # test_sizing_tables.py    tests of the sizing-table arithmetic
 # ---------------------------------------------------------------------------
 
-import importlib.util
 import math
 import os
 import shutil
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import script_module
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
-# scripts/ is not a package, so the script is loaded from its path
-_spec = importlib.util.spec_from_file_location("sizing_tables", ROOT / "scripts" / "sizing_tables.py")
-sizing = importlib.util.module_from_spec(_spec)
-sys.modules["sizing_tables"] = sizing
-_spec.loader.exec_module(sizing)
+sizing = script_module.load("sizing_tables")
 
 TableError = sizing.TableError
 
