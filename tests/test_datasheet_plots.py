@@ -10,7 +10,6 @@ import pytest
 
 import script_module
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
 plots = script_module.load("datasheet_plots")

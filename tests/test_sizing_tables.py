@@ -12,7 +12,6 @@ import pytest
 
 import script_module
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
 sizing = script_module.load("sizing_tables")
