@@ -25,9 +25,11 @@ R1 and R3. Every block is plain, with no cascode and no amplifier.
 
 The table below gives every row of the specification at the corners tt,
 ss_cold and ff_hot and at the beta crossings sf and fs (27 C). Every
-figure comes from the extracted netlist of the drawn cell, in the run
-`signoff run signoff/ilmref.toml` of the committed sources (spec check of
-1057 s on 8 cores). The margin is the limit minus the worst figure.
+transistor figure comes from the extracted netlist of the drawn cell, in
+the run `signoff run signoff/ilmref.toml --release` of the committed
+sources (spec check of 1282 s on 8 cores). The model rows take the
+blocks from their schematics. The margin is the limit minus the worst
+figure.
 
 | Row | Limit | Figure | Margin | Worst case | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -76,6 +78,12 @@ mark it out of reach. Every other row was met, the four planted faults
 were caught (faults 871 s, spec 1282 s, about 40 min in all on 8 cores)
 and the lock matched. `signoff run signoff/ilmref_drawn.toml --release`
 ended SIGNOFF PASS.
+
+A whole `.ci/run` in a fresh clone with an empty HOME took 32 min 31 s on
+8 cores (spec 1259 s and faults 629 s of `signoff/ilmref.toml`), above
+the 30 min that the specification aims at. It ended SIGNOFF OPEN for
+`ilmref.toml`, with only the drift row at sf open, and SIGNOFF PASS for
+`ilmref_drawn.toml`, and its figures were those of the release run.
 
 Rows still missed, with their best figure and reason, stand in
 `signoff/pending`, which CI prints. ilmref has no logic, so it has no
