@@ -73,7 +73,7 @@ def test_command_without_run_folder_fails(monkeypatch):
 # ---------------------------------------------------------------------------
 
 def test_device_groups_from_summary():
-    vectors = modelbench.read_raw(CASES / "model_noise.raw")
+    vectors = modelbench.read_raw(CASES / "model_noise_raw.txt")
     groups = modelbench.device_groups(vectors, "case")
     assert set(groups) == {"m4", "m5b", "rs"}
     assert groups["m4"] == pytest.approx([3e-12, 3e-12, 0.6e-12])
@@ -81,7 +81,7 @@ def test_device_groups_from_summary():
 
 
 def test_unplaced_device_fails():
-    vectors = modelbench.read_raw(CASES / "model_noise.raw")
+    vectors = modelbench.read_raw(CASES / "model_noise_raw.txt")
     vectors["onoise.m.xother.xm9.msky130_fd_pr__pfet_01v8"] = vectors.pop(
         "onoise.m.xmirror.xm5b.msky130_fd_pr__pfet_01v8")
     with pytest.raises(modelbench.BenchError):
@@ -93,14 +93,14 @@ def test_unplaced_device_fails():
     ("onoise_spectrum", 0.5),
 ])
 def test_shares_that_do_not_add_up_fail(name, factor):
-    vectors = modelbench.read_raw(CASES / "model_noise.raw")
+    vectors = modelbench.read_raw(CASES / "model_noise_raw.txt")
     vectors[name] = vectors[name] * factor
     with pytest.raises(modelbench.BenchError):
         modelbench.device_groups(vectors, "case")
 
 
 def test_reference_resistor_on_the_output_fails():
-    vectors = modelbench.read_raw(CASES / "model_noise.raw")
+    vectors = modelbench.read_raw(CASES / "model_noise_raw.txt")
     vectors["onoise_r.xref_short.x0.rend1"] = vectors["onoise_spectrum"] * 0.5
     vectors["onoise.m.xbias.xm4.msky130_fd_pr__pfet_01v8"] = np.sqrt(
         vectors["onoise.m.xbias.xm4.msky130_fd_pr__pfet_01v8"] ** 2 - vectors["onoise_r.xref_short.x0.rend1"] ** 2)
@@ -108,7 +108,7 @@ def test_reference_resistor_on_the_output_fails():
         modelbench.device_groups(vectors, "case")
 
 
-@pytest.mark.parametrize("case", ["model_noise_short.raw", "model_noise_text.raw", "model_parameters_text.json",
+@pytest.mark.parametrize("case", ["model_noise_short_raw.txt", "model_noise_text_raw.txt", "model_parameters_text.json",
                                   "missing.raw"])
 def test_garbled_or_missing_raw_fails(case):
     with pytest.raises(modelbench.BenchError):
