@@ -12,9 +12,8 @@ import numpy as np
 from scipy.optimize import brentq
 
 from ilmref import measure
+from ilmref.measure import BOLTZMANN
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 KELVIN = 273.15
 
 # Noise band of the specification (Hz) and the load on vref (F)
@@ -24,10 +23,6 @@ LOAD_CAPACITANCE = 2e-12
 
 class ModelError(Exception):
     pass
-
-
-def thermal_voltage(celsius):
-    return BOLTZMANN * (celsius + KELVIN) / CHARGE
 
 
 # ---------------------------------------------------------------------------
@@ -57,9 +52,6 @@ class Junction:
 
     def base_at(self, veb):
         return float(np.exp(np.interp(veb, self.veb, np.log(self.base))))
-
-    def veb_at(self, emitter):
-        return float(np.interp(math.log(emitter), np.log(self.emitter), self.veb))
 
     def beta_at(self, veb):
         base = self.base_at(veb)
@@ -208,7 +200,6 @@ def vref_terms(point, solution):
         "p":    point.r1 * solution.current_a / (beta + 1.0),
         "q":    point.r1 / point.r2 * solution.veb2 / (beta + 1.0),
     }
-
 
 
 # ---------------------------------------------------------------------------

@@ -11,12 +11,12 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from ilmref import model
+from ilmref import measure, model
 
 CASES = Path(__file__).parent / "cases"
 
 CELSIUS = 27.0
-VT = model.thermal_voltage(CELSIUS)
+VT = measure.thermal_voltage(CELSIUS)
 SATURATION = 1e-17                 # A, ideal unit
 VEB_GRID = np.arange(0.30, 0.90, 0.0005)
 
