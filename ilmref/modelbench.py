@@ -5,8 +5,6 @@
 import json
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -258,16 +256,6 @@ def block_resistances(netlist, short, long):
 # Runs
 # ---------------------------------------------------------------------------
 
-def run_ngspice(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or re.search(r"^\s*Error", log.read_text(), re.MULTILINE):
-        raise BenchError(f"ngspice failed in {name}, see {log}")
-
-
 def simulate_blocks(header, parameters_path, parameters, netlist, folder, celsius):
     header_path = folder / f"header_blocks_{celsius}c.spice"
     header_path.write_text(tempbench.point_header(header, parameters_path, parameters, celsius, folder))
@@ -275,13 +263,13 @@ def simulate_blocks(header, parameters_path, parameters, netlist, folder, celsiu
     short, long = measure.REFERENCE_LENGTHS
     blocks, mirror, pnp = (f"{kind}_{celsius}c.txt" for kind in ("blocks", "mirror", "pnp"))
     sweep = MIRROR_SWEEP.format(start=start, stop=stop, step=step, mirror=mirror)
-    run_ngspice(BLOCK_DECK.format(celsius=celsius, header=header_path, netlist=netlist, hold_ia=HOLD_IA,
-                                  hold_vref=HOLD_VREF, short=short, long=long, blocks=blocks, analyses=sweep),
-                folder, f"blocks_{celsius}c")
+    deck = BLOCK_DECK.format(celsius=celsius, header=header_path, netlist=netlist, hold_ia=HOLD_IA,
+                             hold_vref=HOLD_VREF, short=short, long=long, blocks=blocks, analyses=sweep)
+    tempbench.run_ngspice(deck, folder, f"blocks_{celsius}c")
     start, stop, step = VEB_SWEEP
-    run_ngspice(PNP_DECK.format(celsius=celsius, header=header_path, base=PNP_BASE, model=PNP_MODEL,
-                                start=PNP_BASE + start, stop=PNP_BASE + stop, step=step, data=pnp),
-                folder, f"pnp_{celsius}c")
+    deck = PNP_DECK.format(celsius=celsius, header=header_path, base=PNP_BASE, model=PNP_MODEL,
+                           start=PNP_BASE + start, stop=PNP_BASE + stop, step=step, data=pnp)
+    tempbench.run_ngspice(deck, folder, f"pnp_{celsius}c")
     return (measure.read_table(folder / blocks, BLOCK_COLUMNS),
             measure.read_table(folder / mirror, MIRROR_COLUMNS),
             measure.read_table(folder / pnp, PNP_COLUMNS))
@@ -383,14 +371,14 @@ def noise_sources(header_path, netlist, folder, point, solution):
     fstart, fstop = model.BAND
     short, long = measure.REFERENCE_LENGTHS
     analyses = MIRROR_NOISE.format(points=NOISE_POINTS, fstart=fstart, fstop=fstop, transfer="transfer_rs.txt")
-    run_ngspice(BLOCK_DECK.format(celsius=celsius, header=header_path, netlist=netlist, hold_ia=solution.v_ia,
-                                  hold_vref=solution.vref, short=short, long=long, blocks="noise_op.txt",
-                                  analyses=analyses),
-                folder, f"noise_{celsius}c")
-    run_ngspice(PNP_NOISE_DECK.format(celsius=celsius, header=header_path, model=PNP_MODEL, base=PNP_BASE,
-                                      emit1=PNP_BASE + solution.veb1, emit2=PNP_BASE + solution.veb2,
-                                      points=NOISE_POINTS, fstart=fstart, fstop=fstop),
-                folder, f"pnp_noise_{celsius}c")
+    deck = BLOCK_DECK.format(celsius=celsius, header=header_path, netlist=netlist, hold_ia=solution.v_ia,
+                             hold_vref=solution.vref, short=short, long=long, blocks="noise_op.txt",
+                             analyses=analyses)
+    tempbench.run_ngspice(deck, folder, f"noise_{celsius}c")
+    deck = PNP_NOISE_DECK.format(celsius=celsius, header=header_path, model=PNP_MODEL, base=PNP_BASE,
+                                 emit1=PNP_BASE + solution.veb1, emit2=PNP_BASE + solution.veb2,
+                                 points=NOISE_POINTS, fstart=fstart, fstop=fstop)
+    tempbench.run_ngspice(deck, folder, f"pnp_noise_{celsius}c")
 
     current_b = read_raw(folder / "noise_b.raw")
     current_a = read_raw(folder / "noise_a.raw")

@@ -101,20 +101,24 @@ wrdata {data} idd vdd pgate vref
 """
 
 
+def run_ngspice(deck, folder, name):
+    """Run one deck in folder as name.sp, and fail on any ngspice error."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0 or re.search(r"^\s*Error", log.read_text(), re.MULTILINE):
+        raise BenchError(f"ngspice failed in {name}, see {log}")
+
+
 def run_deck(template, header, parameters_path, parameters, netlist, celsius, folder, name, columns):
     header_path = folder / f"header_{name}.spice"
     header_path.write_text(point_header(header, parameters_path, parameters, celsius, folder))
     data = folder / f"{name}.txt"
-    deck = folder / f"{name}.sp"
-    deck.write_text(template.format(celsius=celsius, header=header_path, netlist=netlist,
-                                    fixture=FIXTURE, data=data.name))
-    log = folder / f"{name}.log"
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
-        raise BenchError(f"ngspice failed in {name}, see {log}")
+    run_ngspice(template.format(celsius=celsius, header=header_path, netlist=netlist, fixture=FIXTURE,
+                                data=data.name), folder, name)
     measure.check_powerup(folder)
     return measure.read_table(data, columns)
 
