@@ -214,17 +214,14 @@ def subcircuit_text(netlist, name):
     once below the top. The copies must agree.
     """
     definitions, lines = [], None
-    for line in netlist.splitlines():
+    for line in measure.netlist_lines(netlist):
         fields = line.split()
-        if fields and fields[0].lower() == ".subckt" and fields[1] == name:
+        if fields[0].lower() == ".subckt" and fields[1] == name:
             lines = []
             definitions.append(lines)
         if lines is not None:
-            if line.startswith("+") and lines:
-                lines[-1] = " ".join([lines[-1], *line[1:].split()])
-            elif line.strip():
-                lines.append(" ".join(fields))
-        if fields and fields[0].lower() == ".ends":
+            lines.append(" ".join(fields))
+        if fields[0].lower() == ".ends":
             lines = None
     if not definitions:
         raise BenchError(f"the netlist has no subcircuit {name}")
