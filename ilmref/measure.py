@@ -307,9 +307,19 @@ def resistor_densities(frequency, impedances, values, celsius):
     return densities
 
 
-def noise_figures(op_table, noise_table, spectrum, impedances, netlist, celsius):
+def resistor_chains(op_table, netlist, frequency, impedances, celsius):
+    """Value of every resistor chain and its noise density at vref."""
     check_running(op_table)
     values = chain_resistances(netlist, float(op_table["rshort"][0]), float(op_table["rlong"][0]))
+    return values, resistor_densities(frequency, impedances, values, celsius)
+
+
+def noise_figures(op_table, noise_table, spectrum, impedances, netlist, celsius):
+    values, chains = resistor_chains(op_table, netlist, spectrum["scale"], impedances, celsius)
+    return noise_totals(noise_table, spectrum, values, chains)
+
+
+def noise_totals(noise_table, spectrum, values, chains):
     low, high = noise_table["fstart"][0], noise_table["fstop"][0]
     if not (np.isclose(low, BAND[0]) and np.isclose(high, BAND[1])):
         raise MeasureError(f".noise band is {low:g} to {high:g} Hz, not {BAND[0]:g} to {BAND[1]:g} Hz")
@@ -323,7 +333,7 @@ def noise_figures(op_table, noise_table, spectrum, impedances, netlist, celsius)
     if abs(own_total / simulated_total - 1) > INTEGRATION_TOLERANCE:
         raise MeasureError(f"spectrum integrates to {own_total:.4g} V, ngspice gives {simulated_total:.4g} V")
 
-    resistor = sum(resistor_densities(frequency, impedances, values, celsius).values())
+    resistor = sum(chains.values())
     resistor_total = math.sqrt(band_power(frequency, resistor))
     return {
         "vn_uv":       math.hypot(simulated_total, resistor_total) * 1e6,
@@ -656,17 +666,14 @@ def noise_bench(folder):
     spectrum = read_table(folder / "spectrum.txt", ("density",))
     impedances = {name: read_table(folder / f"impedance_{name}", ("z",)) for name in RESISTORS}
     netlist = read_netlist(folder / "cells.spice")
-    celsius = corner_temperature()
-    figures = noise_figures(op_table, read_table(folder / "noise.txt", ("vn", "fstart", "fstop")),
-                            spectrum, impedances, netlist, celsius)
+    values, chains = resistor_chains(op_table, netlist, spectrum["scale"], impedances, corner_temperature())
+    figures = noise_totals(read_table(folder / "noise.txt", ("vn", "fstart", "fstop")), spectrum, values, chains)
 
     summary = read_table(folder / "devices_total.txt", ("onoise_total",))
     densities = read_table(folder / "devices_density.txt", ("onoise_spectrum",))
     frequency = densities["scale"]
     if frequency.shape != spectrum["scale"].shape or not np.allclose(frequency, spectrum["scale"]):
         raise MeasureError("device spectra are not on the noise frequency grid")
-    values = chain_resistances(netlist, float(op_table["rshort"][0]), float(op_table["rlong"][0]))
-    chains = resistor_densities(frequency, impedances, values, celsius)
     shares, groups = noise_shares(summary, densities, netlist, chains)
     write_share_spectrum(folder / SHARE_SPECTRUM, frequency, groups)
     return figures | shares
