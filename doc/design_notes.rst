@@ -602,6 +602,11 @@ schematic top the model agrees within 0.010 mV at sf and 0.014 mV at fs
 (``signoff sim signoff/ilmref.toml model --corner sf,fs --schematic``),
 so the offsets are those of the nf form and not of the equations.
 
+The first schematic run at sf and fs stopped with 16 Q1 units counted,
+because the schematic netlist holds each block twice, once as a listed cell
+and once below the top. The bench now takes one copy of a block and fails
+when the copies differ.
+
 signoff holds a figure far below its limit to be one that lacks its
 unit's prefix, and the schematic runs at sf and fs were refused so
 (0.010 mV against 0.5 mV). The model bench therefore lists error_mv in
