@@ -30,14 +30,22 @@ set num_threads=1
 * state also solves every DC analysis. The DC solver can still reach the
 * running state from dead seeds, so the last sample is written out and the
 * measurement holds it to the running windows as well.
-tran 5u 3m
+* KLU serves the power-up alone, because it breaks .noise, and the sparse
+* solver is set again for every analysis that follows. A 20 us step over
+* 1.5 ms leaves every corner, supply end and temperature end within 0.1 %
+* of its operating point, and the seeded operating point within 1 uV of
+* the one seeded by a 3 ms power-up at 5 us.
+option klu
+tran 20u 1.5m
+option sparse
 let last = length(time) - 1
+let powerup_time  = time[last]
 let powerup_idd   = -i(vsup)[last]
 let powerup_vdd   = v(vdd)[last]
 let powerup_pgate = v(xdut.pgate)[last]
 let powerup_vref  = v(vref)[last]
 echo "time idd vdd pgate vref" > powerup.txt
-echo "3e-3 $&powerup_idd $&powerup_vdd $&powerup_pgate $&powerup_vref" >> powerup.txt
+echo "$&powerup_time $&powerup_idd $&powerup_vdd $&powerup_pgate $&powerup_vref" >> powerup.txt
 let seed = v(xdut.pgate)[last]
 alterparam seed_pgate = $&seed
 let seed = v(xdut.ngate)[last]

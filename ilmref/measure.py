@@ -5,6 +5,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -659,13 +660,37 @@ def write_share_spectrum(path, frequency, densities):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+# ngspice names its matrix solver at every analysis. The power-up before the
+# reset may use KLU, which gives .noise no spectrum or a wrong one, so every
+# analysis after the reset must name the default sparse solver.
+SOLVER_LINE = re.compile(r"^Using (\S+).* as Direct Linear Solver", re.MULTILINE)
+RESET_LINE = "Reset re-loads circuit"
+DEFAULT_SOLVER = "SPARSE"
+NOISE_ANALYSES = 2    # op and noise at the least
+
+
+def check_noise_solver(log):
+    """Fail unless every analysis after the power-up reset used the sparse solver."""
+    _, reset, analyses = log.partition(RESET_LINE)
+    if not reset:
+        raise MeasureError("run.log: no reset after the power-up")
+    solvers = SOLVER_LINE.findall(analyses)
+    if len(solvers) < NOISE_ANALYSES:
+        raise MeasureError(f"run.log: {len(solvers)} solver lines after the reset, "
+                           f"{NOISE_ANALYSES} analyses at the least")
+    other = [solver for solver in solvers if solver != DEFAULT_SOLVER]
+    if other:
+        raise MeasureError(f"run.log: {other[0]} solver after the reset, {DEFAULT_SOLVER} needed for .noise")
+
+
 def noise_bench(folder):
     """Figures of the noise bench, and the share spectrum written beside them."""
     folder = Path(folder)
+    check_noise_solver(read_text(folder / "run.log"))
     op_table = read_table(folder / "op.txt", OP_COLUMNS + ("rshort", "rlong"))
     spectrum = read_table(folder / "spectrum.txt", ("density",))
     impedances = {name: read_table(folder / f"impedance_{name}", ("z",)) for name in RESISTORS}
-    netlist = read_netlist(folder / "cells.spice")
+    netlist = read_text(folder / "cells.spice")
     values, chains = resistor_chains(op_table, netlist, spectrum["scale"], impedances, corner_temperature())
     figures = noise_totals(read_table(folder / "noise.txt", ("vn", "fstart", "fstop")), spectrum, values, chains)
 
@@ -696,7 +721,7 @@ BENCHES = {
 }
 
 
-def read_netlist(path):
+def read_text(path):
     if not path.is_file():
         raise MeasureError(f"{path.name}: missing")
     return path.read_text()

@@ -385,4 +385,42 @@ def test_corner_temperature_is_read(monkeypatch):
 
 def test_noise_without_netlist_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
-        measure.read_netlist(tmp_path / "cells.spice")
+        measure.read_text(tmp_path / "cells.spice")
+
+
+# ---------------------------------------------------------------------------
+# Solver of the noise run
+# ---------------------------------------------------------------------------
+
+SPARSE_LOG = (CASES / "noise_log_sparse.log").read_text()
+
+
+def test_noise_log_with_klu_power_up_and_sparse_analyses_passes():
+    measure.check_noise_solver(SPARSE_LOG)
+
+
+def test_noise_log_with_klu_analyses_fails():
+    with pytest.raises(measure.MeasureError, match="KLU"):
+        measure.check_noise_solver((CASES / "noise_log_klu.log").read_text())
+
+
+def test_noise_log_with_one_klu_analysis_fails():
+    head, _, tail = SPARSE_LOG.rpartition("Using SPARSE 1.3")
+    with pytest.raises(measure.MeasureError, match="KLU"):
+        measure.check_noise_solver(head + "Using KLU" + tail)
+
+
+@pytest.mark.parametrize("log", [
+    SPARSE_LOG.replace(measure.RESET_LINE, "Circuit reloaded"),
+    SPARSE_LOG.partition(measure.RESET_LINE)[0] + measure.RESET_LINE + "\n",
+    SPARSE_LOG.replace("as Direct Linear Solver", "as solver"),
+    "",
+])
+def test_noise_log_without_reset_or_solver_lines_fails(log):
+    with pytest.raises(measure.MeasureError):
+        measure.check_noise_solver(log)
+
+
+def test_noise_bench_without_run_log_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="run.log"):
+        measure.noise_bench(tmp_path)
