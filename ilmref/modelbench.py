@@ -28,11 +28,12 @@ PNP_BASE  = 0.165                   # between Vref and V(nb) (V)
 VEB_SWEEP = (0.25, 0.85, 0.002)     # PNP unit grid (V)
 GENERATOR_WINDOW = (30e-9, 1.5e-6)  # running generator current (A)
 
+BLOCK_HEADER = "header_blocks.spice"
 CORE_CELL = "ilmref_core"
 BIAS_CELL = "ilmref_bias"
 PNP_MODEL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 
-BLOCK_DECK = """* ilmref model blocks at {celsius} C
+BLOCK_DECK = """* ilmref model blocks
 .include {header}
 .include {netlist}
 
@@ -79,9 +80,13 @@ let seed = v(nsrc)[last]
 alterparam seed_nsrc = $&seed
 let seed = v(vdd)[last]
 alterparam supply_dc = $&seed
-reset
 
-op
+{points}
+.endc
+.end
+"""
+
+BLOCK_POINT = """op
 let supply    = v(vdd)
 let gate      = v(pgate)
 let drop      = v(nsrc)
@@ -90,10 +95,7 @@ let current_b = i(vhold_b)
 let rshort    = 0.1 / -i(vref_short)
 let rlong     = 0.1 / -i(vref_long)
 wrdata {blocks} supply gate drop current_a current_b rshort rlong
-{analyses}
-.endc
-.end
-"""
+{analyses}"""
 
 MIRROR_SWEEP = """
 dc vhold_a {start} {stop} {step}
@@ -128,7 +130,7 @@ let capacitance = abs(imag(i(vhold_b))) / (2 * pi * real(frequency))
 wrdata capacitance_m5b capacitance
 """
 
-PNP_DECK = """* ilmref model PNP unit at {celsius} C
+PNP_DECK = """* ilmref model PNP unit
 .include {header}
 
 vbase nbase 0 dc {base}
@@ -138,13 +140,16 @@ xq    0 nbase nemit {model}
 .control
 set wr_singlescale
 set wr_vecnames
+{points}.endc
+.end
+"""
+
+PNP_POINT = """option temp = {celsius}
 dc vemit {start} {stop} {step}
 let veb     = v(nemit) - v(nbase)
 let emitter = -i(vemit)
 let base    = i(vbase)
 wrdata {data} veb emitter base
-.endc
-.end
 """
 
 PNP_NOISE_DECK = """* ilmref model PNP noise at {celsius} C
@@ -253,23 +258,34 @@ def block_resistances(netlist, short, long):
 # Runs
 # ---------------------------------------------------------------------------
 
-def simulate_blocks(header, parameters_path, parameters, netlist, folder, celsius):
-    header_path = folder / f"header_blocks_{celsius}c.spice"
-    header_path.write_text(tempbench.point_header(header, parameters_path, parameters, celsius, folder))
+def simulate_blocks(header, parameters_path, parameters, netlist, folder):
+    """Block and PNP tables at every temperature, in one session each."""
+    text, sheet = tempbench.session_header(header, parameters_path, parameters, measure.corner_temperature(),
+                                           folder)
+    header_path = folder / BLOCK_HEADER
+    header_path.write_text(text)
     start, stop, step = IA_SWEEP
     short, long = measure.REFERENCE_LENGTHS
-    blocks, mirror, pnp = (f"{kind}_{celsius}c.txt" for kind in ("blocks", "mirror", "pnp"))
-    sweep = MIRROR_SWEEP.format(start=start, stop=stop, step=step, mirror=mirror)
-    deck = BLOCK_DECK.format(celsius=celsius, header=header_path, netlist=netlist, hold_ia=HOLD_IA,
-                             hold_vref=HOLD_VREF, short=short, long=long, blocks=blocks, analyses=sweep)
-    tempbench.run_ngspice(deck, folder, f"blocks_{celsius}c")
+    files = {celsius: [f"{kind}_{celsius}c.txt" for kind in ("blocks", "mirror", "pnp")]
+             for celsius in TEMPERATURES}
+
+    points = "".join(tempbench.point_control(sheet, celsius, BLOCK_POINT.format(
+        blocks=blocks, analyses=MIRROR_SWEEP.format(start=start, stop=stop, step=step, mirror=mirror)))
+        for celsius, (blocks, mirror, _) in files.items())
+    deck = BLOCK_DECK.format(header=header_path, netlist=netlist, hold_ia=HOLD_IA, hold_vref=HOLD_VREF,
+                             short=short, long=long, points=points)
+    tempbench.run_ngspice(deck, folder, "blocks")
+
     start, stop, step = VEB_SWEEP
-    deck = PNP_DECK.format(celsius=celsius, header=header_path, base=PNP_BASE, model=PNP_MODEL,
-                           start=PNP_BASE + start, stop=PNP_BASE + stop, step=step, data=pnp)
-    tempbench.run_ngspice(deck, folder, f"pnp_{celsius}c")
-    return (measure.read_table(folder / blocks, BLOCK_COLUMNS),
-            measure.read_table(folder / mirror, MIRROR_COLUMNS),
-            measure.read_table(folder / pnp, PNP_COLUMNS))
+    points = "".join(PNP_POINT.format(celsius=celsius, start=PNP_BASE + start, stop=PNP_BASE + stop, step=step,
+                                      data=pnp)
+                     for celsius, (_, _, pnp) in files.items())
+    tempbench.run_ngspice(PNP_DECK.format(header=header_path, base=PNP_BASE, model=PNP_MODEL, points=points),
+                          folder, "pnp")
+    return sheet, {celsius: (measure.read_table(folder / blocks, BLOCK_COLUMNS),
+                             measure.read_table(folder / mirror, MIRROR_COLUMNS),
+                             measure.read_table(folder / pnp, PNP_COLUMNS))
+                   for celsius, (blocks, mirror, pnp) in files.items()}
 
 
 def point_parameters(celsius, blocks, mirror, pnp, netlist):
@@ -306,11 +322,10 @@ def point_parameters(celsius, blocks, mirror, pnp, netlist):
     }
 
 
-def top_vref(header, parameters_path, parameters, netlist, folder, celsius):
-    table = tempbench.run_deck(tempbench.POINT_DECK, header, parameters_path, parameters, netlist, celsius,
-                               folder, f"top_{celsius}c", measure.OP_COLUMNS + ("point",))
+def top_vref(header, parameters_path, parameters, netlist, folder):
+    table = tempbench.temperature_points(header, parameters_path, parameters, netlist, folder, "top", TEMPERATURES)
     measure.check_running(table)
-    return float(table["vref"][0])
+    return table["vref"]
 
 
 def read_raw(path):
@@ -363,14 +378,15 @@ def device_groups(vectors, label):
     return {group: np.sqrt(value) for group, value in power.items()}
 
 
-def noise_sources(header_path, netlist, folder, point, solution):
+def noise_sources(sheet, netlist, folder, point, solution):
     celsius = int(point.celsius)
+    header_path = folder / BLOCK_HEADER
     fstart, fstop = model.BAND
     short, long = measure.REFERENCE_LENGTHS
     analyses = MIRROR_NOISE.format(points=NOISE_POINTS, fstart=fstart, fstop=fstop, transfer="transfer_rs.txt")
-    deck = BLOCK_DECK.format(celsius=celsius, header=header_path, netlist=netlist, hold_ia=solution.v_ia,
-                             hold_vref=solution.vref, short=short, long=long, blocks="noise_op.txt",
-                             analyses=analyses)
+    points = tempbench.point_control(sheet, celsius, BLOCK_POINT.format(blocks="noise_op.txt", analyses=analyses))
+    deck = BLOCK_DECK.format(header=header_path, netlist=netlist, hold_ia=solution.v_ia, hold_vref=solution.vref,
+                             short=short, long=long, points=points)
     tempbench.run_ngspice(deck, folder, f"noise_{celsius}c")
     deck = PNP_NOISE_DECK.format(celsius=celsius, header=header_path, model=PNP_MODEL, base=PNP_BASE,
                                  emit1=PNP_BASE + solution.veb1, emit2=PNP_BASE + solution.veb2,
@@ -464,10 +480,8 @@ def run(bench, folder, header_file, netlist_file):
     parameters_path, parameters = tempbench.resistor_parameters(header)
     netlist = netlist_file.read_text()
 
-    records = []
-    for celsius in TEMPERATURES:
-        tables = simulate_blocks(header, parameters_path, parameters, netlist_file, folder, celsius)
-        records.append(point_parameters(celsius, *tables, netlist))
+    sheet, tables = simulate_blocks(header, parameters_path, parameters, netlist_file, folder)
+    records = [point_parameters(celsius, *tables[celsius], netlist) for celsius in TEMPERATURES]
     parameter_file = folder / "model_parameters.json"
     parameter_file.write_text(json.dumps({"corner": os.environ.get("SIGNOFF_CORNER", ""),
                                           "points": records}, indent=1))
@@ -481,14 +495,12 @@ def run(bench, folder, header_file, netlist_file):
     if celsius not in TEMPERATURES:
         raise BenchError(f"corner temperature {celsius:g} C is not a model point")
     index = TEMPERATURES.index(celsius)
-    header_path = folder / f"header_blocks_{TEMPERATURES[index]}c.spice"
-    sources = noise_sources(header_path, netlist_file, folder, points[index], solutions[index])
+    sources = noise_sources(sheet, netlist_file, folder, points[index], solutions[index])
     figures |= noise_figures(points[index], sources, folder)
     if bench == "blocks":
         return figures
 
-    simulated = [top_vref(header, parameters_path, parameters, netlist_file, folder, celsius)
-                 for celsius in TEMPERATURES]
+    simulated = top_vref(header, parameters_path, parameters, netlist_file, folder)
     error, where = worst_error([point.celsius for point in points],
                                [solution.vref for solution in solutions], simulated)
     with (folder / "model_vref.txt").open("w") as output:

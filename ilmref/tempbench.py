@@ -50,54 +50,63 @@ def corner_sheet(parameters, header):
     return float(base.group(1)) + float(factor.group(1)) * float(base.group(2))
 
 
-def point_header(header, parameters_path, parameters, celsius, folder):
-    """Header of one temperature point, with its own scaled resistor parameters."""
+SCALE_PARAMETER = "xhigh_po_scale"
+
+
+def session_header(header, parameters_path, parameters, celsius, folder):
+    """Header at celsius whose xhigh_po sheet follows a parameter, and the corner sheet."""
     sheet = corner_sheet(parameters, header)
-    scale = sheet_factor(sheet, celsius)
-    scaled = SHEET_LINE.sub(lambda match: f"{match.group(1)}{{({match.group(2)})*{scale:.9f}}}{match.group(3)}",
+    scaled = SHEET_LINE.sub(lambda match: f".param {SCALE_PARAMETER} = {sheet_factor(sheet, celsius):.9f}\n"
+                                          f"{match.group(1)}{{({match.group(2)})*{SCALE_PARAMETER}}}{match.group(3)}",
                             parameters, count=1)
-    local = folder / f"parameters_res_{celsius}c.spice"
+    local = folder / "parameters_res_scaled.spice"
     local.write_text(scaled)
 
     text = header.replace(parameters_path, str(local))
     if not TEMP_LINE.search(text):
         raise BenchError("no .temp line in the header")
-    return TEMP_LINE.sub(f".temp {celsius}", text, count=1)
+    return TEMP_LINE.sub(f".temp {celsius}", text, count=1), sheet
 
 
-POINT_DECK = """* ilmref temperature point {celsius} C
+# The seeds of a session come from its power-up at the corner temperature.
+# From seeds 27 C away the DC solver stops up to 0.1 mV short of the
+# solution at the default reltol of 1e-3, so the points run at 1e-5, which
+# lands within 0.01 uV of the solution at 1e-7.
+POINT_RELTOL = 1e-5
+
+
+def point_control(sheet, celsius, analyses):
+    """Control lines that move a running session to celsius, then its analyses."""
+    # reset applies the sheet scale and drops the options
+    return (f"alterparam {SCALE_PARAMETER} = {sheet_factor(sheet, celsius):.9f}\n"
+            f"reset\n"
+            f"option temp = {celsius} reltol = {POINT_RELTOL:g}\n"
+            f"{analyses}\n")
+
+
+SESSION_DECK = """* ilmref {title}
 .include {header}
 .include {netlist}
 .param vstart = {{vdd}}
 .include {fixture}
 
 .control
-op
-let idd   = -i(vsup)
-let pgate = v(xdut.pgate)
-let point = v(celsius)
 set wr_singlescale
 set wr_vecnames
-wrdata {data} point idd vdd pgate vref
-.endc
+{analyses}.endc
 .end
 """
 
-LINE_DECK = """* ilmref line regulation at {celsius} C
-.include {header}
-.include {netlist}
-.param vstart = {{vdd}}
-.include {fixture}
-
-.control
-dc vsup 1.1 1.95 0.025
+POINT_ANALYSIS = """op
 let idd   = -i(vsup)
 let pgate = v(xdut.pgate)
-set wr_singlescale
-set wr_vecnames
+let point = v(celsius)
+wrdata {data} point idd vdd pgate vref"""
+
+LINE_ANALYSIS = """dc vsup 1.1 1.95 0.025
+let idd   = -i(vsup)
+let pgate = v(xdut.pgate)
 wrdata {data} idd vdd pgate vref
-.endc
-.end
 """
 
 
@@ -113,30 +122,37 @@ def run_ngspice(deck, folder, name):
         raise BenchError(f"ngspice failed in {name}, see {log}")
 
 
-def run_deck(template, header, parameters_path, parameters, netlist, celsius, folder, name, columns):
+def run_session(header, parameters_path, parameters, netlist, folder, name, analyses):
+    """One powered-up session at the corner temperature; analyses(sheet) gives its control lines."""
+    text, sheet = session_header(header, parameters_path, parameters, measure.corner_temperature(), folder)
     header_path = folder / f"header_{name}.spice"
-    header_path.write_text(point_header(header, parameters_path, parameters, celsius, folder))
-    data = folder / f"{name}.txt"
-    run_ngspice(template.format(celsius=celsius, header=header_path, netlist=netlist, fixture=FIXTURE,
-                                data=data.name), folder, name)
+    header_path.write_text(text)
+    run_ngspice(SESSION_DECK.format(title=name, header=header_path, netlist=netlist, fixture=FIXTURE,
+                                    analyses=analyses(sheet)), folder, name)
     measure.check_powerup(folder)
-    return measure.read_table(data, columns)
+
+
+def temperature_points(header, parameters_path, parameters, netlist, folder, name, temperatures):
+    """Operating point at every temperature, all from the one power-up of a session."""
+    files = {celsius: f"{name}_{celsius}c.txt" for celsius in temperatures}
+    run_session(header, parameters_path, parameters, netlist, folder, name,
+                lambda sheet: "".join(point_control(sheet, celsius, POINT_ANALYSIS.format(data=files[celsius]))
+                                      for celsius in temperatures))
+    tables = [measure.read_table(folder / files[celsius], measure.OP_COLUMNS + ("point",))
+              for celsius in temperatures]
+    return {column: np.concatenate([table[column] for table in tables]) for column in tables[0]}
 
 
 def drift(header, parameters_path, parameters, netlist, folder):
-    points = [run_deck(POINT_DECK, header, parameters_path, parameters, netlist, celsius, folder,
-                       f"temp_{celsius}c", measure.OP_COLUMNS + ("point",))
-              for celsius in TEMPERATURES]
-    table = {name: np.concatenate([point[name] for point in points]) for name in points[0]}
+    table = temperature_points(header, parameters_path, parameters, netlist, folder, "temp", TEMPERATURES)
     table["celsius"] = table["point"]
     return measure.temp_figures(table)
 
 
 def line(header, parameters_path, parameters, netlist, folder):
-    celsius = measure.corner_temperature()
-    table = run_deck(LINE_DECK, header, parameters_path, parameters, netlist, celsius, folder,
-                     "line", measure.OP_COLUMNS)
-    return measure.line_figures(table)
+    run_session(header, parameters_path, parameters, netlist, folder, "line",
+                lambda sheet: LINE_ANALYSIS.format(data="line.txt"))
+    return measure.line_figures(measure.read_table(folder / "line.txt", measure.OP_COLUMNS))
 
 
 BENCHES = {"temp": drift, "line": line}

@@ -268,6 +268,14 @@ def run_folder(folder, monkeypatch):
     write_table(folder / "devices_density.txt", "frequency", FREQUENCY,
                 {name: values for name, values in densities.items() if name != "scale"})
     shutil.copy(CASES / "noise_cells_flat.spice", folder / "cells.spice")
+    shutil.copy(CASES / "noise_log_sparse.log", folder / "run.log")
+
+
+def test_bench_with_klu_analyses_in_its_log_prints_no_figure(tmp_path, monkeypatch, capsys):
+    run_folder(tmp_path, monkeypatch)
+    shutil.copy(CASES / "noise_log_klu.log", tmp_path / "run.log")
+    assert measure.main(["noise", "--dir", str(tmp_path)]) == 2
+    assert "vn_uv" not in capsys.readouterr().out
 
 
 def test_bench_prints_shares_and_writes_spectrum(tmp_path, monkeypatch, capsys):

@@ -31,14 +31,26 @@ def test_corner_sheet_uses_corner_factor():
         pytest.approx(2000.0)
 
 
-def test_point_header_scales_only_xhigh_po(tmp_path):
-    text = tempbench.point_header(HEADER, INCLUDE, PARAMETERS, 70, tmp_path)
+def test_session_header_scales_only_xhigh_po(tmp_path):
+    text, sheet = tempbench.session_header(HEADER, INCLUDE, PARAMETERS, 70, tmp_path)
+    assert sheet == pytest.approx(2300.0)
     assert ".temp 70" in text and ".temp 0" not in text
     assert INCLUDE not in text
-    scaled = (tmp_path / "parameters_res_70c.spice").read_text()
+    scaled = (tmp_path / "parameters_res_scaled.spice").read_text()
     factor = tempbench.sheet_factor(2300.0, 70.0)
-    assert f"{{(2000.0+corner_factor*300.0)*{factor:.9f}}}" in scaled
+    assert f".param xhigh_po_scale = {factor:.9f}\n" in scaled
+    assert "{(2000.0+corner_factor*300.0)*xhigh_po_scale}" in scaled
     assert "{319.8+corner_factor*0.0}" in scaled
+
+
+def test_point_control_moves_scale_and_temperature_after_the_reset():
+    lines = tempbench.point_control(2300.0, 0, "op").splitlines()
+    assert lines == [f"alterparam xhigh_po_scale = {tempbench.sheet_factor(2300.0, 0.0):.9f}",
+                     "reset",
+                     f"option temp = 0 reltol = {tempbench.POINT_RELTOL:g}",
+                     "op"]
+    # cold body is high, hot body is low
+    assert tempbench.sheet_factor(2300.0, 0.0) > 1.0 > tempbench.sheet_factor(2300.0, 70.0)
 
 
 @pytest.mark.parametrize("header, parameters", [
@@ -49,7 +61,7 @@ def test_point_header_scales_only_xhigh_po(tmp_path):
 ])
 def test_missing_or_odd_card_fails(tmp_path, header, parameters):
     with pytest.raises(tempbench.BenchError):
-        tempbench.point_header(header, INCLUDE, parameters, 70, tmp_path)
+        tempbench.session_header(header, INCLUDE, parameters, 70, tmp_path)
 
 
 def test_command_without_run_folder_fails(monkeypatch):
