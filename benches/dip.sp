@@ -29,7 +29,11 @@ xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 set num_threads=1
 
 save v(src) v(vdd) v(vref) v(xdut.pgate) i(vsup)
-tran 1u 23.5m 0 10u
+* KLU and Gear integration at a 50 us step. Trapezoidal integration rings
+* on this netlist at steps above 10 us, and Gear at 50 us lands on the
+* figures of a 2 us trapezoidal run.
+option klu method=gear
+tran 1u 23.5m 0 50u
 .endc
 
 .include $ROOT/benches/record.inc

@@ -31,7 +31,11 @@ set num_threads=1
 * The stop time leaves 10 ms of settling after the second ramp for ramps up
 * to 2 ms.
 save v(src) v(vdd) v(vref) v(xdut.pgate) i(vsup)
-tran 1u 37m 0 10u
+* KLU and Gear integration at a 50 us step. Trapezoidal integration rings
+* on this netlist at steps above 10 us, and Gear at 50 us lands on the
+* figures of a 2 us trapezoidal run.
+option klu method=gear
+tran 1u 37m 0 50u
 .endc
 
 .include $ROOT/benches/record.inc

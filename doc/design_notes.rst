@@ -506,6 +506,78 @@ smaller drop across Rs), which moves every other row and was not
 attempted. A smaller K was tried for the line at sf (3.8) and made it
 worse.
 
+4.1 Line at the sf crossing
+---------------------------
+
+Three attempts were made on the miss at sf, 0 C, 1.1 V with low R and C,
+in a scratch copy with the crossing added as a corner (``signoff sim ...
+line`` and ``op``, no mismatch). The nf form of the schematic reads this
+line 0.24 mV/V low at the baseline and up to 0.72 mV/V low in the
+attempts, so the cells were rewritten with every pfet and M2 finger
+drawn apart. That view gives 3.651 mV/V at the crossing, as the extracted
+netlist does (3.65 mV/V). The table below gives the figures of that view,
+with the nf view in parentheses.
+
+.. list-table:: Line at the sf crossing, schematic with fingers apart
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Line at the crossing
+     - Line at tt
+     - Vref at tt
+     - VDS of M2 at the crossing
+   * - baseline
+     - as drawn
+     - 3.651 (3.415) mV/V
+     - 2.403 mV/V
+     - 170.07 mV
+     - 133 mV
+   * - 1
+     - M3, M4, M5a, M5b and M6 as pfet_01v8_lvt, same sizes
+     - (18.79) mV/V
+     - (16.74) mV/V
+     - (180.46) mV
+     - 563 mV
+   * - 2
+     - every pfet on pgate twice as wide (half the current per square)
+     - 3.298 (2.940) mV/V
+     - 2.421 mV/V
+     - 170.18 mV
+     - 163 mV
+   * - 3
+     - M2 of 40 fingers of 8 x 16 um (K stays 20)
+     - 3.427 (3.181) mV/V
+     - 2.284 mV/V
+     - 169.11 mV
+     - 136 mV
+   * - 2 and 3
+     - both
+     - 3.120 (2.747) mV/V
+     - 2.217 mV/V
+     - 169.21 mV
+     - 167 mV
+   * - best
+     - 2 and 3, every resistor twice as long, M6 140 um wide, R3 of
+       88 um to centre Vref
+     - 3.220 (2.503) mV/V
+     - 2.556 mV/V
+     - 170.28 mV
+     - 198 mV
+
+The lvt mirror gains 400 mV of headroom at M2, but its pfets sit at a VSG
+of 0.2 to 0.4 V, where their drain-induced barrier lowering swamps the
+gain (the op bench refuses those runs, because vdd - pgate is 222 mV).
+Headroom removes the step of Vref between 1.1 and 1.2 V (1.15 mV at the
+baseline, 0.62 mV with the doubled resistors), but above 1.2 V Vref still
+rises about 2.7 mV/V through the output conductance of M5b, M3 and M5a,
+which takes 2.25 mV of the 2.55 mV that the row allows over 0.85 V. The
+best attempt misses by 0.22 mV/V, doubles the pfet array, halves the
+supply current, and reads 2.94 mV/V at sf and 27 C against 2.92 mV/V as
+drawn. The crossing therefore stays listed in ``signoff/pending`` with
+its best figure. Any further line work must use a schematic with the
+fingers drawn apart.
+
 5. Layout
 =========
 
@@ -634,3 +706,65 @@ cell and the layout script alike, so LVS still matches. Vref rises to
 177.93 mV extracted and to 177.95 mV in the model
 (``signoff sim signoff/ilmref.toml op`` and ``model_blocks`` on the
 patched copy), so vref_typical and model_vref both fail.
+
+7. Sign-off cost
+================
+
+7.1 Power-up of the fixture
+---------------------------
+
+Every bench that starts from ``benches/fixture.inc`` spent most of its
+CPU time in a 3 ms power-up at a 5 us step. The power-up was recorded at
+a 20 us step under KLU at every corner (tt, ss_cold, ff_hot, sf, fs),
+both supply ends and both ends of the temperature range, on the extracted
+netlist, and each waveform was compared with the operating point that its
+seeds give. The table below gives the latest time at which Vref leaves
+each band around that point.
+
+.. list-table:: Power-up settling, 20 runs, extracted
+   :header-rows: 1
+
+   * - Band
+     - Worst time after the supply starts
+     - Where
+   * - 1 %
+     - 0.77 ms
+     - ss_cold corner, 0 C, 1.95 V
+   * - 0.1 %
+     - 1.21 ms
+     - fs corner, 70 C, 1.95 V
+   * - 0.01 %
+     - 2.33 ms
+     - fs corner, 70 C, 1.95 V
+
+The fixture now runs 1.5 ms at a 20 us step under KLU and sets the sparse
+solver again for every later analysis. The seeded operating points at the
+five corners lie within 0.014 uV of those seeded by the 3 ms power-up, and
+the op run fell from about 17 s to 6 s of CPU time.
+
+7.2 Temperature points in one session
+-------------------------------------
+
+The temperature bench and the model's top points now run every point of
+a corner and supply end in one ngspice session. The session powers up at
+the corner temperature, and each point then sets the xhigh_po sheet scale
+with ``alterparam``, resets, and sets the temperature option. The first
+version kept the default reltol of 1e-3, and its points converged from
+seeds up to 27 C away stopped up to 0.1 mV short of the solution (drift
+at tt and 1.1 V read 0.650 mV against 0.719 mV). A run at reltol 1e-7
+showed that the temperature option and a ``.temp`` line give the same
+point, so the error was the DC tolerance alone. The points now run at
+reltol 1e-5, and every point at tt and sf, both supply ends, lies within
+1 uV of the sessions of one point each. A session costs about 33 s of CPU
+time against about 255 s for fifteen. The model bench takes its blocks
+and the PNP unit the same way, one session each, and fell from 111 s to
+39 s with the same figures.
+
+7.3 KLU and the noise analysis
+------------------------------
+
+ngspice 45 stops a .noise analysis under KLU with an error, and the
+option reaches every analysis of a session until a reset. The noise
+measurement therefore reads the solver line that ngspice prints for each
+analysis, and fails unless every analysis after the power-up reset names
+the sparse solver.

@@ -16,7 +16,9 @@ severity, the fix taken and the test or run that covers it. Findings
 DR1 to DR11 come from the first review of the plan. R1 and R2 come from a
 second reading of the plan and were checked here by simulation. DR12 to
 DR18 come from the review of the revised plan (layout, base-current term
-and model), two of them from runs of the first landed circuit.
+and model), two of them from runs of the first landed circuit. DR19, DR24
+and DR26 come from the review of the sign-off cost and of the drawn
+cell's runs.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -204,3 +206,36 @@ and model), two of them from runs of the first landed circuit.
        took 30 min 56 s on 8 cores, about a minute over the aim, and
        197 min of CPU time, which a machine with fewer cores will feel.
      - the recorded time of the whole ``.ci/run`` in the README.
+   * - DR19
+     - The sign-off does not fit a CI machine with two cores. A clean
+       ``.ci/run`` took 141 to 197 min of CPU time, most of it in the
+       3 ms power-up at a 5 us step of every extracted run (14.3 s of
+       the 19 s of one op run).
+     - blocks every new row
+     - Power-up of 1.5 ms at a 20 us step under KLU, chosen from the
+       power-up record of 20 corner runs (design notes, 7.1). Every
+       temperature point of a corner and supply end, the model's top
+       points, its blocks and its PNP unit in one session each (7.2).
+       KLU in the start-up and dip transients. No row, corner,
+       temperature point, draw or fault was dropped.
+     - the CPU time of a clean-clone ``.ci/run`` and each bench's share,
+       in the README.
+   * - DR24
+     - KLU reaches .noise through the shared fixture or the [spice]
+       options and gives no noise figure or a wrong one.
+     - risks the noise row
+     - KLU only before the power-up transient, ``option sparse`` after
+       it, and a noise measurement that fails unless every analysis after
+       the power-up reset names the sparse solver in the run log.
+     - noise row at tt (57.5 uV, extracted, unchanged), and the unit
+       tests with a KLU log, which the measurement refuses.
+   * - DR26
+     - Line misses at sf, 0 C, 1.1 V with low R and C: 3.65 mV/V
+       extracted, M2 keeps 133 mV.
+     - a row at a corner inside the ranges
+     - Not mended. Three attempts (lvt mirror, half the current per
+       square, longer M2) and their combination with doubled resistors
+       reach 3.22 mV/V at best, because the steady rise above 1.2 V is
+       the output conductance of the mirror pfets (design notes, 4.1).
+     - listed in ``signoff/pending`` as crossing_sf_cold_lowr with its
+       best figure and the three records.

@@ -33,7 +33,7 @@ VREF_WINDOW = (0.100, 0.250)     # vref (V)
 PASS_LEVEL    = 1.099    # supply level that starts the start-up clock (V)
 START_TIME    = 1e-3     # start-up time allowed (s)
 SETTLE_TIME   = 10e-3    # settle that gives the final value (s)
-FALL_MARGIN   = 0.001    # supply drop that ends a phase (V)
+FALL_MARGIN   = 1e-6     # supply drop that ends a phase (V)
 TEMP_POINTS   = 15
 TEMP_RANGE    = (0.0, 70.0)
 SUPPLY_RANGE  = (1.1, 1.95)
@@ -379,6 +379,9 @@ def startup_phase(table, crossing):
     time, supply, vref = table["scale"], table["vsrc"], table["vref"]
     start = crossing + START_TIME
     plateau = np.interp(start, time, supply)
+
+    # The falling supply pulls vref through the wiring capacitance (about
+    # 0.1 mV at 1 V/ms), so the final value is the last sample of the plateau.
     falling = np.flatnonzero((time > start) & (supply < plateau - FALL_MARGIN))
     end = falling[0] if falling.size else time.size
     if time[end - 1] - crossing < SETTLE_TIME:

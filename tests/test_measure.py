@@ -300,6 +300,19 @@ def test_startup_takes_worst_phase(first, second):
     assert figures["error_pct_phase2"] == pytest.approx(second, rel=0.02)
 
 
+def test_startup_final_value_is_taken_before_the_supply_falls():
+    table = startup_table(0.01, 0.01)
+
+    # one sample 0.5 us into the fall, where vref has already dropped 0.2 %
+    index = int(np.argmin(np.abs(table["scale"] - 14e-3))) + 1
+    table = {name: np.insert(values, index, values[index - 1]) for name, values in table.items()}
+    table["scale"][index] = table["scale"][index - 1] + 0.5e-6
+    table["vsrc"][index] = 1.2 - 0.3e-3
+    table["vref"][index] *= 0.998
+    figures = measure.startup_figures(table)
+    assert figures["error_pct_phase1"] == pytest.approx(0.01, rel=0.05)
+
+
 def test_startup_unstarted_phase_is_refused():
     table = startup_table(0.5, 0.5)
     late = table["scale"] > 26e-3
