@@ -113,16 +113,16 @@ vref_typical     169.15 to 170.85 mV  170.07 mV              tt                 
 vref_corners     155 to 185 mV        168.42 to 174.32 mV    sf                             10.68 mV    extracted    met
 supply_current   at most 4 uA         0.99 uA                tt, 1.2 V, 27 C                3.01 uA     extracted    met
 drift            at most 1.5 mV       1.25 mV                ff_hot, 1.1 V                  0.25 mV     extracted    met except at sf
-drift at sf      at most 1.5 mV       2.85 mV                sf, 1.1 V                      -1.35 mV    extracted    missed, pending
+drift at sf      at most 1.5 mV       2.84 mV                sf, 1.1 V                      -1.34 mV    extracted    missed, pending
 line             at most 3 mV/V       2.92 mV/V              sf                             0.08 mV/V   extracted    met
-startup          at most 1 %          0.13 %                 ss_cold, 1.95 V, 1 ms ramp     0.87 %      extracted    met
+startup          at most 1 %          0.064 %                sf, 1.95 V, 1 ms ramp          0.94 %      extracted    met
 spread           162.31 to 177.61 mV  167.40 to 173.04 mV    ff_hot                         4.57 mV     extracted    met
 spread_crossing  162.31 to 177.61 mV  166.83 to 176.04 mV    sf                             1.57 mV     extracted    met
 noise            at most 100 uV       57.5 uV                tt                             42.5 uV     extracted    met
 model            at most 0.5 mV       0.036 mV               tt, 70 C                       0.46 mV     model and    met
                                                                                                         extracted
 model_vref       169.15 to 170.85 mV  170.09 mV              tt, 27 C                       0.76 mV     model        met
-dip_restart      at most 1 %          0.007 %                ss_cold, dip to 0.1 V          0.99 %      extracted    met
+dip_restart      at most 1 %          0.015 %                ss_cold, dip to 0.1 V          0.98 %      extracted    met
 drift_stretch    at most 0.8 mV       0.72 mV                tt, 1.1 V                      0.08 mV     extracted    met (stretch)
 line_stretch     at most 1 mV/V       2.92 mV/V              sf                             -1.92 mV/V  extracted    missed (stretch)
 ===============  ===================  =====================  =============================  ==========  ===========  ===================
@@ -139,10 +139,10 @@ Figure                   tt         ss_cold    ff_hot     sf         fs
 =======================  =========  =========  =========  =========  =========
 Vref (mV)                170.07     168.42     171.91     174.32     168.44
 supply current (uA)      0.99       0.78       1.35       0.99       0.99
-drift at 1.1 V (mV)      0.72       0.72       1.25       2.85       0.74
+drift at 1.1 V (mV)      0.72       0.72       1.25       2.84       0.74
 drift at 1.95 V (mV)     0.50       0.93       0.90       2.05       0.89
 line (mV/V)              2.40       2.68       2.25       2.92       2.19
-start-up, worst (%)      0.11       0.13       0.12       0.12       0.11
+start-up, worst (%)      0.039      0.038      0.0001     0.064      0.032
 =======================  =========  =========  =========  =========  =========
 
 The drawn cell is judged by ``signoff run signoff/ilmref_drawn.toml``.
@@ -358,14 +358,14 @@ Corner   beta1  beta2  P         Q         B        model drift  drift, 1.1 / 1.
 tt       11.23  11.61  12.38 mV  7.03 mV   5.35 mV  0.55 mV      0.72 / 0.50 mV       170.07 mV
 ss_cold  12.60  13.15  11.05 mV  6.31 mV   4.73 mV  0.77 mV      0.72 / 0.93 mV       169.02 mV
 ff_hot   10.05  10.30  13.98 mV  7.80 mV   6.18 mV  0.94 mV      1.25 / 0.90 mV       171.39 mV
-sf       5.88   5.98   21.83 mV  12.48 mV  9.35 mV  2.38 mV      2.85 / 2.05 mV       174.33 mV
+sf       5.88   5.98   21.83 mV  12.48 mV  9.35 mV  2.38 mV      2.84 / 2.05 mV       174.33 mV
 fs       16.69  17.52  8.63 mV   4.86 mV   3.77 mV  0.89 mV      0.74 / 0.89 mV       168.44 mV
 =======  =====  =====  ========  ========  =======  ===========  ===================  =========
 
 The model drift is taken at each corner's own supply. The mean Vref is the
 mean of the 30 spread samples at 27 C and 1.2 V. At sf beta is 0.52 times
 that at tt, B grows by 4.0 mV and Vref by 4.3 mV, and the tilt raises the
-drift to 2.85 mV against the limit of 1.5 mV. A sizing that keeps the base
+drift to 2.84 mV against the limit of 1.5 mV. A sizing that keeps the base
 term small at tt cannot hold that tilt at sf. Only a sink of the whole
 base current S/(beta + 1) out of nb would cancel P and Q together, and no
 such circuit fits at 1.1 V (``doc/design_notes.rst``, 3.5).
@@ -510,7 +510,7 @@ stretch rows.
 ===================================  ===================================  ======  ===========================
 Item                                 Best figure                          Limit   State
 ===================================  ===================================  ======  ===========================
-drift at sf                          2.85 mV at 1.1 V, 2.05 mV at 1.95 V  1.5 mV  missed, pending (Section 5)
+drift at sf                          2.84 mV at 1.1 V, 2.05 mV at 1.95 V  1.5 mV  missed, pending (Section 5)
 line at sf, 0 C, 1.1 V, low R and C  3.65 mV/V (extracted, outside CI)    3 mV/V  missed, pending (Section 6)
 line_stretch                         2.92 mV/V at sf                      1 mV/V  missed, stretch row
 ===================================  ===================================  ======  ===========================
@@ -534,7 +534,7 @@ is too high and its noise 2.4 uV above that of the noise bench at tt
 (59.9 against 57.5 uV).
 
 A supply dip of 200 us to 0.1, 0.3, 0.5 or 0.7 V restarted within
-0.007 % at every corner (dip_restart, extracted). Shorter or longer dips
+0.015 % at every corner (dip_restart, extracted). Shorter or longer dips
 and levels between 0.7 and 1.1 V were not run on the extracted netlist.
 
 Appendix A. Model records

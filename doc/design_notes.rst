@@ -768,3 +768,29 @@ option reaches every analysis of a session until a reset. The noise
 measurement therefore reads the solver line that ngspice prints for each
 analysis, and fails unless every analysis after the power-up reset names
 the sparse solver.
+
+7.4 Start-up and dip transients
+-------------------------------
+
+The start-up and dip benches ran 37 and 23.5 ms of transient at a 10 us
+step with trapezoidal integration, 40 to 65 s of CPU time a run. At a
+larger step the trapezoidal rule rings on this netlist (0.79 % at 50 us,
+ff_hot, 10 us ramp to 1.95 V). The search for a cheaper step showed a
+fault in the measurement. The final value of a phase was the last sample
+within 1 mV of the plateau, which lies on the fall of the supply, and the
+falling supply pulls vref by about 0.1 mV through the 285 fF of wiring
+between vdd and vref. The figure then followed where that sample landed
+(0.116 % at 10 us, 0.068 % at 5 us and 0.088 % at 2 us in one case) while
+Vref stood flat at 171.911 mV from 1 ms to the fall. A phase now ends at
+the first sample that leaves the plateau by more than 1 uV. With that
+change, trapezoidal runs at 2 to 10 us and Gear runs at 10 to 50 us give
+the same case within 0.0001 %.
+
+The benches now run under KLU with Gear integration at a 50 us step. Over
+the 20 start-up and 20 dip cases they agree with the trapezoidal 10 us
+runs within 0.04 percentage points, read higher where the two differ most,
+and cost 10 to 16 s of CPU time a run. The worst start-up figure is
+0.064 % (sf, 1 ms ramp to 1.95 V) in place of 0.13 %. The dip row reads
+the phase after the dip, which ends with the run and never saw the fault,
+and its worst figure moved from 0.007 % to 0.015 % (ss_cold, dip to
+0.1 V) with the integration.
