@@ -88,7 +88,36 @@ The row stands in `signoff/pending` with a reason that starts with
 'tool:'. Every other row was met, the four planted faults were caught and
 the lock matched.
 
-CI_TIME_PARAGRAPH
+A whole `.ci/run` in a fresh clone with an empty HOME took 8 min 51 s on
+8 cores and 40.7 min of CPU time (2256 s user, 188 s sys), inside the
+goal of 45 CPU-minutes for a CI machine with two cores. It ended SIGNOFF
+OPEN for `ilmref.toml` (spec 360 s, faults 139 s), with only the drift
+row at sf open, and SIGNOFF PASS for `ilmref_drawn.toml`, and its figures
+were those of the release run. The previous sign-off took 141 to 197 min
+of CPU time. The power-up of every operating point is now 1.5 ms at a
+20 us step under KLU, every temperature point of a corner and supply end
+runs in one ngspice session, and the start-up and dip transients run
+under KLU with Gear integration (`doc/design_notes.rst`, 7).
+
+The table below gives each part's CPU time. Each bench was timed alone
+with `signoff sim signoff/ilmref.toml BENCH` over every corner, supply
+point and sample of its rows, and the drawn configuration with its own
+`signoff run`, on the same machine after the CI run. The last line is
+the CI total less the others, and was not timed by itself.
+
+| Part | Runs | CPU time | Share |
+|---|---|---|---|
+| op (rows vref_typical, vref_corners, supply_current, spread, spread_crossing) | 155 | 17.5 min | 43 % |
+| temp (drift, drift_stretch) | 10 sessions of 15 points | 5.3 min | 13 % |
+| startup | 20 | 4.9 min | 12 % |
+| dip (dip_restart) | 20 | 3.7 min | 9 % |
+| line (line, line_stretch) | 5 | 1.7 min | 4 % |
+| model | 1 | 0.7 min | 2 % |
+| noise | 1 | 0.3 min | 1 % |
+| model_blocks (model_vref) | 1 | 0.1 min | 0 % |
+| `ilmref_drawn.toml` (DRC, LVS, extraction, 3 op runs, 1 fault) | 4 | 0.8 min | 2 % |
+| faults of `ilmref.toml`, tables, layout, tests and installs | 23 fault runs | 5.8 min | 14 % |
+| whole `.ci/run` | | 40.7 min | 100 % |
 
 Rows still missed, with their best figure and reason, stand in
 `signoff/pending`, which CI prints. ilmref has no logic, so it has no
