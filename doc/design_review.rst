@@ -219,7 +219,8 @@ cell's runs.
        KLU in the start-up and dip transients. No row, corner,
        temperature point, draw or fault was dropped.
      - the CPU time of a clean-clone ``.ci/run`` and each bench's share,
-       in the README.
+       in the README: 40.7 min of CPU time and 8 min 51 s on 8 cores,
+       with the op bench at 43 % and the temperature bench at 13 %.
    * - DR24
      - KLU reaches .noise through the shared fixture or the [spice]
        options and gives no noise figure or a wrong one.
