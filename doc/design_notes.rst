@@ -740,7 +740,7 @@ each band around that point.
 The fixture now runs 1.5 ms at a 20 us step under KLU and sets the sparse
 solver again for every later analysis. The seeded operating points at the
 five corners lie within 0.014 uV of those seeded by the 3 ms power-up, and
-the op run fell from about 17 s to 6 s of CPU time.
+the op run fell from about 17 s to 7 s of CPU time.
 
 7.2 Temperature points in one session
 -------------------------------------
