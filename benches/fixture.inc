@@ -9,7 +9,11 @@
 .param supply_dc=0
 vsup src 0 dc {supply_dc} ac 1 pwl(0 0 10u {vstart})
 rsrc src vdd 10
-xdut vdd 0 vref ilmref
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 ilmref
+
+* trim pins, two's complement code
+* A high pin follows the supply, as a pin tied to vdd does at power-up.
+.include $ROOT/benches/trim_pins.inc
 xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * temperature probe

@@ -1,12 +1,13 @@
 * ---------------------------------------------------------------------------
 * ilmref.spice    170 mV fractional band-gap reference, top cell
 * ---------------------------------------------------------------------------
-.subckt ilmref vdd vss vref
+.subckt ilmref vdd vss vref trim4 trim3 trim2 trim1 trim0
 
 * nkick, nsrc and nb are brought up to the top, where the layout labels them
 Xstartup vdd vss pgate ngate nkick ilmref_startup
 Xbias    vdd vss pgate ngate nsrc  ilmref_bias
 Xmirror  vdd pgate ia vref         ilmref_mirror
+Xtrim    vdd vss pgate vref trim4 trim3 trim2 trim1 trim0 ilmref_trim
 Xcore    ia vref vss nb            ilmref_core
 
 .ends ilmref

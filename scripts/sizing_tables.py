@@ -70,7 +70,8 @@ PNP_FORCE_STEPS   = 16     # per decade
 PNP_TABLE = [1e-8 * 10.0 ** (k / 8) for k in range(17)]
 PNP_SPREAD_CURRENT = 1e-7
 
-# power-up transient of the top cell
+# power-up transient of the top cell, trim4 to trim0 at vss
+TRIM_PINS_AT_CODE_0 = "0 0 0 0 0"
 SOURCE_OHMS   = 10
 RAMP_TIME     = 10e-6
 SETTLE_STEP   = 5e-6
@@ -412,7 +413,7 @@ def top_deck(corner, cell_files, probes):
         *[f".include {path}" for path in cell_files],
         f"vsup src 0 dc {corner.vdd:g} pwl(0 0 {RAMP_TIME:g} {corner.vdd:g})",
         f"rsrc src vdd {SOURCE_OHMS:g}",
-        f"xdut vdd 0 vref {TOP_CELL}",
+        f"xdut vdd 0 vref {TRIM_PINS_AT_CODE_0} {TOP_CELL}",
         f"xcl vref 0 {KIT_PREFIX}cap_mim_m3_1 w=31.5 l=31.5",
         ".control",
         "set wr_singlescale",
