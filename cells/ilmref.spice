@@ -3,11 +3,13 @@
 * ---------------------------------------------------------------------------
 .subckt ilmref vdd vss vref trim4 trim3 trim2 trim1 trim0
 
-* nkick, nsrc and nb are brought up to the top, where the layout labels them
+* nkick, nsrc, nb and the trim segment drains are brought up to the top,
+* where the layout labels them
 Xstartup vdd vss pgate ngate nkick ilmref_startup
 Xbias    vdd vss pgate ngate nsrc  ilmref_bias
 Xmirror  vdd pgate ia vref         ilmref_mirror
-Xtrim    vdd vss pgate vref trim4 trim3 trim2 trim1 trim0 ilmref_trim
+Xtrim    vdd vss pgate vref trim4 trim3 trim2 trim1 trim0
++        nsign nseg3 nseg2 nseg1 nseg0 ilmref_trim
 Xcore    ia vref vss nb            ilmref_core
 
 .ends ilmref
