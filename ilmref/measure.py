@@ -406,6 +406,64 @@ def startup_figures(table):
 
 
 # ---------------------------------------------------------------------------
+# Trim code changed while running
+# ---------------------------------------------------------------------------
+
+SETTLE_BAND    = 0.01    # share of the new value that counts as settled
+CODE_PHASE     = 0.5e-3  # shortest phase between two code changes (s)
+PIN_SKEW       = 10e-6   # pin edges this close are one code change (s)
+PIN_COLUMNS    = ("sign", "low")
+
+
+def pin_edges(table):
+    """Times of the code changes, at which trim pins cross half the supply."""
+    time, level = table["scale"], np.max(table["vdd"]) / 2
+    crossings = []
+    for column in PIN_COLUMNS:
+        above = table[column] >= level
+        crossings += [float(time[index]) for index in np.flatnonzero(above[1:] != above[:-1]) + 1]
+    edges = []
+    for crossing in sorted(crossings):
+        if not edges or crossing - edges[-1] > PIN_SKEW:
+            edges.append(crossing)
+    return edges
+
+
+def trim_change_figures(table):
+    """Settling of vref after each code change, from one transient."""
+    time, vref = table["scale"], table["vref"]
+    edges = pin_edges(table)
+    if not edges:
+        raise MeasureError("no trim pin changes in the run")
+    ends = edges[1:] + [float(time[-1])]
+    figures = {}
+    finals = []
+    for number, (edge, end) in enumerate(zip(edges, ends), start=1):
+        if end - edge < CODE_PHASE:
+            raise MeasureError(f"phase {number} lasts {(end - edge) * 1e3:.3f} ms, "
+                               f"{CODE_PHASE * 1e3:g} ms needed")
+        # the pins move vref through their gates before they cross half the
+        # supply, so the final value is taken a skew before the next change
+        inside = np.flatnonzero((time >= edge) & (time <= end - PIN_SKEW))
+        last = inside[-1]
+        check_running(table, where=last)
+        final = vref[last]
+        outside = inside[np.abs(vref[inside] - final) > SETTLE_BAND * final]
+        settle = time[outside[-1]] - edge if outside.size else 0.0
+        figures[f"vref_mv_phase{number}"] = final * 1e3
+        figures[f"settle_us_phase{number}"] = settle * 1e6
+        figures[f"kick_pct_phase{number}"] = float(np.max(np.abs(vref[inside] - final)) / final * 100.0)
+        finals.append(final)
+
+    # code 0 before the first change and after the last one
+    before = np.flatnonzero(time <= edges[0] - PIN_SKEW)[-1]
+    check_running(table, where=before)
+    figures["settle_us"] = max(figures[f"settle_us_phase{n}"] for n in range(1, len(edges) + 1))
+    figures["return_uv"] = (finals[-1] - vref[before]) * 1e6
+    return figures
+
+
+# ---------------------------------------------------------------------------
 # Noise shares of the device groups
 # ---------------------------------------------------------------------------
 
@@ -721,6 +779,8 @@ BENCHES = {
     "noise":     noise_bench,
     "generator": lambda folder: generator_figures(read_table(folder / "generator.txt", OP_COLUMNS + ("vrs", "igen"))),
     "startup":   lambda folder: startup_figures(read_table(folder / "startup.txt", STARTUP_COLUMNS)),
+    "trim_change": lambda folder: trim_change_figures(read_table(folder / "trim_change.txt",
+                                                                 STARTUP_COLUMNS + PIN_COLUMNS)),
 }
 
 
