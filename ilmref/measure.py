@@ -188,6 +188,157 @@ def line_figures(table):
     return {"reg_mv_per_v": peak_to_peak(table["vref"]) * 1e3 / peak_to_peak(supply)}
 
 
+# ---------------------------------------------------------------------------
+# Trim
+# ---------------------------------------------------------------------------
+
+TRIM_CODES     = range(-16, 16)
+TRIM_PINS      = ("trim4", "trim3", "trim2", "trim1", "trim0")
+TRIM_WEIGHTS   = (-16, 8, 4, 2, 1)
+TRIM_TARGET    = 0.170    # centre of the typical window (V)
+SEARCH_CELSIUS = 27.0
+SEARCH_SUPPLY  = 1.2
+PIN_TOLERANCE  = 0.01     # pin level off vss or the supply, over the supply
+CONDITION_TOLERANCE = 1e-6
+SEARCH_FILE    = "trim_search.txt"
+SEARCH_COLUMNS = OP_COLUMNS + ("code", "celsius", "vsrc") + TRIM_PINS + ("found",)
+TRIM_COLUMNS   = OP_COLUMNS + ("code", "vsrc") + TRIM_PINS
+
+# The search takes its own point at code 0 at a tighter reltol than the op
+# figures, so the two agree to far better than this.
+SEARCH_AGREEMENT = 0.2e-3    # V
+
+
+def whole_codes(values, label):
+    codes = np.rint(values)
+    if np.any(np.abs(values - codes) > 1e-9):
+        raise MeasureError(f"{label}: code {values[np.argmax(np.abs(values - codes))]:g} is not a whole number")
+    return codes.astype(int)
+
+
+def pin_codes(table):
+    """Code that the pin levels of every row set, two's complement."""
+    codes = np.zeros(table["vsrc"].shape, dtype=int)
+    for pin, weight in zip(TRIM_PINS, TRIM_WEIGHTS):
+        level = table[pin] / table["vsrc"]
+        bit = np.rint(level)
+        if np.any((np.abs(level - bit) > PIN_TOLERANCE) | (bit < 0) | (bit > 1)):
+            raise MeasureError(f"pin {pin} at {table[pin][np.argmax(np.abs(level - bit))]:g} V is neither low nor high")
+        codes += weight * bit.astype(int)
+    return codes
+
+
+def checked_codes(table, label):
+    """Codes of the rows, which the pins must agree with."""
+    codes = whole_codes(table["code"], label)
+    pins = pin_codes(table)
+    if np.any(pins != codes):
+        index = np.argmax(pins != codes)
+        raise MeasureError(f"{label}: pins set code {pins[index]} at code {codes[index]}")
+    if codes.min() < TRIM_CODES[0] or codes.max() > TRIM_CODES[-1]:
+        raise MeasureError(f"{label}: code outside {TRIM_CODES[0]} to {TRIM_CODES[-1]}")
+    return codes
+
+
+def search_figures(table):
+    """Code found by the search, its Vref, and the points that it took."""
+    codes = checked_codes(table, SEARCH_FILE)
+    check_running(table)
+    if codes[0] != 0:
+        raise MeasureError(f"{SEARCH_FILE}: first point at code {codes[0]}, not 0")
+    if np.unique(codes).size != codes.size:
+        raise MeasureError(f"{SEARCH_FILE}: a code is visited twice")
+    conditions = (("temperature", table["celsius"], SEARCH_CELSIUS, "C"), ("supply", table["vsrc"], SEARCH_SUPPLY, "V"))
+    for label, values, wanted, unit in conditions:
+        if np.any(np.abs(values - wanted) > CONDITION_TOLERANCE):
+            raise MeasureError(f"{SEARCH_FILE}: {label} {values[np.argmax(np.abs(values - wanted))]:g} {unit}, "
+                               f"not {wanted:g} {unit}")
+
+    flags = table["found"]
+    if np.any((flags != 0) & (flags != 1)) or np.count_nonzero(flags) != 1:
+        raise MeasureError(f"{SEARCH_FILE}: {np.count_nonzero(flags)} points marked found, one needed")
+    found = int(np.argmax(flags))
+    error = table["vref"] - TRIM_TARGET
+    if abs(error[found]) > np.min(np.abs(error)):
+        raise MeasureError(f"{SEARCH_FILE}: code {codes[found]} is not the nearest of the points visited")
+
+    # the target must lie between the code found and a visited neighbour,
+    # or beyond the end of the code that was reached
+    code, sign = codes[found], np.sign(error[found])
+    neighbours = [index for index in range(codes.size) if abs(codes[index] - code) == 1]
+    bracketed = sign == 0 or any(np.sign(error[index]) != sign for index in neighbours)
+    at_end = (code == TRIM_CODES[-1] and sign < 0) or (code == TRIM_CODES[0] and sign > 0)
+    if not (bracketed or at_end):
+        raise MeasureError(f"{SEARCH_FILE}: search stopped at code {code} short of 170 mV")
+
+    return {
+        "vref_trimmed_mv": float(table["vref"][found]) * 1e3,
+        "trim_code":       int(code),
+        "search_points":   int(codes.size),
+    }
+
+
+def at_search_conditions(table):
+    return (abs(float(table["celsius"][0]) - SEARCH_CELSIUS) <= CONDITION_TOLERANCE
+            and abs(float(table["vsrc"][0]) - SEARCH_SUPPLY) <= CONDITION_TOLERANCE)
+
+
+def op_bench(folder):
+    """Figures of the op bench at code 0, and the trimmed Vref at 27 C and 1.2 V."""
+    table = read_table(folder / "op.txt", OP_COLUMNS + ("vds2", "vsd5a", "vsrc", "celsius"))
+    figures = op_figures(table)
+    search = folder / SEARCH_FILE
+    if not at_search_conditions(table):
+        if search.exists():
+            raise MeasureError(f"{SEARCH_FILE}: written away from 27 C and 1.2 V")
+        return figures
+
+    searched = read_table(search, SEARCH_COLUMNS)
+    if abs(float(searched["vref"][0]) - float(table["vref"][0])) > SEARCH_AGREEMENT:
+        raise MeasureError(f"{SEARCH_FILE}: Vref at code 0 differs from the op figure by more than "
+                           f"{SEARCH_AGREEMENT * 1e3:g} mV")
+    return figures | search_figures(searched)
+
+
+def trim_figures(table):
+    """Vref at both ends of the code and the smallest and largest step."""
+    codes = checked_codes(table, "trim.txt")
+    check_running(table)
+    if sorted(codes.tolist()) != list(TRIM_CODES):
+        missing = sorted(set(TRIM_CODES) - set(codes.tolist()))
+        raise MeasureError(f"trim.txt: codes {missing or 'repeated'} missing, every code from "
+                           f"{TRIM_CODES[0]} to {TRIM_CODES[-1]} needed once")
+    order = np.argsort(codes)
+    codes, vref = codes[order], table["vref"][order]
+
+    # each step is named by the code that it reaches
+    steps = np.diff(vref)
+    smallest, largest = int(np.argmin(steps)), int(np.argmax(steps))
+    return {
+        "vref_lowest_mv":  float(vref[0]) * 1e3,
+        "vref_highest_mv": float(vref[-1]) * 1e3,
+        "vref_code0_mv":   float(vref[codes == 0][0]) * 1e3,
+        "step_min_mv":     float(steps[smallest]) * 1e3,
+        "step_min_code":   int(codes[smallest + 1]),
+        "step_max_mv":     float(steps[largest]) * 1e3,
+        "step_max_code":   int(codes[largest + 1]),
+        "step_mean_mv":    float(vref[-1] - vref[0]) / (codes.size - 1) * 1e3,
+    }
+
+
+def trimmed_temp_figures(table, search, supply):
+    """Drift at the code of the search, with the points at the row's supply."""
+    found = search_figures(search)
+    codes = checked_codes(table, "trimmed points")
+    if np.any(codes != found["trim_code"]):
+        raise MeasureError(f"trimmed point at code {codes[np.argmax(codes != found['trim_code'])]}, "
+                           f"search found {found['trim_code']}")
+    if np.any(np.abs(table["vsrc"] - supply) > CONDITION_TOLERANCE):
+        raise MeasureError(f"trimmed point at {table['vsrc'][np.argmax(np.abs(table['vsrc'] - supply))]:g} V, "
+                           f"row supply {supply:g} V")
+    return {"drift_trimmed_mv": temp_figures(table)["drift_mv"], "trim_code": found["trim_code"]}
+
+
 def band_power(frequency, density):
     """Integrate a power spectral density, exact for power-law segments."""
     frequency = np.asarray(frequency, dtype=float)
@@ -363,6 +514,14 @@ def corner_temperature():
         return float(text)
     except (TypeError, ValueError):
         raise MeasureError(f"SIGNOFF_TEMP is {text!r}, not a temperature") from None
+
+
+def corner_supply():
+    text = os.environ.get("SIGNOFF_VDD")
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise MeasureError(f"SIGNOFF_VDD is {text!r}, not a supply") from None
 
 
 def rising_crossings(time, values, level):
@@ -714,7 +873,8 @@ def noise_bench(folder):
 STARTUP_COLUMNS = ("vsrc", "vdd", "vref", "pgate", "idd")
 
 BENCHES = {
-    "op":        lambda folder: op_figures(read_table(folder / "op.txt", OP_COLUMNS + ("vds2", "vsd5a"))),
+    "op":        op_bench,
+    "trim":      lambda folder: trim_figures(read_table(folder / "trim.txt", TRIM_COLUMNS)),
     "split":     lambda folder: split_figures(read_table(folder / "split.txt", OP_COLUMNS + (
         "igen", "ia", "ib", "ie1", "ib1", "ie2", "ib2", "v_nb", "v_ia"))),
     "line":      lambda folder: line_figures(read_table(folder / "line.txt", OP_COLUMNS)),
@@ -731,7 +891,7 @@ def read_text(path):
 
 
 # benches whose operating points are seeded by the power-up of fixture.inc
-POWERED_UP = ("op", "split", "line", "noise", "generator")
+POWERED_UP = ("op", "trim", "split", "line", "noise", "generator")
 
 
 def check_powerup(folder):
