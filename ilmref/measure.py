@@ -326,16 +326,20 @@ def trim_figures(table):
     }
 
 
+def check_supply(table, supply, label):
+    offset = np.abs(table["vsrc"] - supply)
+    if np.any(offset > CONDITION_TOLERANCE):
+        raise MeasureError(f"{label} at {table['vsrc'][np.argmax(offset)]:g} V, row supply {supply:g} V")
+
+
 def trimmed_temp_figures(table, search, supply):
     """Drift at the code of the search, with the points at the row's supply."""
     found = search_figures(search)
-    codes = checked_codes(table, "trimmed points")
+    codes = pin_codes(table)
     if np.any(codes != found["trim_code"]):
         raise MeasureError(f"trimmed point at code {codes[np.argmax(codes != found['trim_code'])]}, "
                            f"search found {found['trim_code']}")
-    if np.any(np.abs(table["vsrc"] - supply) > CONDITION_TOLERANCE):
-        raise MeasureError(f"trimmed point at {table['vsrc'][np.argmax(np.abs(table['vsrc'] - supply))]:g} V, "
-                           f"row supply {supply:g} V")
+    check_supply(table, supply, "trimmed point")
     return {"drift_trimmed_mv": temp_figures(table)["drift_mv"], "trim_code": found["trim_code"]}
 
 

@@ -2,6 +2,7 @@
 # tempbench.py    temperature and line benches, resistor coefficient restored
 # ---------------------------------------------------------------------------
 
+import os
 import re
 import subprocess
 import sys
@@ -13,6 +14,7 @@ from ilmref import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.inc"
+TRIM_SEARCH = ROOT / "benches" / "trim_search.inc"
 TEMPERATURES = range(0, 71, 5)
 
 # xhigh_po body card: tc1 = -1.47e-3 - 5e-7 * sheet, tc2 = 2.7e-6, tnom = 25
@@ -101,7 +103,9 @@ POINT_ANALYSIS = """op
 let idd   = -i(vsup)
 let pgate = v(xdut.pgate)
 let point = v(celsius)
-wrdata {data} point idd vdd pgate vref"""
+let vsrc  = v(src)
+wrdata {data} point idd vdd pgate vref vsrc trim4 trim3 trim2 trim1 trim0"""
+POINT_COLUMNS = measure.OP_COLUMNS + ("point", "vsrc") + measure.TRIM_PINS
 
 LINE_ANALYSIS = """dc vsup 1.1 1.95 0.025
 let idd   = -i(vsup)
@@ -115,9 +119,11 @@ def run_ngspice(deck, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
+    # the fixture includes the trim pins from $ROOT, as signoff's decks do
+    environment = os.environ | {"ROOT": str(ROOT)}
     with log.open("w") as output:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
+                                stderr=subprocess.STDOUT, env=environment)
     if result.returncode != 0 or re.search(r"^\s*Error", log.read_text(), re.MULTILINE):
         raise BenchError(f"ngspice failed in {name}, see {log}")
 
@@ -138,15 +144,53 @@ def temperature_points(header, parameters_path, parameters, netlist, folder, nam
     run_session(header, parameters_path, parameters, netlist, folder, name,
                 lambda sheet: "".join(point_control(sheet, celsius, POINT_ANALYSIS.format(data=files[celsius]))
                                       for celsius in temperatures))
-    tables = [measure.read_table(folder / files[celsius], measure.OP_COLUMNS + ("point",))
-              for celsius in temperatures]
-    return {column: np.concatenate([table[column] for table in tables]) for column in tables[0]}
+    return point_table(folder, files, temperatures)
+
+
+def point_table(folder, files, temperatures):
+    tables = [measure.read_table(folder / files[celsius], POINT_COLUMNS) for celsius in temperatures]
+    table = {column: np.concatenate([table[column] for table in tables]) for column in tables[0]}
+    table["celsius"] = table["point"]
+    return table
+
+
+def search_control(sheet, supply):
+    """Control lines that search the code at 27 C and 1.2 V, then return to the row's supply."""
+    celsius = measure.SEARCH_CELSIUS
+    return (f"alterparam {SCALE_PARAMETER} = {sheet_factor(sheet, celsius):.9f}\n"
+            f"alterparam supply_dc = {measure.SEARCH_SUPPLY:g}\n"
+            f"reset\n"
+            f"option temp = {celsius:g} reltol = {POINT_RELTOL:g}\n"
+            f".endc\n"
+            f".include {TRIM_SEARCH}\n"
+            f".control\n"
+            f"alterparam supply_dc = {supply:g}\n")
+
+
+def drift_analyses(sheet, supply, files, trimmed_files):
+    """Points at code 0, the search, and the points at the code found, in one session."""
+    # each point's reset applies trim_code, which the search leaves at the code found
+    return ("".join(point_control(sheet, celsius, POINT_ANALYSIS.format(data=files[celsius]))
+                    for celsius in TEMPERATURES)
+            + search_control(sheet, supply)
+            + "".join(point_control(sheet, celsius, POINT_ANALYSIS.format(data=trimmed_files[celsius]))
+                      for celsius in TEMPERATURES))
 
 
 def drift(header, parameters_path, parameters, netlist, folder):
-    table = temperature_points(header, parameters_path, parameters, netlist, folder, "temp", TEMPERATURES)
-    table["celsius"] = table["point"]
-    return measure.temp_figures(table)
+    supply = measure.corner_supply()
+    files = {celsius: f"temp_{celsius}c.txt" for celsius in TEMPERATURES}
+    trimmed_files = {celsius: f"trimmed_{celsius}c.txt" for celsius in TEMPERATURES}
+    run_session(header, parameters_path, parameters, netlist, folder, "temp",
+                lambda sheet: drift_analyses(sheet, supply, files, trimmed_files))
+
+    untrimmed = point_table(folder, files, TEMPERATURES)
+    measure.check_supply(untrimmed, supply, "untrimmed point")
+    if np.any(measure.pin_codes(untrimmed) != 0):
+        raise BenchError("untrimmed point away from code 0")
+    search = measure.read_table(folder / measure.SEARCH_FILE, measure.SEARCH_COLUMNS)
+    trimmed = point_table(folder, trimmed_files, TEMPERATURES)
+    return measure.temp_figures(untrimmed) | measure.trimmed_temp_figures(trimmed, search, supply)
 
 
 def line(header, parameters_path, parameters, netlist, folder):
