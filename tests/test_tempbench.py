@@ -4,9 +4,10 @@
 
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from ilmref import tempbench
+from ilmref import measure, tempbench
 
 CASES = Path(__file__).parent / "cases"
 HEADER = (CASES / "tempbench_header.spice").read_text()
@@ -81,3 +82,78 @@ def test_command_with_header_lacking_resistor_card_fails(monkeypatch, tmp_path):
 
 def test_command_with_unknown_bench_fails():
     assert tempbench.main(["noise"]) == 2
+
+
+# ---------------------------------------------------------------------------
+# Trimmed drift
+# ---------------------------------------------------------------------------
+
+FILES = {celsius: f"temp_{celsius}c.txt" for celsius in tempbench.TEMPERATURES}
+TRIMMED_FILES = {celsius: f"trimmed_{celsius}c.txt" for celsius in tempbench.TEMPERATURES}
+
+
+def drift_lines(supply):
+    return tempbench.drift_analyses(2300.0, supply, FILES, TRIMMED_FILES).splitlines()
+
+
+@pytest.mark.parametrize("supply", [1.1, 1.95])
+def test_drift_deck_searches_at_27c_between_the_passes(supply):
+    lines = drift_lines(supply)
+    include = lines.index(f".include {tempbench.TRIM_SEARCH}")
+    assert [line for line in lines if line.startswith(".include")] == [lines[include]]
+    assert lines[include - 5:include] == [f"alterparam xhigh_po_scale = {tempbench.sheet_factor(2300.0, 27.0):.9f}",
+                                          "alterparam supply_dc = 1.2",
+                                          "reset",
+                                          f"option temp = 27 reltol = {tempbench.POINT_RELTOL:g}",
+                                          ".endc"]
+    assert lines[include + 1:include + 5] == [".control",
+                                              f"alterparam supply_dc = {supply:g}",
+                                              f"alterparam xhigh_po_scale = {tempbench.sheet_factor(2300.0, 0.0):.9f}",
+                                              "reset"]
+
+    before, after = lines[:include], lines[include:]
+    assert [line.split()[1] for line in before if line.startswith("wrdata")] == list(FILES.values())
+    assert [line.split()[1] for line in after if line.startswith("wrdata")] == list(TRIMMED_FILES.values())
+    # every trimmed point resets, which applies the trim_code that the search leaves
+    assert after.count("reset") == len(TRIMMED_FILES)
+    assert not any("trim_code" in line or line.startswith("alter ") for line in lines)
+
+
+def test_search_include_moves_pins_and_leaves_code():
+    text = tempbench.TRIM_SEARCH.read_text()
+    for pin in measure.TRIM_PINS:
+        assert f"alter e{pin} gain = $&search_bit{pin[-1]}" in text
+    assert "alterparam trim_code = $&search_found" in text
+    assert "option reltol = 1e-5" in text
+    assert "let search_target   = 0.170" in text
+    assert "wrdata trim_search.txt" in text
+
+
+def trimmed_points(code, supply, bow=1.2e-3):
+    temperature = np.linspace(0, 70, 15)
+    words = code + 32 if code < 0 else code
+    pins = {pin: np.full(15, supply * ((words >> bit) & 1)) for pin, bit in zip(measure.TRIM_PINS, (4, 3, 2, 1, 0))}
+    return {"scale": temperature, "celsius": temperature, "point": temperature, "idd": np.full(15, 1e-6),
+            "vdd": np.full(15, supply - 1e-5), "pgate": np.full(15, supply - 0.75),
+            "vref": 0.170 + bow * np.sin(np.pi * temperature / 70), "vsrc": np.full(15, supply), **pins}
+
+
+SEARCH = measure.read_table(CASES / "trim_search_estimate.txt", measure.SEARCH_COLUMNS)
+
+
+def test_trimmed_drift_at_the_code_found():
+    figures = measure.trimmed_temp_figures(trimmed_points(-4, 1.1), SEARCH, 1.1)
+    assert figures["drift_trimmed_mv"] == pytest.approx(1.2, rel=1e-6)
+    assert figures["trim_code"] == -4
+
+
+@pytest.mark.parametrize("code, supply", [(0, 1.1), (4, 1.1), (-4, 1.2)])
+def test_trimmed_points_at_other_code_or_supply_fail(code, supply):
+    with pytest.raises(measure.MeasureError):
+        measure.trimmed_temp_figures(trimmed_points(code, supply), SEARCH, 1.1)
+
+
+def test_missing_row_supply_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(measure.MeasureError):
+        measure.corner_supply()
