@@ -6,8 +6,9 @@
 * pins change with alter, so no point needs a reset. The code found is left
 * on the pins and in trim_code, which the next reset applies. Away from 27 C
 * and 1.2 V the search stops after its point at code 0 and writes no file.
-* Every point runs at a reltol of 1e-5, code 0 as well, because the default
-* reltol leaves errors of up to 0.1 mV, an eighth of a step.
+* Every point runs at a reltol of 1e-5, code 0 as well, because points of
+* the temperature bench stopped up to 0.1 mV short at the default reltol,
+* an eighth of a step.
 
 .control
 
