@@ -69,7 +69,7 @@ def placed(pins, dx, dy):
 
 
 # ---------------------------------------------------------------------------
-# Pfet array, M3 M4 M5a M5b
+# Pfet array, M3 M4 M5a M5b Msign
 # ---------------------------------------------------------------------------
 
 FINGER_L     = 4.0                  # gate length, along x
@@ -83,17 +83,25 @@ TIE          = 0.94                 # n-tap section between rows
 ENDCAP       = 0.13                 # poly.8
 EDGE         = 0.18                 # diff/tap.8 and diff/tap.10
 PFET_X0      = EDGE
-PFET_X1      = PFET_X0 + 2 * (PFET_SD + FINGER_L + PFET_SD) + PFET_SLOTS * PFET_PAIR - PFET_SD
 TRACK_PITCH  = 0.86
 TRACK_H      = 0.56
 BUS_W        = 1.0
 BUS_PITCH    = 1.5
+
+
+def row_x1(slots):
+    """Right end of the diffusion of a row of drain-sharing pairs and two end dummies."""
+    return PFET_X0 + 2 * (PFET_SD + FINGER_L + PFET_SD) + slots * PFET_PAIR - PFET_SD
+
+
+PFET_X1      = row_x1(PFET_SLOTS)
 PFET_BUS_X0  = PFET_X1 + 1.0
 
-PAIRS  = {"M5a": 218, "M3": 125, "M4": 100, "M5b": 100}
-DRAIN  = {"M3": "ngate", "M4": "pgate", "M5a": "ia", "M5b": "vref", "dummy": "vdd"}
-TRACKS = ["vdd", "ngate", "pgate", "ia", "vref"]
-PFET_PIN_ROW = {"pgate": 2, "ngate": 5, "vdd": 6, "ia": 12, "vref": 18}   # level with their partners
+PAIRS  = {"M5a": 218, "M3": 125, "M4": 100, "M5b": 84, "Msign": 16}
+DRAIN  = {"M3": "ngate", "M4": "pgate", "M5a": "ia", "M5b": "vref", "Msign": "nsign",
+          "Mt3": "nseg3", "Mt2": "nseg2", "Mt1": "nseg1", "Mt0": "nseg0", "dummy": "vdd"}
+TRACKS = ["vdd", "ngate", "pgate", "ia", "vref", "nsign"]
+PFET_PIN_ROW = {"pgate": 2, "ngate": 5, "vdd": 6, "nsign": 10, "ia": 12, "vref": 18}   # level with their partners
 
 # Spare slots of the lower half, each mirrored through the centre slot.
 # Rows under one gate strap hold them in the same columns.
@@ -101,35 +109,36 @@ SPARES = [(0, 0), (0, 1), (0, 20), (1, 0), (2, 0), (1, 20), (2, 20),
           (3, 0), (4, 0), (3, 20), (4, 20), (13, 0)]
 
 
-def finger_plan():
+def finger_plan(rows=PFET_ROWS, slots=PFET_SLOTS, pairs=PAIRS, spares=SPARES):
     """Device of every pair slot, point symmetric about the centre slot."""
-    grid = [[None] * PFET_SLOTS for _ in range(PFET_ROWS)]
-    last_row, last_slot = PFET_ROWS - 1, PFET_SLOTS - 1
-    for row, slot in SPARES:
+    grid = [[None] * slots for _ in range(rows)]
+    last_row, last_slot = rows - 1, slots - 1
+    for row, slot in spares:
         grid[row][slot] = grid[last_row - row][last_slot - slot] = "dummy"
 
-    centre = PFET_ROWS * PFET_SLOTS // 2
-    half = {name: count // 2 for name, count in PAIRS.items()}
-    free = [index for index in range(centre) if grid[index // PFET_SLOTS][index % PFET_SLOTS] is None]
+    centre = rows * slots // 2
+    half = {name: count // 2 for name, count in pairs.items()}
+    free = [index for index in range(centre) if grid[index // slots][index % slots] is None]
     assert len(free) == sum(half.values())
     taken = dict.fromkeys(half, 0)
     for k, index in enumerate(free):
         name = max(half, key=lambda n: half[n] * (k + 1) / len(free) - taken[n])
         taken[name] += 1
-        row, slot = divmod(index, PFET_SLOTS)
+        row, slot = divmod(index, slots)
         grid[row][slot] = grid[last_row - row][last_slot - slot] = name
     assert taken == half
 
-    # M3 has an odd pair count, so it takes the centre slot
-    grid[PFET_ROWS // 2][PFET_SLOTS // 2] = "M3"
+    # the one device with an odd pair count takes the centre slot
+    odd = [name for name, count in pairs.items() if count % 2]
+    assert len(odd) == 1
+    grid[rows // 2][slots // 2] = odd[0]
 
     # pair counts and common centroids
-    for name, pairs in PAIRS.items():
-        slots = [(row, slot) for row in range(PFET_ROWS) for slot in range(PFET_SLOTS)
-                 if grid[row][slot] == name]
-        assert len(slots) == pairs
-        assert sum(2 * row - last_row for row, _ in slots) == 0
-        assert sum(2 * slot - last_slot for _, slot in slots) == 0
+    for name, count in pairs.items():
+        taken = [(row, slot) for row in range(rows) for slot in range(slots) if grid[row][slot] == name]
+        assert len(taken) == count
+        assert sum(2 * row - last_row for row, _ in taken) == 0
+        assert sum(2 * slot - last_slot for _, slot in taken) == 0
     return grid
 
 
@@ -149,7 +158,7 @@ def columns(plan_row):
     for slot, name in enumerate(plan_row):
         left = PFET_X0 + 2 * PFET_SD + FINGER_L + slot * PFET_PAIR
         result += [(left, name == "dummy"), (left + FINGER_L + PFET_SD, name == "dummy")]
-    result.append((PFET_X1 - PFET_SD - FINGER_L, True))
+    result.append((row_x1(len(plan_row)) - PFET_SD - FINGER_L, True))
     return result
 
 
@@ -160,8 +169,8 @@ def regions(plan_row):
     return list(zip(centres, nets))
 
 
-def draw_pfet_row(cell, y, plan_row, below, above):
-    box(cell, "diff", PFET_X0, y, PFET_X1, y + FINGER_W)
+def draw_pfet_row(cell, y, plan_row, below, above, tracks):
+    box(cell, "diff", PFET_X0, y, row_x1(len(plan_row)), y + FINGER_W)
 
     # gate columns, through a strap section to its far side
     reach = {"bar": BAR - ENDCAP, "tie": ENDCAP}
@@ -185,12 +194,13 @@ def draw_pfet_row(cell, y, plan_row, below, above):
         cuts(cell, "licon", centre - 0.085, y + 0.08, centre + 0.085, y + FINGER_W - 0.08)
         cuts(cell, "mcon", centre - 0.085, y + 0.06, centre + 0.085, y + FINGER_W - 0.06)
         box(cell, "met1", centre - 0.13, y, centre + 0.13, y + FINGER_W)
-        track = y + TRACKS.index(net) * TRACK_PITCH + TRACK_H / 2
+        track = y + tracks.index(net) * TRACK_PITCH + TRACK_H / 2
         box(cell, "via1", centre - 0.075, track - 0.075, centre + 0.075, track + 0.075)
 
 
-def draw_pfet_bar(cell, y, plan_row):
+def draw_pfet_bar(cell, y, plan_row, strap_x=None):
     mid = y + BAR / 2
+    x1 = row_x1(len(plan_row))
     gates = columns(plan_row)
     real = [left for left, dummy in gates if not dummy]
     box(cell, "poly", real[0], y + ENDCAP, real[-1] + FINGER_L, y + BAR - ENDCAP)
@@ -204,29 +214,32 @@ def draw_pfet_bar(cell, y, plan_row):
     first, last = centres.index(real[0] + FINGER_L / 2), centres.index(real[-1] + FINGER_L / 2)
     box(cell, "li", PFET_X0 + PFET_SD / 2 - 0.085, mid - 0.085, centres[first - 1] + 0.165, mid + 0.085)
     box(cell, "li", centres[first] - 0.165, mid - 0.085, centres[last] + 0.165, mid + 0.085)
-    box(cell, "li", centres[last + 1] - 0.165, mid - 0.085, PFET_X1 - PFET_SD / 2 + 0.085, mid + 0.085)
+    box(cell, "li", centres[last + 1] - 0.165, mid - 0.085, x1 - PFET_SD / 2 + 0.085, mid + 0.085)
+
+    # with no diode in its rows, the strap reaches pgate on met1 from strap_x
+    if strap_x is not None:
+        cuts(cell, "mcon", centres[first] - 0.085, mid - 0.085, centres[last] + 0.085, mid + 0.085)
+        box(cell, "met1", strap_x, mid - 0.115, centres[last] + 0.115, mid + 0.115)
 
 
-def draw_pfet_tie(cell, y):
-    box(cell, "tap", PFET_X0, y + 0.30, PFET_X1, y + 0.64)             # difftap.3
-    box(cell, "nsdm", PFET_X0 - 0.125, y + 0.15, PFET_X1 + 0.125, y + 0.79)
-    box(cell, "li", PFET_X0 + 0.06, y + 0.385, PFET_X1 - 0.06, y + 0.555)
-    cuts(cell, "licon", PFET_X0 + 0.14, y + 0.385, PFET_X1 - 0.14, y + 0.555, space=0.83)
+def draw_pfet_tie(cell, y, x0=PFET_X0, x1=PFET_X1, implant="nsdm"):
+    box(cell, "tap", x0, y + 0.30, x1, y + 0.64)             # difftap.3
+    box(cell, implant, x0 - 0.125, y + 0.15, x1 + 0.125, y + 0.79)
+    box(cell, "li", x0 + 0.06, y + 0.385, x1 - 0.06, y + 0.555)
+    cuts(cell, "licon", x0 + 0.14, y + 0.385, x1 - 0.14, y + 0.555, space=0.83)
 
 
-def draw_pfets(library):
-    cell = library.new_cell("ilmref_pfet_group")
-    plan = finger_plan()
-    items = stack()
+def draw_pfet_rows(cell, plan, items, tracks, strap_x=None):
+    """Rows, straps and ties from the bottom up, in one n-well.
+    Returns the bottoms of the rows and of the gate straps."""
     heights = {"bar": BAR, "tie": TIE}
-
-    # rows, straps and ties
-    row_y, y = {}, 0.0
+    x1 = row_x1(len(plan[0]))
+    row_y, bar_y, y = {}, [], 0.0
     implant_from = 0.0
     for index, item in enumerate(items):
         if isinstance(item, int):
             row_y[item] = y
-            draw_pfet_row(cell, y, plan[item], items[index - 1], items[index + 1])
+            draw_pfet_row(cell, y, plan[item], items[index - 1], items[index + 1], tracks)
             y += FINGER_W
             continue
         if item == "bar":
@@ -234,33 +247,50 @@ def draw_pfets(library):
                           if 0 <= i < len(items) and isinstance(items[i], int)]
             shapes = {tuple(dummy for _, dummy in columns(plan[row])) for row in neighbours}
             assert len(shapes) == 1
-            assert all("M4" in plan[row] for row in neighbours)
-            draw_pfet_bar(cell, y, plan[neighbours[0]])
+            assert strap_x is not None or all("M4" in plan[row] for row in neighbours)
+            draw_pfet_bar(cell, y, plan[neighbours[0]], strap_x)
+            bar_y.append(y)
         else:
-            draw_pfet_tie(cell, y)
-            box(cell, "psdm", PFET_X0 - 0.125, implant_from, PFET_X1 + 0.125, y + 0.15)
+            draw_pfet_tie(cell, y, PFET_X0, x1)
+            box(cell, "psdm", PFET_X0 - 0.125, implant_from, x1 + 0.125, y + 0.15)
             implant_from = y + 0.79
         y += heights[item]
-    top = y
-    box(cell, "psdm", PFET_X0 - 0.125, implant_from, PFET_X1 + 0.125, top)
-    box(cell, "nwell", 0, 0, PFET_X1 + EDGE, top)
+    if items[-1] != "tie":
+        box(cell, "psdm", PFET_X0 - 0.125, implant_from, x1 + 0.125, y)
+    box(cell, "nwell", 0, 0, x1 + EDGE, y)
+    return row_y, bar_y
 
-    # drain and source tracks, buses and pins
+
+def draw_pfet_tracks(cell, plan, row_y, tracks, bus_x0, bus_pitch, pin_rows, pin_x):
+    """Drain and source tracks of the rows that need them, met1 buses, and pins
+    at the end of a track, right of the buses or left of the rows."""
     pins = {}
-    bus_x = {net: PFET_BUS_X0 + i * BUS_PITCH for i, net in enumerate(TRACKS)}
-    pin_x = PFET_BUS_X0 + len(TRACKS) * BUS_PITCH
+    bus_x = {net: bus_x0 + i * bus_pitch for i, net in enumerate(tracks)}
     for row, base in row_y.items():
-        for i, net in enumerate(TRACKS):
+        needed = {DRAIN[name] for name in plan[row]} | {"vdd"}
+        for i, net in enumerate(tracks):
+            if net not in needed:
+                continue
             bottom = base + i * TRACK_PITCH
-            right = bus_x[net] + BUS_W
-            if PFET_PIN_ROW[net] == row:
+            left, right = PFET_X0, bus_x[net] + BUS_W
+            if pin_rows.get(net) == row:
                 centre = bottom + TRACK_H / 2
                 pins[net] = ("met2", box(cell, "met2", pin_x, centre - PIN / 2, pin_x + PIN, centre + PIN / 2))
-                right = pin_x
-            box(cell, "met2", PFET_X0, bottom, right, bottom + TRACK_H)
+                left, right = min(left, pin_x), max(right, pin_x)
+            box(cell, "met2", left, bottom, right, bottom + TRACK_H)
             cuts(cell, "via1", bus_x[net] + 0.055, bottom + 0.1, bus_x[net] + BUS_W - 0.055, bottom + TRACK_H - 0.1)
-    for net, x in bus_x.items():
-        box(cell, "met1", x, min(row_y.values()), x + BUS_W, max(row_y.values()) + FINGER_W)
+    assert set(pins) == set(pin_rows)
+    buses = {net: box(cell, "met1", x, min(row_y.values()), x + BUS_W, max(row_y.values()) + FINGER_W)
+             for net, x in bus_x.items()}
+    return pins, buses
+
+
+def draw_pfets(library):
+    cell = library.new_cell("ilmref_pfet_group")
+    plan = finger_plan()
+    row_y, _ = draw_pfet_rows(cell, plan, stack(), TRACKS)
+    pin_x = PFET_BUS_X0 + len(TRACKS) * BUS_PITCH
+    pins, _ = draw_pfet_tracks(cell, plan, row_y, TRACKS, PFET_BUS_X0, BUS_PITCH, PFET_PIN_ROW, pin_x)
     return cell, pins
 
 
@@ -833,6 +863,155 @@ def draw_generator(library):
 
 
 # ---------------------------------------------------------------------------
+# Trim group, added segments, switches and sign inverter
+# ---------------------------------------------------------------------------
+
+# Segments of 16, 8, 4 and 2 fingers in three rows of five pairs, point
+# symmetric about the centre pair like the array
+TRIM_PAIRS  = {"Mt3": 8, "Mt2": 4, "Mt1": 2, "Mt0": 1}
+TRIM_ROWS   = ["bar", 0, "tie", 1, "bar", 2, "tie"]
+TRIM_TRACKS = ["vdd", "nseg3", "nseg2", "nseg1", "nseg0"]
+TRIM_BUS    = 2.5                   # bus pitch, one switch over each segment bus
+TRIM_LEFT   = -3.0                  # pin edge, left of the n-well
+TRIM_PIN_ROW = {"vdd": 0}
+
+# small fets, w 0.42 l 1
+SMALL_W  = 0.42
+SMALL_L  = 1.0
+SMALL_SD = 0.29                     # ad = as = 0.12 at w 0.42
+SWITCH   = {"nseg3": "trim3", "nseg2": "trim2", "nseg1": "trim1", "nseg0": "trim0"}
+TRIM_LINE = {"trim4": 2.5, "trim3": 6.0, "trim2": 9.5, "trim1": 13.0, "trim0": 16.5}   # met3, rising to the right
+
+
+def cut(cell, layer, x, y):
+    half = CUTS[layer][0] / 2
+    return box(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def draw_small_fet(cell, x, y, implant, contact=True):
+    """One small fet on a horizontal diffusion, gate contact above it.
+    Returns the centres of the left, gate and right contacts."""
+    x1 = x + 2 * SMALL_SD + SMALL_L
+    gate = x + SMALL_SD + SMALL_L / 2
+    box(cell, "diff", x, y, x1, y + SMALL_W)
+    box(cell, implant, x - 0.125, y - 0.125, x1 + 0.125, y + SMALL_W + 0.125)
+    box(cell, "poly", x + SMALL_SD, y - ENDCAP, x + SMALL_SD + SMALL_L, y + SMALL_W + 0.47)
+    for centre in (x + SMALL_SD / 2, x1 - SMALL_SD / 2):
+        cut(cell, "licon", centre, y + SMALL_W / 2)
+    head = y + SMALL_W + 0.305                  # licon.14 from the diffusion
+    if contact:
+        cut(cell, "licon", gate, head)
+        box(cell, "npc", gate - 0.185, head - 0.185, gate + 0.185, head + 0.185)
+        box(cell, "li", gate - 0.165, head - 0.1, gate + 0.165, head + 0.1)
+        cut(cell, "mcon", gate, head)
+        box(cell, "met1", gate - 0.16, head - 0.145, gate + 0.16, head + 0.145)
+    return (x + SMALL_SD / 2, y + SMALL_W / 2), (gate, head), (x1 - SMALL_SD / 2, y + SMALL_W / 2)
+
+
+def strip(cell, x, y0, y1):
+    """li over contacts centred at x, from y0 to y1 (li.5 past the cut)."""
+    box(cell, "li", x - 0.085, min(y0, y1) - 0.165, x + 0.085, max(y0, y1) + 0.165)
+
+
+def gate_to_met3(cell, x, y, line):
+    """Via stack from a gate contact at (x, y) down to a met3 line at the bottom."""
+    box(cell, "met1", x - 0.16, y - 0.145, x + 0.16, y + 0.6)
+    cut(cell, "via1", x, y + 0.4)
+    box(cell, "met2", x - 0.16, y + 0.24, x + 0.16, y + 0.9)
+    cut(cell, "via2", x, y + 0.68)
+    box(cell, "met3", x - 0.2, line, x + 0.2, y + 0.9)
+
+
+def draw_trim(library):
+    cell = library.new_cell("ilmref_trim_group")
+    plan = finger_plan(len(TRIM_ROWS) // 2, 5, TRIM_PAIRS, [])
+    strap_x = TRIM_LEFT + 0.5
+    row_y, bar_y = draw_pfet_rows(cell, plan, TRIM_ROWS, TRIM_TRACKS, strap_x)
+    x1 = row_x1(len(plan[0]))
+    top = max(row_y.values()) + FINGER_W + TIE
+    pins, buses = draw_pfet_tracks(cell, plan, row_y, TRIM_TRACKS, x1 + 1.0, TRIM_BUS,
+                                   TRIM_PIN_ROW, TRIM_LEFT)
+    for net in SWITCH:
+        pins[net] = ("met1", buses[net])
+
+    # pgate spine joining the strap lines, pin on it
+    box(cell, "met1", strap_x, min(bar_y) + BAR / 2 - 0.115, strap_x + BUS_W, max(bar_y) + BAR / 2 + 0.115)
+    pgate = (3.0, 3.0 + PIN)
+    cuts(cell, "via1", strap_x, pgate[0], strap_x + BUS_W, pgate[1], margin=0.085)
+    pins["pgate"] = ("met2", box(cell, "met2", TRIM_LEFT, pgate[0], TRIM_LEFT + PIN, pgate[1]))
+
+    # -----------------------------------------------------------------------
+    # Sign inverter over the top tie, pfet in the well, nfet above it
+    # -----------------------------------------------------------------------
+
+    xi, yp = 1.0, top + 0.14
+    yn = yp + 1.0                               # 0.4 from the well (diff/tap.10)
+    box(cell, "nwell", xi - EDGE, top - EDGE, xi + 2 * SMALL_SD + SMALL_L + EDGE, yp + SMALL_W + EDGE)
+    vdd, _, out = draw_small_fet(cell, xi, yp, "psdm", contact=False)
+    vss, trim4, _ = draw_small_fet(cell, xi, yn, "nsdm")
+    strip(cell, vdd[0], top - TIE + 0.39, vdd[1])               # source to the tie li
+    strip(cell, out[0], out[1], yn + SMALL_W / 2)               # drains
+    cut(cell, "mcon", out[0], yn + SMALL_W / 2)
+    gate_to_met3(cell, *trim4, TRIM_LINE["trim4"])
+
+    # -----------------------------------------------------------------------
+    # Switches, source on vref, drain on the segment
+    # -----------------------------------------------------------------------
+
+    vref_y = yn + 1.6                           # met1 line over the gate stacks
+    sites = {"nsign": xi + 3.0}
+    sites.update({net: buses[net][0] + BUS_W / 2 - 2 * SMALL_SD - SMALL_L + SMALL_SD / 2 for net in SWITCH})
+    gates, drains = {}, {}
+    for net, x in sites.items():
+        source, gates[net], drains[net] = draw_small_fet(cell, x, yn, "nsdm")
+        strip(cell, source[0], source[1], vref_y + 0.2)
+        cut(cell, "mcon", source[0], vref_y + 0.2)
+        strip(cell, drains[net][0], drains[net][1] - 0.05, drains[net][1])
+        cut(cell, "mcon", *drains[net])
+    right = max(drains.values())[0] + 1.0
+
+    # segment drains down to their buses, gates down to their trim lines
+    for net, trim in SWITCH.items():
+        dx, dy = drains[net]
+        box(cell, "met1", dx - 0.13, buses[net][3] - 0.2, dx + 0.13, dy + 0.145)
+        box(cell, "met1", buses[net][0], buses[net][3] - 0.2, buses[net][2], yn - 0.3)
+        gate_to_met3(cell, *gates[net], TRIM_LINE[trim])
+    for trim, y in TRIM_LINE.items():
+        x = trim4[0] if trim == "trim4" else gates[next(n for n, t in SWITCH.items() if t == trim)][0]
+        pins[trim] = ("met3", box(cell, "met3", x - 0.2, y, right, y + 1.0))
+
+    # sign switch: trim4n from the inverter, nsign from the pin edge
+    gx, gy = gates["nsign"]
+    box(cell, "met1", out[0] - 0.13, yn + SMALL_W / 2 - 0.145, out[0] + 0.13, gy + 0.145)
+    box(cell, "met1", out[0] - 0.13, gy - 0.145, gx + 0.16, gy + 0.145)
+    dx, dy = drains["nsign"]
+    line = (yp + 0.2 - 0.3, yp + 0.2 + 0.3)
+    box(cell, "met1", dx - 0.13, line[0] + 0.1, dx + 0.13, dy + 0.145)
+    cut(cell, "via1", dx, (line[0] + line[1]) / 2)
+    box(cell, "met2", TRIM_LEFT, line[0], dx + 0.16, line[1])
+    centre = (line[0] + line[1]) / 2
+    pins["nsign"] = ("met2", box(cell, "met2", TRIM_LEFT, centre - PIN / 2, TRIM_LEFT + PIN, centre + PIN / 2))
+
+    # vref line over the switches, pin at its left end
+    box(cell, "met1", TRIM_LEFT + 0.2, vref_y, right, vref_y + 0.4)
+    low = centre + PIN / 2 + 0.4
+    box(cell, "met1", TRIM_LEFT + 0.2, low, TRIM_LEFT + PIN - 0.2, vref_y + 0.4)
+    vias(cell, TRIM_LEFT + 0.2, low, TRIM_LEFT + PIN - 0.2, vref_y + 0.4)
+    pins["vref"] = ("met2", box(cell, "met2", TRIM_LEFT, low, TRIM_LEFT + PIN, low + PIN))
+
+    # p-tap over all, the inverter source up to it, vss pin at its left end
+    tie_y = vref_y + 0.4 + 0.2
+    draw_pfet_tie(cell, tie_y, TRIM_LEFT + 0.2, right, "psdm")
+    strip(cell, vss[0], vss[1], tie_y + 0.39)
+    low = low + PIN + 0.4
+    box(cell, "met1", TRIM_LEFT + 0.2, tie_y + 0.355, TRIM_LEFT + PIN - 0.2, low + PIN)
+    cuts(cell, "mcon", TRIM_LEFT + 0.2, tie_y + 0.385, TRIM_LEFT + PIN - 0.2, tie_y + 0.555)
+    vias(cell, TRIM_LEFT + 0.2, low, TRIM_LEFT + PIN - 0.2, low + PIN)
+    pins["vss"] = ("met2", box(cell, "met2", TRIM_LEFT, low, TRIM_LEFT + PIN, low + PIN))
+    return cell, pins
+
+
+# ---------------------------------------------------------------------------
 # Top level
 # ---------------------------------------------------------------------------
 
@@ -841,10 +1020,12 @@ STRAP_SPACE = 0.4
 CHANNEL_GAP = 0.5                   # channel edge to the groups
 STACK_GAP   = 1.5                   # generator top to core bottom, at least
 
-# channel track of each strapped net, from the pfet side
-STRAP_TRACK = {"pgate": 0, "ngate": 0, "ia": 0, "vref": 0, "vdd": 1, "nsrc": 2, "vss": 3}
+# channel track of each strapped net, from the pfet side; nets on one track
+# hold disjoint spans
+STRAP_TRACK = {"ngate": 0, "ia": 0, "vdd": 1, "nsign": 1, "nsrc": 2, "vss": 3, "pgate": 4, "vref": 4}
 PORT_EDGE   = {"vdd": "bottom", "vss": "bottom", "vref": "top"}
-PROBES      = ["pgate", "ngate", "nkick", "nsrc", "ia", "nb"]
+TRIM_PORTS  = ["trim4", "trim3", "trim2", "trim1", "trim0"]              # at the right edge
+PROBES      = ["pgate", "ngate", "nkick", "nsrc", "ia", "nb", "nsign", "nseg3", "nseg2", "nseg1", "nseg0"]
 
 
 def draw_ilmref(library):
@@ -852,20 +1033,25 @@ def draw_ilmref(library):
     pfets, pfet_pins = draw_pfets(library)
     core, core_pins = draw_core(library)
     generator, generator_pins = draw_generator(library)
+    trim, trim_pins = draw_trim(library)
 
-    # floorplan: pfets on the left, core over generator on the right
+    # floorplan: pfets on the left, core over trim over generator on the right
     tracks = max(STRAP_TRACK.values()) + 1
     (px0, py0), (px1, py1) = pfets.bounding_box()
     (cx0, cy0), (cx1, cy1) = core.bounding_box()
     (gx0, gy0), (gx1, gy1) = generator.bounding_box()
+    (tx0, ty0), (tx1, ty1) = trim.bounding_box()
     channel_x0 = px1 - px0 + CHANNEL_GAP
     right_x = channel_x0 + tracks * STRAP_W + (tracks - 1) * STRAP_SPACE + CHANNEL_GAP
-    height = max(py1 - py0, gy1 - gy0 + STACK_GAP + cy1 - cy0)
+    trim_y = gy1 - gy0 + STACK_GAP
+    height = max(py1 - py0, trim_y + ty1 - ty0 + STACK_GAP + cy1 - cy0)
     core_y = height - (cy1 - cy0)
+    width = snap(right_x + max(cx1 - cx0, gx1 - gx0, tx1 - tx0))
 
     groups = []
     for cell, pins, x, y, (x0, y0) in ((pfets, pfet_pins, 0.0, 0.0, (px0, py0)),
                                        (generator, generator_pins, right_x, 0.0, (gx0, gy0)),
+                                       (trim, trim_pins, right_x, trim_y, (tx0, ty0)),
                                        (core, core_pins, right_x, core_y, (cx0, cy0))):
         dx, dy = snap(x - x0), snap(y - y0)
         top.add(gdstk.Reference(cell, (dx, dy)))
@@ -900,6 +1086,9 @@ def draw_ilmref(library):
         elif PORT_EDGE.get(net) == "top":
             high = height
         straps[net] = box(top, "met3", sx0, low, sx1, high)
+    for net, other in ((net, other) for net in straps for other in straps if net < other):
+        if STRAP_TRACK[net] == STRAP_TRACK[other]:
+            assert straps[net][3] + STRAP_SPACE <= straps[other][1] or straps[other][3] + STRAP_SPACE <= straps[net][1]
 
     # ports at the cell edge
     number = LAYERS["met3"][0]
@@ -908,6 +1097,13 @@ def draw_ilmref(library):
         y0, y1 = (y0, y0 + STRAP_W) if edge == "bottom" else (y1 - STRAP_W, y1)
         top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=PIN_SHAPE))
         top.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=number, texttype=LABEL))
+
+    # trim lines out to the right edge
+    for net in TRIM_PORTS:
+        _, (x0, y0, x1, y1) = next(pins[net] for pins in groups if net in pins)
+        box(top, "met3", x1 - STRAP_W, y0, width, y1)
+        top.add(gdstk.rectangle((width - STRAP_W, y0), (width, y1), layer=number, datatype=PIN_SHAPE))
+        top.add(gdstk.Label(net, (snap(width - STRAP_W / 2), snap((y0 + y1) / 2)), layer=number, texttype=LABEL))
 
     # probe labels, on the strap or else on the group pin
     for net in PROBES:
