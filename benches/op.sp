@@ -7,7 +7,9 @@
 .include $ROOT/benches/fixture.inc
 
 * operating point at code 0
+* At the reltol of the search's own points, which takes this point over.
 .control
+option reltol = 1e-5
 op
 let idd     = -i(vsup)
 let pgate   = v(xdut.pgate)
@@ -18,6 +20,7 @@ let celsius = v(celsius)
 set wr_singlescale
 set wr_vecnames
 wrdata op.txt idd vdd pgate vref vds2 vsd5a vsrc celsius
+set trim_search_first
 .endc
 
 * trim code, searched at 27 C and 1.2 V alone

@@ -12,6 +12,13 @@
 
 .control
 
+* A deck that has just run its own point at code 0, at the same reltol, sets
+* trim_search_first, and the search takes that point over instead of
+* running it again.
+if $?trim_search_first
+  set search_plot = $curplot
+end
+
 * ---------------------------------------------------------------------------
 * Settings
 * ---------------------------------------------------------------------------
@@ -89,7 +96,11 @@ while search_done eq 0 and search_passes lt search_limit
     alter etrim2 gain = $&search_bit2
     alter etrim1 gain = $&search_bit1
     alter etrim0 gain = $&search_bit0
-    op
+    if search_count eq 0 and $?trim_search_first eq 1
+      setplot $search_plot
+    else
+      op
+    end
     let search_codes[search_count] = search_pending
     let search_idd[search_count]   = -i(vsup)
     let search_vdd[search_count]   = v(vdd)
