@@ -5,7 +5,7 @@
 import json
 import math
 import sys
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +19,10 @@ KELVIN = 273.15
 # Noise band of the specification (Hz) and the load on vref (F)
 BAND = (10.0, 100e3)
 LOAD_CAPACITANCE = 2e-12
+
+# Trim codes, two's complement on trim4..trim0
+TRIM_PINS  = ("trim4", "trim3", "trim2", "trim1", "trim0")
+TRIM_CODES = range(-16, 16)
 
 
 class ModelError(Exception):
@@ -72,13 +76,16 @@ class Point:
     generator: float              # I, the current of M4 and M2 (A)
     ratio_a_veb: np.ndarray       # V(ia) grid of the M5a ratio (V)
     ratio_a: np.ndarray           # I_a / I at each V(ia)
-    ratio_b: float                # I_b / I
+    ratio_b: float                # fixed fingers of M5b / I
     junction: Junction
     units: int = 8                # Q1 units against one Q2 unit
+    segments: tuple = ()          # trim segments through their switches / I, sign first
+    code: int = 0                 # trim code, not a block parameter
 
     def __post_init__(self):
         object.__setattr__(self, "ratio_a_veb", np.asarray(self.ratio_a_veb, dtype=float))
         object.__setattr__(self, "ratio_a", np.asarray(self.ratio_a, dtype=float))
+        object.__setattr__(self, "segments", tuple(float(value) for value in self.segments))
         for name in ("r1", "r2", "r3", "rs", "generator", "ratio_b"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
@@ -88,6 +95,15 @@ class Point:
         if self.units < 1:
             raise ModelError(f"{self.units} Q1 units")
 
+        # A point without segments is a mirror without the trim, at code 0.
+        if self.segments and len(self.segments) != len(TRIM_PINS):
+            raise ModelError(f"{len(self.segments)} trim segments at {self.celsius} C, "
+                             f"{len(TRIM_PINS)} expected")
+        if not all(math.isfinite(value) and value > 0 for value in self.segments):
+            raise ModelError(f"a trim segment carries no current at {self.celsius} C")
+        if self.code not in TRIM_CODES or (self.code and not self.segments):
+            raise ModelError(f"no trim code {self.code} at {self.celsius} C")
+
     def current_a(self, v_ia):
         low, high = self.ratio_a_veb[0], self.ratio_a_veb[-1]
         if not low <= v_ia <= high:
@@ -96,7 +112,29 @@ class Point:
 
     @property
     def current_b(self):
-        return self.ratio_b * self.generator
+        """I_b: the fixed fingers of M5b and every segment that the code turns on."""
+        ratio = self.ratio_b
+        if self.segments:
+            ratio += sum(segment for segment, on in zip(self.segments, segments_on(self.code)) if on)
+        return ratio * self.generator
+
+
+def trim_bits(code):
+    """Levels of trim4..trim0 for a code, 1 at vdd."""
+    if code not in TRIM_CODES:
+        raise ModelError(f"no trim code {code}")
+    word = code % 32
+    return tuple((word >> bit) & 1 for bit in range(4, -1, -1))
+
+
+def segments_on(code):
+    """Segments into vref: the sign segment while trim4 is low, each other one with its bit."""
+    sign, *low = trim_bits(code)
+    return (not sign, *(bool(bit) for bit in low))
+
+
+def at_code(point, code):
+    return replace(point, code=code)
 
 
 # ---------------------------------------------------------------------------
@@ -203,11 +241,29 @@ def vref_terms(point, solution):
 
 
 # ---------------------------------------------------------------------------
+# Trim codes
+# ---------------------------------------------------------------------------
+
+def code_figures(points, celsius, codes=TRIM_CODES):
+    """Vref at celsius and its peak to peak over the points, for each code (V)."""
+    at = [point.celsius for point in points]
+    if celsius not in at:
+        raise ModelError(f"no model point at {celsius:g} C")
+    figures = {}
+    for code in codes:
+        vrefs = np.array([solve(at_code(point, code)).vref for point in points])
+        figures[code] = (float(vrefs[at.index(celsius)]), float(np.ptp(vrefs)))
+    return figures
+
+
+# ---------------------------------------------------------------------------
 # Noise
 # ---------------------------------------------------------------------------
 
-# Groups whose noise reaches I_a and I_b alike through pgate
-MIRROR_OWN = ("m5a", "m5b")
+# Groups of the mirror outputs themselves. The trim switches sit in series
+# with their segments, so their noise reaches vref alone. Every other group
+# of the I_b summary reaches I_a and I_b alike through pgate.
+INTO_VREF = ("m5b", "switches")
 
 
 @dataclass(frozen=True)
@@ -250,18 +306,19 @@ def noise_shares(point, sources):
     shape = 1.0 / (1.0 + (sources.frequency / pole) ** 2)
     thermal = 4 * BOLTZMANN * (point.celsius + KELVIN)
 
-    # a pgate fluctuation moves I_a and I_b together, in the ratio of M5a to M5b
+    # a pgate fluctuation moves I_a and I_b together, in their own ratio
     ratio = solution.current_a / solution.current_b
     generator = into_vref + ratio * into_ia
 
     shares = {
         "q1": point.units * ((into_ia - into_vref) ** 2 * sources.base1 ** 2 + into_ia ** 2 * sources.collector1 ** 2),
         "q2": (into_ia - into_nb) ** 2 * sources.base2 ** 2 + into_ia ** 2 * sources.collector2 ** 2,
-        "m5b": into_vref ** 2 * sources.current_b["m5b"] ** 2,
         "m5a": into_ia ** 2 * sources.current_a["m5a"] ** 2,
     }
     for group, density in sources.current_b.items():
-        if group not in MIRROR_OWN:
+        if group in INTO_VREF:
+            shares[group] = into_vref ** 2 * density ** 2
+        elif group != "m5a":
             shares[group] = generator ** 2 * density ** 2
     shares |= {
         "r1": thermal / point.r1 * into_nb ** 2 * np.ones_like(shape),
@@ -286,7 +343,8 @@ def integrated(frequency, density):
 # Parameter files
 # ---------------------------------------------------------------------------
 
-POINT_KEYS = {item.name for item in fields(Point)}
+# The code is the model's input, so a parameter file holds every other field.
+POINT_KEYS = {item.name for item in fields(Point)} - {"code"}
 
 
 def point_from_record(record):
@@ -301,14 +359,17 @@ def point_from_record(record):
         raise ModelError("junction needs veb, emitter and base")
     try:
         values = {name: float(record[name]) for name in ("celsius", "r1", "r2", "r3", "rs", "generator", "ratio_b")}
-        arrays = {name: np.asarray(record[name], dtype=float) for name in ("ratio_a_veb", "ratio_a")}
+        arrays = {name: np.asarray(record[name], dtype=float) for name in ("ratio_a_veb", "ratio_a", "segments")}
         table = {name: np.asarray(junction[name], dtype=float) for name in ("veb", "emitter", "base")}
         units = int(record["units"])
     except (TypeError, ValueError):
         raise ModelError("a point holds a value that is not a number") from None
     if not all(np.all(np.isfinite(array)) for array in [*arrays.values(), *table.values()]):
         raise ModelError("a point holds a value that is not finite")
-    return Point(**values, **arrays, units=units, junction=Junction(**table))
+    segments = arrays.pop("segments")
+    if segments.shape != (len(TRIM_PINS),):
+        raise ModelError(f"a point holds {segments.size} trim segments, {len(TRIM_PINS)} expected")
+    return Point(**values, **arrays, units=units, segments=tuple(segments), junction=Junction(**table))
 
 
 def load_parameters(path):
@@ -331,13 +392,19 @@ def load_parameters(path):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
-    if len(arguments) != 1:
-        print("usage: python3 -m ilmref.model MODEL_PARAMETERS.json", file=sys.stderr)
+    if len(arguments) not in (1, 2):
+        print("usage: python3 -m ilmref.model MODEL_PARAMETERS.json [CODE]", file=sys.stderr)
+        return 2
+    try:
+        code = int(arguments[1]) if len(arguments) == 2 else 0
+    except ValueError:
+        print(f"model: trim code {arguments[1]!r} is not a number", file=sys.stderr)
         return 2
     try:
         points = load_parameters(arguments[0])
         print(f"{'T (C)':>6} {'Vref (mV)':>10} {'ctat':>8} {'ptat':>8} {'dV':>7} {'base':>7} {'beta1':>6} {'beta2':>6}")
         for point in points:
+            point = at_code(point, code)
             solution = solve(point)
             terms = vref_terms(point, solution)
             print(f"{point.celsius:6.1f} {solution.vref * 1e3:10.3f} {terms['ctat'] * 1e3:8.3f} "

@@ -16,6 +16,7 @@ from ilmref import measure, model, tempbench
 # 27 C is printed and compared as well.
 TEMPERATURES = sorted(set(tempbench.TEMPERATURES) | {27})
 REPORT_CELSIUS = 27
+TARGET_VREF = 0.170
 
 # ---------------------------------------------------------------------------
 # Block conditions
@@ -29,6 +30,7 @@ VEB_SWEEP = (0.25, 0.85, 0.002)     # PNP unit grid (V)
 GENERATOR_WINDOW = (30e-9, 1.5e-6)  # running generator current (A)
 
 BLOCK_HEADER = "header_blocks.spice"
+TRIM_PINS = tempbench.ROOT / "benches" / "trim_pins.inc"
 CORE_CELL = "ilmref_core"
 BIAS_CELL = "ilmref_bias"
 PNP_MODEL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
@@ -43,9 +45,15 @@ vsup     vdd     0 dc {{supply_dc}} ac 1 pwl(0 0 10u {{vdd}})
 xstartup vdd     0 pgate ngate nkick ilmref_startup
 xbias    vdd     0 pgate ngate nsrc  ilmref_bias
 xmirror  vdd     pgate ia vref       ilmref_mirror
+xtrim    vdd     0 pgate vref trim4 trim3 trim2 trim1 trim0
++        nsign   nseg3 nseg2 nseg1 nseg0 ilmref_trim
 vhold_a  ia      sense_a dc {hold_ia}
 vhold_b  vref    sense_b dc {hold_vref} ac 0
 .nodeset v(pgate)={{seed_pgate}} v(ngate)={{seed_ngate}} v(nkick)={{seed_nkick}} v(nsrc)={{seed_nsrc}}
+
+* trim pins at code 0, driven from the supply as in the top-cell benches
+vpins    src     vdd dc 0
+.include {trim_pins}
 
 * output currents as noiseless voltages
 vsense_a sense_a 0 dc 0
@@ -105,6 +113,26 @@ let current_b = i(vhold_b)
 wrdata {mirror} drop current_a current_b
 """
 
+# The code 0 point gives the fixed fingers with the sign segment. With
+# trim4 high the fixed fingers run alone, and each low pin then adds its own
+# segment. The pins return to code 0 for the points that follow.
+SEGMENT_POINTS = """
+alter etrim4 gain = 1
+op
+let drop      = v(nsrc)
+let current_b = i(vhold_b)
+wrdata {prefix}_fixed drop current_b
+foreach pin trim3 trim2 trim1 trim0
+  alter e$pin gain = 1
+  op
+  let drop      = v(nsrc)
+  let current_b = i(vhold_b)
+  wrdata {prefix}_$pin drop current_b
+  alter e$pin gain = 0
+end
+alter etrim4 gain = 0
+"""
+
 # Each device's share of the output currents comes from the noise summary.
 # Rs is an xhigh_po body, which ngspice leaves noiseless, so its transfer
 # to I_b is taken from an AC injection instead.
@@ -122,7 +150,7 @@ ac dec {points} {fstart} {fstop}
 let transfer = mag(v(out_b))
 wrdata {transfer} transfer
 
-* drain capacitance of M5b on vref
+* drain capacitance of M5b and the trim on vref
 alter iinj_rs acmag = 0
 alter vhold_b acmag = 1
 ac dec {points} {fstart} {fstop}
@@ -193,14 +221,18 @@ wrdata capacitance_q1 capacitance
 NOISE_POINTS = 20                   # per decade, as the noise bench
 PNP_PROBES = ("base1", "coll1", "base2", "coll2")
 
-# Device groups of the block schematics, by instance name
-DEVICE_GROUPS = (("xm5a", "m5a"), ("xm5b", "m5b"), ("xm1", "m1"), ("xm2", "m2"), ("xm3", "m3"),
-                 ("xm4", "m4"), ("xm6", "startup"), ("xm7", "startup"), ("xrs_", "rs"), ("xref_", "bench"))
+# Device groups of the block schematics, by instance name, the innermost
+# instance first (xstartup would pass for a switch)
+DEVICE_GROUPS = (("xm5a", "m5a"), ("xm5b", "m5b"), ("xmsign", "m5b"), ("xmt", "m5b"), ("xm1", "m1"),
+                 ("xm2", "m2"), ("xm3", "m3"), ("xm4", "m4"), ("xm6", "startup"), ("xm7", "startup"),
+                 ("xssign", "switches"), ("xst", "switches"), ("xminv", "switches"), ("xrs_", "rs"),
+                 ("xref_", "bench"), ("rtrim", "bench"))
 SUMMARY_TOLERANCE = 0.02
 CAPACITANCE_FREQUENCY = 1e3
 
-BLOCK_COLUMNS  = ("supply", "gate", "drop", "current_a", "current_b", "rshort", "rlong")
-MIRROR_COLUMNS = ("drop", "current_a", "current_b")
+BLOCK_COLUMNS   = ("supply", "gate", "drop", "current_a", "current_b", "rshort", "rlong")
+MIRROR_COLUMNS  = ("drop", "current_a", "current_b")
+SEGMENT_COLUMNS = ("drop", "current_b")
 PNP_COLUMNS    = ("veb", "emitter", "base")
 
 
@@ -265,15 +297,14 @@ def simulate_blocks(header, parameters_path, parameters, netlist, folder):
     header_path = folder / BLOCK_HEADER
     header_path.write_text(text)
     start, stop, step = IA_SWEEP
-    short, long = measure.REFERENCE_LENGTHS
     files = {celsius: [f"{kind}_{celsius}c.txt" for kind in ("blocks", "mirror", "pnp")]
              for celsius in TEMPERATURES}
 
     points = "".join(tempbench.point_control(sheet, celsius, BLOCK_POINT.format(
-        blocks=blocks, analyses=MIRROR_SWEEP.format(start=start, stop=stop, step=step, mirror=mirror)))
+        blocks=blocks, analyses=MIRROR_SWEEP.format(start=start, stop=stop, step=step, mirror=mirror)
+        + SEGMENT_POINTS.format(prefix=f"segment_{celsius}c")))
         for celsius, (blocks, mirror, _) in files.items())
-    deck = BLOCK_DECK.format(header=header_path, netlist=netlist, hold_ia=HOLD_IA, hold_vref=HOLD_VREF,
-                             short=short, long=long, points=points)
+    deck = block_deck(header_path, netlist, HOLD_IA, HOLD_VREF, points)
     tempbench.run_ngspice(deck, folder, "blocks")
 
     start, stop, step = VEB_SWEEP
@@ -284,11 +315,42 @@ def simulate_blocks(header, parameters_path, parameters, netlist, folder):
                           folder, "pnp")
     return sheet, {celsius: (measure.read_table(folder / blocks, BLOCK_COLUMNS),
                              measure.read_table(folder / mirror, MIRROR_COLUMNS),
-                             measure.read_table(folder / pnp, PNP_COLUMNS))
+                             measure.read_table(folder / pnp, PNP_COLUMNS),
+                             segment_tables(folder, celsius))
                    for celsius, (blocks, mirror, pnp) in files.items()}
 
 
-def point_parameters(celsius, blocks, mirror, pnp, netlist):
+def block_deck(header_path, netlist, hold_ia, hold_vref, points):
+    short, long = measure.REFERENCE_LENGTHS
+    return BLOCK_DECK.format(header=header_path, netlist=netlist, trim_pins=TRIM_PINS, hold_ia=hold_ia,
+                             hold_vref=hold_vref, short=short, long=long, points=points)
+
+
+def segment_tables(folder, celsius):
+    """Tables of the fixed fingers alone and of each added segment beside them."""
+    return {name: measure.read_table(folder / f"segment_{celsius}c_{name}", SEGMENT_COLUMNS)
+            for name in ("fixed",) + model.TRIM_PINS[1:]}
+
+
+def segment_ratios(first, segments, rs, celsius):
+    """Fixed fingers of M5b and each segment through its switch, against I.
+
+    The code 0 point holds the fixed fingers and the sign segment, and every
+    other table one segment beside the fixed fingers, each read against the
+    generator current of its own point.
+    """
+    def ratio(table, label):
+        if table["current_b"].size != 1 or table["drop"].size != 1:
+            raise BenchError(f"trim point {label} at {celsius} C holds {table['current_b'].size} rows, one expected")
+        return float(table["current_b"][0]) / (float(table["drop"][0]) / rs)
+
+    fixed = ratio(segments["fixed"], "fixed")
+    sign = first["current_b"] / (first["drop"] / rs) - fixed
+    added = [ratio(segments[pin], pin) - fixed for pin in model.TRIM_PINS[1:]]
+    return fixed, [sign] + added
+
+
+def point_parameters(celsius, blocks, mirror, pnp, segments, netlist):
     """Parameters of one temperature from the block tables, as plain numbers."""
     first = {name: float(values[0]) for name, values in blocks.items()}
     vsg = first["supply"] - first["gate"]
@@ -305,6 +367,7 @@ def point_parameters(celsius, blocks, mirror, pnp, netlist):
     if sweep.size < 2 or np.any(np.diff(sweep) <= 0):
         raise BenchError(f"M5a sweep at {celsius} C does not rise")
     ratio_a = mirror["current_a"] / (mirror["drop"] / values["rs"])
+    fixed, trim = segment_ratios(first, segments, values["rs"], celsius)
 
     return {
         "celsius":     float(celsius),
@@ -315,7 +378,8 @@ def point_parameters(celsius, blocks, mirror, pnp, netlist):
         "generator":   generator,
         "ratio_a_veb": sweep.tolist(),
         "ratio_a":     ratio_a.tolist(),
-        "ratio_b":     first["current_b"] / generator,
+        "ratio_b":     fixed,
+        "segments":    trim,
         "units":       core_units(subcircuit_text(netlist, CORE_CELL)),
         "junction":    {"veb": pnp["veb"].tolist(), "emitter": pnp["emitter"].tolist(),
                         "base": pnp["base"].tolist()},
@@ -364,7 +428,9 @@ def device_groups(vectors, label):
 
     power = {}
     for name in whole:
-        group = next((group for token in name.split(".")[1:] for prefix, group in DEVICE_GROUPS
+        # a device of the deck itself, such as the pin resistor rtrim0, has no path
+        tokens = name.split(".")[1:] or [name.partition("_")[2]]
+        group = next((group for token in reversed(tokens) for prefix, group in DEVICE_GROUPS
                       if token.startswith(prefix)), None)
         if group is None:
             raise BenchError(f"{label}: no device group for {name}")
@@ -374,7 +440,7 @@ def device_groups(vectors, label):
     if np.any(np.abs(sum(power.values()) / total - 1) > SUMMARY_TOLERANCE):
         raise BenchError(f"{label}: device shares do not add up to the total")
     if np.any(power.pop("bench", 0.0) > SUMMARY_TOLERANCE * total):
-        raise BenchError(f"{label}: the reference resistors reach the output")
+        raise BenchError(f"{label}: the reference or pin resistors reach the output")
     return {group: np.sqrt(value) for group, value in power.items()}
 
 
@@ -382,11 +448,9 @@ def noise_sources(sheet, netlist, folder, point, solution):
     celsius = int(point.celsius)
     header_path = folder / BLOCK_HEADER
     fstart, fstop = model.BAND
-    short, long = measure.REFERENCE_LENGTHS
     analyses = MIRROR_NOISE.format(points=NOISE_POINTS, fstart=fstart, fstop=fstop, transfer="transfer_rs.txt")
     points = tempbench.point_control(sheet, celsius, BLOCK_POINT.format(blocks="noise_op.txt", analyses=analyses))
-    deck = BLOCK_DECK.format(header=header_path, netlist=netlist, hold_ia=solution.v_ia, hold_vref=solution.vref,
-                             short=short, long=long, points=points)
+    deck = block_deck(header_path, netlist, solution.v_ia, solution.vref, points)
     tempbench.run_ngspice(deck, folder, f"noise_{celsius}c")
     deck = PNP_NOISE_DECK.format(celsius=celsius, header=header_path, model=PNP_MODEL, base=PNP_BASE,
                                  emit1=PNP_BASE + solution.veb1, emit2=PNP_BASE + solution.veb2,
@@ -414,7 +478,7 @@ def noise_sources(sheet, netlist, folder, point, solution):
         if not np.allclose(table["scale"], frequency):
             raise BenchError(f"PNP noise of {probe} is not on the noise frequency grid")
         pnp[probe] = table["density"]
-    # vref capacitance: the load, the Q1 bases and the M5b drain, taken at 1 kHz
+    # vref capacitance: the load, the Q1 bases, the M5b drain and the trim, taken at 1 kHz
     capacitance = model.LOAD_CAPACITANCE
     for name, count in (("capacitance_q1", point.units), ("capacitance_m5b", 1)):
         table = measure.read_table(folder / name, ("capacitance",))
@@ -472,10 +536,35 @@ def model_figures(points, solutions):
         "beta2":          typical.beta2,
         "generator_na":   point.generator * 1e9,
         "s_over_ia":      typical.s / typical.current_a,
+    } | trim_figures(points)
+
+
+def trim_figures(points):
+    """Vref at 27 C and drift at the end codes, the steps between codes and the centring code."""
+    codes = model.code_figures(points, REPORT_CELSIUS)
+    vrefs = np.array([codes[code][0] for code in model.TRIM_CODES])
+    steps = np.diff(vrefs)
+    low, high = model.TRIM_CODES[0], model.TRIM_CODES[-1]
+    return {
+        "vref_low_mv":    codes[low][0] * 1e3,
+        "vref_high_mv":   codes[high][0] * 1e3,
+        "drift_low_mv":   codes[low][1] * 1e3,
+        "drift_high_mv":  codes[high][1] * 1e3,
+        "step_min_mv":    float(np.min(steps)) * 1e3,
+        "step_max_mv":    float(np.max(steps)) * 1e3,
+        "centre_code":    centring_code(codes),
     }
 
 
+def centring_code(codes, target=TARGET_VREF):
+    """Code whose Vref at 27 C lies nearest the target, the lower one on a tie."""
+    return min(codes, key=lambda code: (abs(codes[code][0] - target), code))
+
+
 def run(bench, folder, header_file, netlist_file):
+    # The fixture includes the trim pins through $ROOT, which signoff sets for
+    # decks but not for commands.
+    os.environ.setdefault("ROOT", str(tempbench.ROOT))
     header = header_file.read_text()
     parameters_path, parameters = tempbench.resistor_parameters(header)
     netlist = netlist_file.read_text()

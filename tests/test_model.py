@@ -161,6 +161,125 @@ def test_malformed_junction_fails(columns):
 
 
 # ---------------------------------------------------------------------------
+# Trim codes
+# ---------------------------------------------------------------------------
+
+# one finger of M5b carries I/200, as at code 0 with 200 fingers into vref
+FINGER = 1.0 / 200
+FIXED_FINGERS = 168
+SEGMENT_FINGERS = (32, 16, 8, 4, 2)
+
+
+def trimmed_point(**changes):
+    values = dict(ratio_b=FIXED_FINGERS * FINGER, segments=[count * FINGER for count in SEGMENT_FINGERS])
+    values.update(changes)
+    return ideal_point(**values)
+
+
+@pytest.mark.parametrize("code, bits", [
+    (0, (0, 0, 0, 0, 0)),
+    (1, (0, 0, 0, 0, 1)),
+    (15, (0, 1, 1, 1, 1)),
+    (-1, (1, 1, 1, 1, 1)),
+    (-16, (1, 0, 0, 0, 0)),
+    (-6, (1, 1, 0, 1, 0)),
+])
+def test_pins_of_a_code(code, bits):
+    assert model.trim_bits(code) == bits
+    assert model.segments_on(code) == (not bits[0], *(bool(bit) for bit in bits[1:]))
+
+
+@pytest.mark.parametrize("code", [16, -17, 0.5])
+def test_code_outside_five_bits_fails(code):
+    with pytest.raises(model.ModelError):
+        model.trim_bits(code)
+    with pytest.raises(model.ModelError):
+        trimmed_point(code=code)
+
+
+def test_fingers_into_vref_are_200_plus_twice_the_code():
+    point = trimmed_point()
+    for code in model.TRIM_CODES:
+        fingers = (200 + 2 * code) * FINGER * point.generator
+        assert model.at_code(point, code).current_b == pytest.approx(fingers, rel=1e-12), code
+
+
+def test_end_codes_against_the_finger_count():
+    point = trimmed_point()
+    low, high = model.at_code(point, -16), model.at_code(point, 15)
+    assert low.current_b == pytest.approx(168 * FINGER * point.generator, rel=1e-12)
+    assert high.current_b == pytest.approx(230 * FINGER * point.generator, rel=1e-12)
+    expected_low = closed_form(ideal_point(ratio_b=168 * FINGER))[0]
+    expected_high = closed_form(ideal_point(ratio_b=230 * FINGER))[0]
+    assert model.solve(low).vref == pytest.approx(expected_low, abs=1e-7)
+    assert model.solve(high).vref == pytest.approx(expected_high, abs=1e-7)
+    # 62 fingers of 0.9 nA through R1 + R3, about 43 mV
+    assert model.solve(high).vref - model.solve(low).vref == pytest.approx(0.0427, abs=0.001)
+
+
+def test_code_zero_is_the_untrimmed_mirror():
+    untrimmed = model.solve(ideal_point()).vref
+    assert model.solve(trimmed_point()).vref == pytest.approx(untrimmed, abs=1e-9)
+
+
+@pytest.mark.parametrize("index, code", [(0, 0), (0, 15), (1, 8), (4, -15), (4, 1)])
+def test_double_segment_moves_vref_as_equations_give(index, code):
+    point = model.at_code(trimmed_point(), code)
+    segments = list(point.segments)
+    segments[index] *= 2
+    doubled = replace(point, segments=segments)
+    added = SEGMENT_FINGERS[index] * FINGER
+    moved = model.solve(doubled).vref - model.solve(point).vref
+    expected = (closed_form(ideal_point(ratio_b=point.current_b / point.generator + added))[0]
+                - closed_form(ideal_point(ratio_b=point.current_b / point.generator))[0])
+    assert moved == pytest.approx(expected, abs=1e-7)
+    assert moved > 0.0008
+
+
+@pytest.mark.parametrize("index, code", [(0, -16), (1, 0), (4, -16)])
+def test_segment_that_is_off_leaves_vref(index, code):
+    point = model.at_code(trimmed_point(), code)
+    segments = list(point.segments)
+    segments[index] *= 2
+    assert model.solve(replace(point, segments=segments)).vref == pytest.approx(model.solve(point).vref, abs=1e-12)
+
+
+@pytest.mark.parametrize("changes", [
+    {"segments": [0.16, 0.08, 0.04, 0.02]},
+    {"segments": [0.16, 0.08, -0.04, 0.02, 0.01]},
+    {"segments": [0.16, 0.08, math.nan, 0.02, 0.01]},
+    {"segments": [], "code": 3},
+])
+def test_malformed_segments_fail(changes):
+    with pytest.raises(model.ModelError):
+        trimmed_point(**changes)
+
+
+def test_code_figures_give_vref_and_drift_of_each_code():
+    cold = trimmed_point(celsius=0.0, r3=40e3)
+    typical = trimmed_point()
+    hot = trimmed_point(celsius=70.0, r3=50e3)
+    figures = model.code_figures([cold, typical, hot], 27.0, codes=(-16, 0, 15))
+    for code in (-16, 0, 15):
+        vrefs = [model.solve(model.at_code(point, code)).vref for point in (cold, typical, hot)]
+        assert figures[code] == pytest.approx((vrefs[1], max(vrefs) - min(vrefs)), abs=1e-12)
+    # R3 I_b grows with the code, so the rise of R3 grows with it
+    assert figures[15][1] > figures[0][1] > figures[-16][1] > 0
+    with pytest.raises(model.ModelError):
+        model.code_figures([cold, hot], 27.0)
+
+
+def test_command_takes_a_code(tmp_path, capsys):
+    path = tmp_path / "model_parameters.json"
+    path.write_text(json.dumps({"points": [record(trimmed_point())]}))
+    assert model.main([str(path), "15"]) == 0
+    row = capsys.readouterr().out.splitlines()[1].split()
+    assert float(row[1]) == pytest.approx(model.solve(model.at_code(trimmed_point(), 15)).vref * 1e3, abs=1e-3)
+    assert model.main([str(path), "fifteen"]) == 2
+    assert model.main([str(path), "16"]) == 2
+
+
+# ---------------------------------------------------------------------------
 # Parameter files
 # ---------------------------------------------------------------------------
 
@@ -168,7 +287,7 @@ def record(point):
     return {
         "celsius": point.celsius, "r1": point.r1, "r2": point.r2, "r3": point.r3, "rs": point.rs,
         "generator": point.generator, "ratio_a_veb": point.ratio_a_veb.tolist(), "ratio_a": point.ratio_a.tolist(),
-        "ratio_b": point.ratio_b, "units": point.units,
+        "ratio_b": point.ratio_b, "units": point.units, "segments": list(point.segments),
         "junction": {"veb": point.junction.veb.tolist(), "emitter": point.junction.emitter.tolist(),
                      "base": point.junction.base.tolist()},
     }
@@ -176,24 +295,46 @@ def record(point):
 
 def test_parameter_file_round_trip(tmp_path):
     path = tmp_path / "model_parameters.json"
-    points = [ideal_point(celsius=0.0), ideal_point(celsius=70.0)]
+    points = [trimmed_point(celsius=0.0), trimmed_point(celsius=70.0)]
     path.write_text(json.dumps({"points": [record(point) for point in points]}))
     loaded = model.load_parameters(path)
     assert [point.celsius for point in loaded] == [0.0, 70.0]
-    assert model.solve(loaded[1]).vref == pytest.approx(model.solve(points[1]).vref, abs=1e-12)
+    assert loaded[1].segments == points[1].segments
+    for code in (0, 15):
+        expected = model.solve(model.at_code(points[1], code)).vref
+        assert model.solve(model.at_code(loaded[1], code)).vref == pytest.approx(expected, abs=1e-12)
 
 
-@pytest.mark.parametrize("case", [
-    "model_parameters_text.json",
-    "model_parameters_no_points.json",
-    "model_parameters_missing_key.json",
-    "model_parameters_not_number.json",
-    "model_parameters_negative_resistor.json",
-    "model_parameters_falling_temperature.json",
+def test_parameter_file_without_segments_fails(tmp_path):
+    path = tmp_path / "model_parameters.json"
+    path.write_text(json.dumps({"points": [record(ideal_point())]}))
+    with pytest.raises(model.ModelError, match="5 expected"):
+        model.load_parameters(path)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("model_parameters_text.json", "not JSON"),
+    ("model_parameters_no_points.json", "no points"),
+    ("model_parameters_missing_key.json", "ratio_b"),
+    ("model_parameters_not_number.json", "not a number"),
+    ("model_parameters_negative_resistor.json", "r1 is"),
+    ("model_parameters_falling_temperature.json", "do not rise"),
+    ("model_parameters_segments_missing.json", "segments"),
+    ("model_parameters_segments_short.json", "4 trim segments"),
+    ("model_parameters_segments_text.json", "not a number"),
+    ("model_parameters_segments_dead.json", "no current"),
 ])
-def test_garbled_parameter_file_fails(case):
-    with pytest.raises(model.ModelError):
+def test_garbled_parameter_file_fails(case, message):
+    with pytest.raises(model.ModelError, match=message):
         model.load_parameters(CASES / case)
+
+
+def test_case_files_load_once_their_fault_is_mended(tmp_path):
+    data = json.loads((CASES / "model_parameters_segments_dead.json").read_text())
+    data["points"][0]["segments"][3] = 0.02
+    path = tmp_path / "model_parameters.json"
+    path.write_text(json.dumps(data))
+    assert model.load_parameters(path)[0].segments == (0.16, 0.08, 0.04, 0.02, 0.01)
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -254,6 +395,15 @@ def test_generator_noise_reaches_both_mirror_outputs():
     ratio = 2.2 / 1.0
     assert shares["m4"][0] == pytest.approx((into_vref + ratio * into_ia) ** 2 * 1e-28, rel=1e-6)
     assert shares["m5b"][0] == pytest.approx(into_vref ** 2 * 1e-28, rel=1e-6)
+
+
+def test_switch_noise_reaches_vref_as_m5b_does():
+    point = ideal_point()
+    flat = np.full(FREQUENCY.shape, 1e-14)
+    shares, _ = model.noise_shares(point, sources(current_b={"m5b": flat, "m4": flat, "switches": 2 * flat}))
+    _, into_vref, _ = model.transfers(point)
+    assert shares["switches"][0] == pytest.approx(into_vref ** 2 * 4e-28, rel=1e-6)
+    assert shares["switches"] == pytest.approx(4 * shares["m5b"], rel=1e-12)
 
 
 def test_flicker_integrates_to_its_log_ratio():
