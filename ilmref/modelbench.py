@@ -347,6 +347,9 @@ def segment_ratios(first, segments, rs, celsius):
     fixed = ratio(segments["fixed"], "fixed")
     sign = first["current_b"] / (first["drop"] / rs) - fixed
     added = [ratio(segments[pin], pin) - fixed for pin in model.TRIM_PINS[1:]]
+    for pin, value in zip(model.TRIM_PINS, [sign] + added):
+        if not value > 0:
+            raise BenchError(f"the segment of {pin} adds {value * 100:.3g} % of I at {celsius} C")
     return fixed, [sign] + added
 
 

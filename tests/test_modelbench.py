@@ -2,6 +2,7 @@
 # test_modelbench.py    block netlist and comparison of the model bench
 # ---------------------------------------------------------------------------
 
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -126,3 +127,66 @@ def test_differing_copies_fail():
     core = modelbench.subcircuit_text(CELLS, "ilmref_core").replace("l=20", "l=30")
     with pytest.raises(modelbench.BenchError):
         modelbench.subcircuit_text(CELLS + core, "ilmref_core")
+
+
+# ---------------------------------------------------------------------------
+# Trim segments
+# ---------------------------------------------------------------------------
+
+# I = 180 nA through 1 MOhm at code 0, 0.9 nA a finger. Each point is read
+# against its own drop, and trim1 runs at half the generator current.
+CODE_ZERO = {"current_b": 180e-9, "drop": 0.18}
+RS = 1e6
+
+
+def segment_folder(tmp_path):
+    shutil.copytree(CASES / "model_segments", tmp_path, dirs_exist_ok=True)
+    return tmp_path
+
+
+def test_segments_are_each_point_less_the_fixed_fingers(tmp_path):
+    tables = modelbench.segment_tables(segment_folder(tmp_path), 27)
+    fixed, segments = modelbench.segment_ratios(CODE_ZERO, tables, RS, 27)
+    assert fixed == pytest.approx(168 / 200, rel=1e-9)
+    assert segments == pytest.approx([32 / 200, 16 / 200, 8 / 200, 4 / 200, 2 / 200], rel=1e-9)
+
+
+def test_segment_of_a_pin_that_did_not_switch_fails(tmp_path):
+    folder = segment_folder(tmp_path)
+    shutil.copy(folder / "segment_27c_fixed", folder / "segment_27c_trim2")
+    with pytest.raises(modelbench.BenchError, match="trim2"):
+        modelbench.segment_ratios(CODE_ZERO, modelbench.segment_tables(folder, 27), RS, 27)
+
+
+def test_sign_segment_that_is_off_at_code_zero_fails(tmp_path):
+    tables = modelbench.segment_tables(segment_folder(tmp_path), 27)
+    with pytest.raises(modelbench.BenchError, match="trim4"):
+        modelbench.segment_ratios({"current_b": 151.2e-9, "drop": 0.18}, tables, RS, 27)
+
+
+@pytest.mark.parametrize("case", ["model_segment_two_rows.txt", "model_segment_text.txt", None])
+def test_missing_or_garbled_segment_table_fails(tmp_path, case):
+    folder = segment_folder(tmp_path)
+    if case is None:
+        (folder / "segment_27c_trim0").unlink()
+    else:
+        shutil.copy(CASES / case, folder / "segment_27c_trim0")
+    with pytest.raises(measure.MeasureError):
+        modelbench.segment_ratios(CODE_ZERO, modelbench.segment_tables(folder, 27), RS, 27)
+
+
+def test_trim_devices_of_the_noise_summary_are_placed():
+    vectors = modelbench.read_raw(CASES / "model_noise_raw.txt")
+    m4 = "onoise.m.xbias.xm4.msky130_fd_pr__pfet_01v8"
+    parts = {"onoise.m.xtrim.xmsign.msky130_fd_pr__pfet_01v8": 0.6, "onoise.m.xtrim.xst3.msky130_fd_pr__nfet_01v8": 0.1,
+             "onoise.m.xtrim.xminvp.msky130_fd_pr__pfet_01v8": 0.1, "onoise.m.xstartup.xm6.msky130_fd_pr__pfet_01v8": 0.3,
+             "onoise_rtrim0": 0.1}
+    for name, share in parts.items():
+        vectors[name] = vectors[m4] * share
+    vectors[m4] = vectors[m4] * np.sqrt(1 - sum(share ** 2 for share in parts.values()))
+    groups = modelbench.device_groups(vectors, "case")
+    assert set(groups) == {"m4", "m5b", "rs", "switches", "startup"}
+    assert groups["startup"] == pytest.approx(0.3 * np.array([3e-12, 3e-12, 0.6e-12]))
+    assert groups["switches"] == pytest.approx(np.sqrt(0.02) * np.array([3e-12, 3e-12, 0.6e-12]))
+    expected = np.sqrt(np.array([4e-12, 4e-12, 0.8e-12]) ** 2 + (0.6 * np.array([3e-12, 3e-12, 0.6e-12])) ** 2)
+    assert groups["m5b"] == pytest.approx(expected)
