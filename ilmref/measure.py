@@ -414,21 +414,27 @@ def startup_figures(table):
 # cell ilmref, which the benches instantiate as xdut.
 DUT_INSTANCE = "xdut"
 DUT_CELL = "ilmref"
-LABELLED_NETS = ("vdd", "vss", "vref", "pgate", "ngate", "nkick", "nsrc", "ia", "nb")
+TRIM_PINS     = ("trim4", "trim3", "trim2", "trim1", "trim0")
+SEGMENT_NETS  = ("nsign", "nseg3", "nseg2", "nseg1", "nseg0")
+LABELLED_NETS = ("vdd", "vss", "vref", "pgate", "ngate", "nkick", "nsrc", "ia", "nb") + TRIM_PINS + SEGMENT_NETS
 
-# elements of the bench around the reference: source resistance, load and the
-# two reference resistors, whose heads are noisy but sit across ideal sources
-BENCH_DEVICES = ("rsrc", "xcl", "xref_short", "xref_long")
+# elements of the bench around the reference: source resistance, load, the
+# two reference resistors, whose heads are noisy but sit across ideal sources,
+# and the series resistors of the trim pins
+BENCH_DEVICES = ("rsrc", "xcl", "xref_short", "xref_long") + tuple(f"r{pin}" for pin in TRIM_PINS)
 
 PFET_MODEL      = "sky130_fd_pr__pfet_01v8"
 PFET_LVT_MODEL  = "sky130_fd_pr__pfet_01v8_lvt"
 NFET_MODEL      = "sky130_fd_pr__nfet_g5v0d10v5"
+SWITCH_MODEL    = "sky130_fd_pr__nfet_01v8"
 PNP_FAMILY      = "sky130_fd_pr__pnp_05v5"    # any size
 CAPACITOR_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 # pfets on pgate, by the net of the end that is not on vdd, as Magic may name
-# either end of a finger its drain. M6 of the start-up charges nkick.
-PFET_DRAINS = {"vref": "m5b", "ia": "m5a", "pgate": "m4", "ngate": "m3", "nkick": "other"}
+# either end of a finger its drain. M6 of the start-up charges nkick. The
+# trim segments are fingers of M5b with their own drains.
+PFET_DRAINS = {"vref": "m5b", "ia": "m5a", "pgate": "m4", "ngate": "m3", "nkick": "other",
+               **dict.fromkeys(SEGMENT_NETS, "m5b")}
 PNP_BASES = {"vref": "q1", "nb": "q2"}
 
 DEVICE_GROUPS = ("q1", "q2", "m5b", "m5a", "m4", "m3", "m1", "m2")
@@ -525,6 +531,15 @@ def device_group(model, nets):
             drain, source = source, drain
         if source == "vdd":
             return PFET_DRAINS.get(drain)
+    elif model in (PFET_MODEL, SWITCH_MODEL) and len(nets) == 4 and nets[1] == "trim4":
+        # sign inverter of the trim, its output net unlabelled
+        rail = "vdd" if model == PFET_MODEL else "vss"
+        if rail in (nets[0], nets[2]) and nets[3] == rail:
+            return "other"
+    elif model == SWITCH_MODEL and len(nets) == 4 and nets[3] == "vss":
+        # trim switches, a segment drain to vref
+        if any({nets[0], nets[2]} == {segment, "vref"} for segment in SEGMENT_NETS):
+            return "other"
     elif model == NFET_MODEL and len(nets) == 4 and nets[1] == "ngate":
         if {nets[0], nets[2]} == {"pgate", "nsrc"}:
             return "m2"

@@ -20,6 +20,7 @@ PNP = "qsky130_fd_pr__pnp_05v5_w3p40l3p40"
 PFET = "msky130_fd_pr__pfet_01v8"
 PFET_LVT = "msky130_fd_pr__pfet_01v8_lvt"
 NFET = "msky130_fd_pr__nfet_g5v0d10v5"
+SWITCH = "msky130_fd_pr__nfet_01v8"
 
 
 def device(letter, path, inner):
@@ -33,14 +34,15 @@ def heads(path, uv):
 
 # band total and flicker part in uV of every noisy device, by its ngspice
 # name. Both netlists give the same shares:
-#   q1 5 (flicker sqrt 5), q2 2, m5b 10, m5a 1.5, m4 0.5, m3 7, m1 2, m2 2.5,
-#   other 1.3, and heads of 1, 1, 0.5 and 0.5 uV^2 in r1, r2, r3 and rs.
+#   q1 5 (flicker sqrt 5), q2 2, m5b 10 with the sign segment 4.8, m5a 1.5,
+#   m4 0.5, m3 7, m1 2, m2 2.5, other 1.5 with the trim switches and inverter
+#   1.2, and heads of 1, 1, 0.5 and 0.5 uV^2 in r1, r2, r3 and rs.
 FLAT = {
     device("q", "x0", PNP): (3.0, 1.0),
     device("q", "x7", PNP): (4.0, 2.0),
     device("q", "x3", PNP): (2.0, 0.5),
     device("m", "x10", PFET): (6.0, 3.0),
-    device("m", "x11", PFET): (8.0, 3.0),
+    device("m", "x11", PFET): (6.4, 3.0),
     device("m", "x12", PFET): (1.5, 1.0),
     device("m", "x13", PFET): (0.3, 0.1),
     device("m", "x14", PFET): (0.4, 0.1),
@@ -54,7 +56,14 @@ FLAT = {
     device("m", "x41", NFET): (0.0, 0.0),
     device("m", "x50", PFET): (1.2, 1.0),
     device("m", "x51", PFET_LVT): (0.5, 0.4),
+    device("m", "x70", PFET): (4.8, 2.0),
+    **{device("m", f"x{index}", PFET): (0.0, 0.0) for index in (71, 72, 73, 74)},
+    device("m", "x80", SWITCH): (0.4, 0.1),
+    **{device("m", f"x{index}", SWITCH): (0.0, 0.0) for index in (81, 82, 83, 84)},
+    device("m", "x85", PFET): (0.6, 0.3),
+    device("m", "x86", SWITCH): (0.2, 0.1),
     "rsrc": (0.0, 0.0),
+    **{f"rtrim{bit}": (0.0, 0.0) for bit in range(5)},
     "r.xref_short.x0.rend1": (0.0, 0.0),
     "r.xref_long.x0.rend2": (0.0, 0.0),
     **heads("x42", 0.0),
@@ -69,7 +78,7 @@ HIERARCHY = {
     device("q", "xcore.xq1b", PNP): (4.0, 2.0),
     device("q", "xcore.xq2", PNP): (2.0, 0.5),
     device("m", "xmirror.xm5b1", PFET): (6.0, 3.0),
-    device("m", "xmirror.xm5b2", PFET): (8.0, 3.0),
+    device("m", "xmirror.xm5b2", PFET): (6.4, 3.0),
     device("m", "xmirror.xm5a", PFET): (1.5, 1.0),
     device("m", "xbias.xm4a", PFET): (0.3, 0.1),
     device("m", "xbias.xm4b", PFET): (0.4, 0.1),
@@ -81,7 +90,14 @@ HIERARCHY = {
     device("m", "xbias.xpair.xm2", NFET): (2.5, 2.0),
     device("m", "xstartup.xm6", PFET): (1.2, 1.0),
     device("m", "xstartup.xm7", PFET_LVT): (0.5, 0.4),
+    device("m", "xtrim.xmsign", PFET): (4.8, 2.0),
+    **{device("m", f"xtrim.xmt{bit}", PFET): (0.0, 0.0) for bit in range(4)},
+    device("m", "xtrim.xssign", SWITCH): (0.4, 0.1),
+    **{device("m", f"xtrim.xst{bit}", SWITCH): (0.0, 0.0) for bit in range(4)},
+    device("m", "xtrim.xminvp", PFET): (0.6, 0.3),
+    device("m", "xtrim.xminvn", SWITCH): (0.2, 0.1),
     "rsrc": (0.0, 0.0),
+    **{f"rtrim{bit}": (0.0, 0.0) for bit in range(5)},
     **heads("xcore.xr1_1", 0.5), **heads("xcore.xr1_2", 0.5),
     **heads("xcore.xr2_1", 0.5), **heads("xcore.xr2_2", 0.5),
     **heads("xcore.xr3", 0.5),
@@ -94,7 +110,7 @@ CHAIN_POWER = {"r1": 24.0, "r2": 8.0, "r3": 3.5, "rs": 0.5}
 
 SHARES = {"q1_uv": 5.0, "q1_flicker_uv": math.sqrt(5.0), "q2_uv": 2.0, "m5b_uv": 10.0, "m5a_uv": 1.5,
           "m4_uv": 0.5, "m3_uv": 7.0, "m1_uv": 2.0, "m2_uv": 2.5, "r1_uv": 5.0, "r2_uv": 3.0, "r3_uv": 2.0,
-          "rs_uv": 1.0, "other_uv": 1.3}
+          "rs_uv": 1.0, "other_uv": 1.5}
 
 
 def vector_names(name, prefix):
@@ -165,6 +181,18 @@ def test_groups_of_the_flat_netlist():
     assert groups["xdut.x30"] == "m2"
     assert [groups[f"xdut.x{index}"] for index in (60, 61, 62, 63, 64, 65)] == ["r1", "r1", "r2", "r2", "r3", "rs"]
     assert [groups[f"xdut.x{index}"] for index in (40, 41, 42, 50, 51, 52)] == ["other"] * 6
+    assert [groups[f"xdut.x{index}"] for index in (70, 71, 72, 73, 74)] == ["m5b"] * 5
+    assert [groups[f"xdut.x{index}"] for index in (80, 81, 82, 83, 84, 85, 86)] == ["other"] * 7
+
+
+def test_groups_of_the_trim_block():
+    devices = measure.netlist_devices((CASES / "noise_cells_hierarchy.spice").read_text())
+    groups = measure.device_groups(devices)
+    assert devices["xdut.xtrim.xssign"][1] == ["nsign", "xdut.xtrim.inv", "vref", "vss"]
+    assert [groups[f"xdut.xtrim.xmt{bit}"] for bit in range(4)] == ["m5b"] * 4
+    assert groups["xdut.xtrim.xmsign"] == "m5b"
+    assert [groups[f"xdut.xtrim.xst{bit}"] for bit in range(4)] == ["other"] * 4
+    assert groups["xdut.xtrim.xminvp"] == groups["xdut.xtrim.xminvn"] == "other"
 
 
 def test_inner_nets_of_blocks_take_the_nets_of_the_top_cell():
@@ -198,8 +226,17 @@ def shares_of(devices, netlist="noise_cells_flat.spice", **options):
 
 def test_unplaced_device_fails():
     devices = dict(FLAT, **{device("m", "x16", PFET): (0.1, 0.0)})
-    with pytest.raises(measure.MeasureError, match="no group"):
+    with pytest.raises(measure.MeasureError, match="1 noisy devices in no group, first m.xdut.x16"):
         shares_of(devices, "noise_cells_unplaced.spice")
+
+
+@pytest.mark.parametrize("netlist, count, first", [
+    ("noise_cells_trim_lost_label.spice", 2, "x73"),
+    ("noise_cells_trim_switch_on_ia.spice", 1, "x82"),
+])
+def test_trim_device_that_no_rule_places_fails(netlist, count, first):
+    with pytest.raises(measure.MeasureError, match=f"{count} noisy devices in no group, first m.xdut.{first}"):
+        shares_of(FLAT, netlist)
 
 
 @pytest.mark.parametrize("name", [device("m", "x99", PFET), "rload", "r.xextra.x0.rend1"])

@@ -1,6 +1,6 @@
 * one or two devices of every group, flat and renumbered, with drains and
 * sources swapped on some fingers and shorted dummies, as an extraction writes them
-.subckt ilmref vdd vss vref
+.subckt ilmref vdd vss vref trim4 trim3 trim2 trim1 trim0
 X0 vss vref ia sky130_fd_pr__pnp_05v5_W3p40L3p40
 X7 vss vref ia sky130_fd_pr__pnp_05v5_W3p40L3p40
 X3 vss nb ia sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -27,6 +27,18 @@ X62 net_294_03 ia vss sky130_fd_pr__res_xhigh_po_1p41 l=64.7
 X63 net_294_03 nb vss sky130_fd_pr__res_xhigh_po_1p41 l=64.7
 X64 vref nb vss sky130_fd_pr__res_xhigh_po_1p41 l=28.1
 X65 nsrc vss vss sky130_fd_pr__res_xhigh_po_1p41 l=66.4
+X70 nsign pgate vdd vdd sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=4
+X71 vdd pgate nseg3 vdd sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=4
+X72 nseg2 pgate vdd vdd sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=4
+X73 nseg1 pgate vdd vdd sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=4
+X74 nseg0 pgate vdd vdd sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=4
+X80 nsign net_301_12 vref vss sky130_fd_pr__nfet_01v8 ad=0.12 pd=1.42 as=0.12 ps=1.42 w=0.42 l=1
+X81 vref trim3 nseg3 vss sky130_fd_pr__nfet_01v8 ad=0.12 pd=1.42 as=0.12 ps=1.42 w=0.42 l=1
+X82 nseg2 trim2 vref vss sky130_fd_pr__nfet_01v8 ad=0.12 pd=1.42 as=0.12 ps=1.42 w=0.42 l=1
+X83 nseg1 trim1 vref vss sky130_fd_pr__nfet_01v8 ad=0.12 pd=1.42 as=0.12 ps=1.42 w=0.42 l=1
+X84 nseg0 trim0 vref vss sky130_fd_pr__nfet_01v8 ad=0.12 pd=1.42 as=0.12 ps=1.42 w=0.42 l=1
+X85 net_301_12 trim4 vdd vdd sky130_fd_pr__pfet_01v8 ad=0.12 pd=1.42 as=0.12 ps=1.42 w=0.42 l=1
+X86 vss trim4 net_301_12 vss sky130_fd_pr__nfet_01v8 ad=0.12 pd=1.42 as=0.12 ps=1.42 w=0.42 l=1
 Cw0 ngate nsrc 3.7e-14
 Cw1 net_262_49 vss 2.9e-17
 .ends ilmref

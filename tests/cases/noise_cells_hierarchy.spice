@@ -35,9 +35,25 @@ XM6 nkick pgate vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=10 nf=1
 XC1 nkick vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XM7 ngate nkick vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1
 .ends block_startup
-.subckt ilmref vdd vss vref
+.subckt block_trim vdd vss g out p4 p3 p2 p1 p0 s d3 d2 d1 d0
+XMsign s g vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=32
+XMt3 d3 g vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=16
+XMt2 d2 g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=8
+XMt1 d1 g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=4
+XMt0 d0 g vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 nf=2
+XSsign s inv out vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
+XSt3 d3 p3 out vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
+XSt2 d2 p2 out vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
+XSt1 d1 p1 out vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
+XSt0 d0 p0 out vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
+XMinvp inv p4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
+XMinvn inv p4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
+.ends block_trim
+.subckt ilmref vdd vss vref trim4 trim3 trim2 trim1 trim0
 Xstartup vdd vss pgate ngate nkick block_startup
 Xbias    vdd vss pgate ngate nsrc  block_bias
 Xmirror  vdd pgate ia vref         block_mirror
+Xtrim    vdd vss pgate vref trim4 trim3 trim2 trim1 trim0
++        nsign nseg3 nseg2 nseg1 nseg0 block_trim
 Xcore    ia vref vss nb            block_core
 .ends ilmref
