@@ -21,8 +21,9 @@ BAND = (10.0, 100e3)
 LOAD_CAPACITANCE = 2e-12
 
 # Trim codes, two's complement on trim4..trim0
-TRIM_PINS  = ("trim4", "trim3", "trim2", "trim1", "trim0")
-TRIM_CODES = range(-16, 16)
+TRIM_PINS   = ("trim4", "trim3", "trim2", "trim1", "trim0")
+TRIM_CODES  = range(-16, 16)
+TARGET_VREF = 0.170
 
 
 class ModelError(Exception):
@@ -254,6 +255,13 @@ def code_figures(points, celsius, codes=TRIM_CODES):
         vrefs = np.array([solve(at_code(point, code)).vref for point in points])
         figures[code] = (float(vrefs[at.index(celsius)]), float(np.ptp(vrefs)))
     return figures
+
+
+def centring_code(vrefs, target=TARGET_VREF):
+    """Code whose Vref lies nearest the target, the lower one on a tie."""
+    if not vrefs:
+        raise ModelError("no codes to centre")
+    return min(vrefs, key=lambda code: (abs(vrefs[code] - target), code))
 
 
 # ---------------------------------------------------------------------------

@@ -16,7 +16,6 @@ from ilmref import measure, model, tempbench
 # 27 C is printed and compared as well.
 TEMPERATURES = sorted(set(tempbench.TEMPERATURES) | {27})
 REPORT_CELSIUS = 27
-TARGET_VREF = 0.170
 
 # ---------------------------------------------------------------------------
 # Block conditions
@@ -555,13 +554,8 @@ def trim_figures(points):
         "drift_high_mv":  codes[high][1] * 1e3,
         "step_min_mv":    float(np.min(steps)) * 1e3,
         "step_max_mv":    float(np.max(steps)) * 1e3,
-        "centre_code":    centring_code(codes),
+        "centre_code":    model.centring_code({code: vref for code, (vref, _) in codes.items()}),
     }
-
-
-def centring_code(codes, target=TARGET_VREF):
-    """Code whose Vref at 27 C lies nearest the target, the lower one on a tie."""
-    return min(codes, key=lambda code: (abs(codes[code][0] - target), code))
 
 
 def run(bench, folder, header_file, netlist_file):

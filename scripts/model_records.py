@@ -25,7 +25,12 @@ GENERATOR_K = 25.0
 # relative step of the sensitivities
 STEP = 1e-3
 
-NOISE_SHARES = ("q1", "q2", "m5b", "m5a", "m4", "m3", "m1", "m2", "startup", "rs", "r1", "r2", "r3")
+NOISE_SHARES = ("q1", "q2", "m5b", "switches", "m5a", "m4", "m3", "m1", "m2", "startup", "rs", "r1", "r2", "r3")
+
+# codes of the trim table at tt, and the codes each side of the centring code
+# at every corner
+TABLE_CORNER = "tt"
+CENTRE_SPAN = 2
 
 
 class RecordError(Exception):
@@ -62,12 +67,41 @@ def point_at(points, celsius):
     scalars = {name: float(mix(getattr(low, name), getattr(high, name)))
                for name in ("r1", "r2", "r3", "rs", "generator", "ratio_b")}
     return model.Point(celsius=celsius, ratio_a_veb=low.ratio_a_veb, ratio_a=mix(low.ratio_a, high.ratio_a),
-                       junction=junction, units=low.units, **scalars)
+                       junction=junction, units=low.units, segments=tuple(mix(low.segments, high.segments)),
+                       code=low.code, **scalars)
 
 
-def fine_curve(points):
+def fine_points(points):
     grid = np.arange(points[0].celsius, points[-1].celsius + FINE_STEP / 2, FINE_STEP)
-    return grid, np.array([model.solve(point_at(points, celsius)).vref for celsius in grid])
+    return grid, [point_at(points, celsius) for celsius in grid]
+
+
+def fine_curve(points, code=0):
+    grid, fine = fine_points(points)
+    return grid, np.array([model.solve(model.at_code(point, code)).vref for point in fine])
+
+
+def code_rows(points, codes):
+    """Vref at 27 C, I_b at 27 C and drift on the fine grid, for each code."""
+    grid, fine = fine_points(points)
+    typical = fine[int(np.argmin(np.abs(grid - REPORT_CELSIUS)))]
+    if typical.celsius != REPORT_CELSIUS:
+        raise RecordError(f"the fine grid has no point at {REPORT_CELSIUS:g} C")
+    rows = {}
+    for code in codes:
+        vref = np.array([model.solve(model.at_code(point, code)).vref for point in fine])
+        rows[code] = {"vref": float(vref[grid == REPORT_CELSIUS][0]), "drift": float(np.ptp(vref)),
+                      "current_b": model.at_code(typical, code).current_b}
+    return rows
+
+
+def centred_codes(points):
+    """The centring code at 27 C and the codes each side of it."""
+    at = next(point for point in points if point.celsius == REPORT_CELSIUS)
+    centre = model.centring_code({code: model.solve(model.at_code(at, code)).vref for code in model.TRIM_CODES})
+    low = max(model.TRIM_CODES[0], centre - CENTRE_SPAN)
+    high = min(model.TRIM_CODES[-1], centre + CENTRE_SPAN)
+    return centre, range(low, high + 1)
 
 
 def bow(celsius, values):
@@ -88,7 +122,8 @@ def slope(point, change):
 
 def sensitivities(point):
     def scale_b(item, step):
-        return replace(item, ratio_b=item.ratio_b * (1 + step))
+        segments = [segment * (1 + step) for segment in item.segments]
+        return replace(item, ratio_b=item.ratio_b * (1 + step), segments=segments)
 
     def scale_a(item, step):
         return replace(item, ratio_a=item.ratio_a * (1 + step))
@@ -141,12 +176,15 @@ def corner_records(folder):
     coarse = np.array([item.celsius for item in points])
     noise = measure.read_table(folder / "model_noise.txt", NOISE_SHARES)
     shares = {name: model.integrated(noise["scale"], noise[name] ** 2) for name in NOISE_SHARES}
+    centre, near = centred_codes(points)
+    codes = model.TRIM_CODES if folder.name == TABLE_CORNER else near
     return {
         "point": point, "solution": solution, "terms": model.vref_terms(point, solution),
         "celsius": celsius, "vref": vref,
         "bows": {name: bow(coarse, np.array([item[name] for item in terms])) for name in ("ctat", "ptat", "dv", "base")},
         "sensitivities": sensitivities(point),
         "noise": shares,
+        "centre": centre, "near": near, "codes": code_rows(points, codes),
     }
 
 
@@ -190,12 +228,40 @@ def render(records):
     rows.append(["M1 or M2 offset (mV/mV)"] + [f"{records[corner]['sensitivities'][1]:+.3f}" for corner in corners])
     out += [table(["current"] + corners, rows)]
 
-    out += ["Output noise of the model from 10 Hz to 100 kHz, each share in uV rms.", ""]
+    out += code_tables(records)
+
+    out += ["Output noise of the model from 10 Hz to 100 kHz, each share in uV rms, at code 0.", ""]
     rows = [[name] + [f"{math.sqrt(records[corner]['noise'][name]) * 1e6:.1f}" for corner in corners]
             for name in NOISE_SHARES]
     rows.append(["total"] + [f"{math.sqrt(sum(records[corner]['noise'].values())) * 1e6:.1f}" for corner in corners])
     out += [table(["share"] + corners, rows)]
     return "\n".join(out)
+
+
+def code_tables(records):
+    out = [f"Vref of the model at 27 C and its drift over 0 to 70 C in 1 C steps at every trim code at"
+           f" {TABLE_CORNER}, with the step from the code below. These are model figures, solved from block parameters alone, and"
+           " no top-cell simulation enters them.", ""]
+    rows = []
+    codes = records[TABLE_CORNER]["codes"]
+    for code in model.TRIM_CODES:
+        row = codes[code]
+        step = f"{(row['vref'] - codes[code - 1]['vref']) * 1e3:.3f}" if code - 1 in codes else ""
+        rows.append([f"{code:+d}", "".join(map(str, model.trim_bits(code))), f"{row['current_b'] * 1e9:.2f}",
+                     f"{row['vref'] * 1e3:.2f}", step, f"{row['drift'] * 1e3:.3f}"])
+    out += [table(["code", "trim4..0", "I_b (nA)", "Vref (mV)", "step (mV)", "drift (mV)"], rows)]
+
+    out += ["The codes near the centring code of each corner, the code whose model Vref at 27 C lies nearest"
+            f" {model.TARGET_VREF * 1e3:.0f} mV. These are model figures as well.", ""]
+    rows = []
+    for corner, record in records.items():
+        for code in record["near"]:
+            row = record["codes"][code]
+            rows.append([corner, f"{code:+d}",
+                         "yes" if code == record["centre"] else "", f"{row['vref'] * 1e3:.2f}",
+                         f"{row['drift'] * 1e3:.3f}"])
+    out += [table(["corner", "code", "centring", "Vref (mV)", "drift (mV)"], rows)]
+    return out
 
 
 def main(arguments=None):

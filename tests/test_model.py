@@ -11,9 +11,11 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+import script_module
 from ilmref import measure, model
 
 CASES = Path(__file__).parent / "cases"
+records = script_module.load("model_records")
 
 CELSIUS = 27.0
 VT = measure.thermal_voltage(CELSIUS)
@@ -277,6 +279,65 @@ def test_command_takes_a_code(tmp_path, capsys):
     assert float(row[1]) == pytest.approx(model.solve(model.at_code(trimmed_point(), 15)).vref * 1e3, abs=1e-3)
     assert model.main([str(path), "fifteen"]) == 2
     assert model.main([str(path), "16"]) == 2
+
+
+@pytest.mark.parametrize("vrefs, centre", [
+    ({-1: 0.1692, 0: 0.1701, 1: 0.1709}, 0),
+    ({-1: 0.1709, 0: 0.1701, 1: 0.1692}, 0),
+    ({-1: 0.1688, 0: 0.1696, 1: 0.1703}, 1),
+    ({-1: 0.1703, 0: 0.1696, 1: 0.1688}, -1),
+    ({-1: 0.1690, 0: 0.1695, 1: 0.1705}, 0),
+])
+def test_centring_code_is_nearest_the_target_and_the_lower_on_a_tie(vrefs, centre):
+    assert model.centring_code(vrefs) == centre
+
+
+def test_centring_code_of_no_codes_fails():
+    with pytest.raises(model.ModelError):
+        model.centring_code({})
+
+
+# ---------------------------------------------------------------------------
+# Model records
+# ---------------------------------------------------------------------------
+
+def record_points():
+    return [trimmed_point(celsius=0.0, r3=40e3), trimmed_point(), trimmed_point(celsius=70.0, r3=50e3)]
+
+
+def test_records_interpolate_the_segments():
+    cold, _, hot = record_points()
+    hot = replace(hot, segments=[2 * value for value in hot.segments])
+    middle = records.point_at([cold, hot], 35.0)
+    assert middle.segments == pytest.approx([1.5 * value for value in cold.segments], rel=1e-12)
+    assert middle.r3 == pytest.approx(45e3, rel=1e-12)
+
+
+def test_record_rows_of_each_code():
+    points = record_points()
+    rows = records.code_rows(points, (-16, 15))
+    for code in (-16, 15):
+        typical = model.at_code(points[1], code)
+        assert rows[code]["vref"] == pytest.approx(model.solve(typical).vref, abs=1e-12)
+        assert rows[code]["current_b"] == pytest.approx(typical.current_b, rel=1e-12)
+        ends = [model.solve(model.at_code(point, code)).vref for point in (points[0], points[2])]
+        assert rows[code]["drift"] >= abs(ends[1] - ends[0]) - 1e-12
+    assert rows[15]["current_b"] / rows[-16]["current_b"] == pytest.approx(230 / 168, rel=1e-12)
+
+
+def test_record_codes_about_the_centre():
+    points = record_points()
+    centre, near = records.centred_codes(points)
+    vrefs = {code: model.solve(model.at_code(points[1], code)).vref for code in model.TRIM_CODES}
+    assert all(abs(vrefs[centre] - model.TARGET_VREF) <= abs(vref - model.TARGET_VREF) for vref in vrefs.values())
+    assert list(near) == [code for code in range(centre - 2, centre + 3) if code in model.TRIM_CODES]
+
+
+def test_m5b_sensitivity_takes_the_whole_of_i_b():
+    trimmed = trimmed_point()
+    untrimmed = ideal_point(ratio_b=trimmed.current_b / trimmed.generator)
+    assert records.sensitivities(trimmed)[0]["M5b (I_b)"] == pytest.approx(
+        records.sensitivities(untrimmed)[0]["M5b (I_b)"], rel=1e-6)
 
 
 # ---------------------------------------------------------------------------
