@@ -29,10 +29,10 @@ VEB_SWEEP = (0.25, 0.85, 0.002)     # PNP unit grid (V)
 GENERATOR_WINDOW = (30e-9, 1.5e-6)  # running generator current (A)
 
 BLOCK_HEADER = "header_blocks.spice"
-TRIM_PINS = tempbench.ROOT / "benches" / "trim_pins.inc"
-CORE_CELL = "ilmref_core"
-BIAS_CELL = "ilmref_bias"
-PNP_MODEL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+PIN_DRIVERS  = tempbench.ROOT / "benches" / "trim_pins.inc"
+CORE_CELL    = "ilmref_core"
+BIAS_CELL    = "ilmref_bias"
+PNP_MODEL    = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 
 BLOCK_DECK = """* ilmref model blocks
 .include {header}
@@ -52,7 +52,7 @@ vhold_b  vref    sense_b dc {hold_vref} ac 0
 
 * trim pins at code 0, driven from the supply as in the top-cell benches
 vpins    src     vdd dc 0
-.include {trim_pins}
+.include {pin_drivers}
 
 * output currents as noiseless voltages
 vsense_a sense_a 0 dc 0
@@ -232,7 +232,7 @@ CAPACITANCE_FREQUENCY = 1e3
 BLOCK_COLUMNS   = ("supply", "gate", "drop", "current_a", "current_b", "rshort", "rlong")
 MIRROR_COLUMNS  = ("drop", "current_a", "current_b")
 SEGMENT_COLUMNS = ("drop", "current_b")
-PNP_COLUMNS    = ("veb", "emitter", "base")
+PNP_COLUMNS     = ("veb", "emitter", "base")
 
 
 class BenchError(measure.MeasureError):
@@ -321,7 +321,7 @@ def simulate_blocks(header, parameters_path, parameters, netlist, folder):
 
 def block_deck(header_path, netlist, hold_ia, hold_vref, points):
     short, long = measure.REFERENCE_LENGTHS
-    return BLOCK_DECK.format(header=header_path, netlist=netlist, trim_pins=TRIM_PINS, hold_ia=hold_ia,
+    return BLOCK_DECK.format(header=header_path, netlist=netlist, pin_drivers=PIN_DRIVERS, hold_ia=hold_ia,
                              hold_vref=hold_vref, short=short, long=long, points=points)
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ilmref import measure, modelbench
+from ilmref import measure, model, modelbench
 
 CASES = Path(__file__).parent / "cases"
 CELLS = (CASES / "model_cells.spice").read_text()
@@ -190,3 +190,40 @@ def test_trim_devices_of_the_noise_summary_are_placed():
     assert groups["switches"] == pytest.approx(np.sqrt(0.02) * np.array([3e-12, 3e-12, 0.6e-12]))
     expected = np.sqrt(np.array([4e-12, 4e-12, 0.8e-12]) ** 2 + (0.6 * np.array([3e-12, 3e-12, 0.6e-12])) ** 2)
     assert groups["m5b"] == pytest.approx(expected)
+
+
+# ---------------------------------------------------------------------------
+# Trim figures
+# ---------------------------------------------------------------------------
+
+def trim_points(fingers):
+    """Ideal points at 0, 27 and 70 C, 0.9 nA a finger, with the given segment fingers."""
+    veb = np.arange(0.30, 0.90, 0.0005)
+    points = []
+    for celsius in (0.0, 27.0, 70.0):
+        emitter = 1e-17 * np.exp(veb / measure.thermal_voltage(celsius))
+        points.append(model.Point(celsius=celsius, r1=720e3, r2=4.86e6, r3=45e3, rs=930e3, generator=180e-9,
+                                  ratio_a_veb=[0.3, 1.5], ratio_a=[2.2, 2.2], ratio_b=168 / 200,
+                                  junction=model.Junction(veb=veb, emitter=emitter, base=emitter * 1e-9),
+                                  segments=[count / 200 for count in fingers]))
+    return points
+
+
+def test_trim_figures_of_the_ideal_segments():
+    figures = modelbench.trim_figures(trim_points((32, 16, 8, 4, 2)))
+    # two fingers of 0.9 nA through R1 + R3 give 1.377 mV a code, and the
+    # VEB2 share adds up to 1 %
+    assert figures["step_min_mv"] == pytest.approx(1.38, abs=0.015)
+    assert figures["step_max_mv"] == pytest.approx(1.38, abs=0.015)
+    assert figures["vref_high_mv"] - figures["vref_low_mv"] == pytest.approx(31 * 1.38, abs=0.3)
+
+
+@pytest.mark.parametrize("fingers, small, large", [
+    ((32, 16, 8, 4, 3), 1, 3),
+    ((32, 16, 8, 4, 1), 1, 3),
+])
+def test_trim_figures_pick_the_smallest_and_largest_step(fingers, small, large):
+    # a wrong low segment makes the steps alternate between one and three fingers
+    figures = modelbench.trim_figures(trim_points(fingers))
+    assert figures["step_min_mv"] == pytest.approx(small * 0.689, abs=0.01)
+    assert figures["step_max_mv"] == pytest.approx(large * 0.689, abs=0.02)
