@@ -268,9 +268,9 @@ def centring_code(vrefs, target=TARGET_VREF):
 # Noise
 # ---------------------------------------------------------------------------
 
-# Groups of the mirror outputs themselves. The trim switches sit in series
-# with their segments, so their noise reaches vref alone. Every other group
-# of the I_b summary reaches I_a and I_b alike through pgate.
+# I_b groups that reach vref alone: M5b with its segments, and the trim
+# switches in series with them. Every other group of the I_b summary reaches
+# I_a and I_b alike through pgate.
 INTO_VREF = ("m5b", "switches")
 
 
