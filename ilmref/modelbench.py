@@ -559,9 +559,6 @@ def trim_figures(points):
 
 
 def run(bench, folder, header_file, netlist_file):
-    # The fixture includes the trim pins through $ROOT, which signoff sets for
-    # decks but not for commands.
-    os.environ.setdefault("ROOT", str(tempbench.ROOT))
     header = header_file.read_text()
     parameters_path, parameters = tempbench.resistor_parameters(header)
     netlist = netlist_file.read_text()
