@@ -27,6 +27,7 @@ DEFAULTS = {
     "line":    SPEC / "line",
     "noise":   SPEC / "noise" / "tt",
     "startup": SPEC / "startup",
+    "trim":    SPEC / "trim",
     "psrr":    ROOT / "build" / "signoff" / "ilmref.sim.psrr" / "spec" / "psrr" / "tt",
 }
 
@@ -34,6 +35,7 @@ CORNERS  = ("tt", "ss_cold", "ff_hot", "sf", "fs")
 SUPPLIES = ("1.1", "1.95")
 RAMPS    = (("1e-05", "10 us ramp"), ("0.001", "1 ms ramp"))
 COLOURS  = dict(zip(CORNERS, ("black", "tab:blue", "tab:red", "tab:green", "tab:orange")))
+TRIM_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 SIZE = (5.0, 3.2)    # inches
 DPI  = 100
@@ -145,6 +147,25 @@ def startup_data(folder):
     return {"waves": waves, "source": netlist_source(folders)}
 
 
+def trim_data(folder):
+    curves, folders = {}, []
+    for corner in TRIM_CORNERS:
+        run = folder / corner
+        table = read(run / "trim.txt", measure.TRIM_COLUMNS)
+        try:
+            codes = measure.checked_codes(table, run / "trim.txt")
+        except measure.MeasureError as error:
+            raise PlotError(str(error)) from None
+        if sorted(codes.tolist()) != list(measure.TRIM_CODES):
+            raise PlotError(f"{run / 'trim.txt'}: not every code from {measure.TRIM_CODES[0]} "
+                            f"to {measure.TRIM_CODES[-1]} once")
+        running(table, run)
+        order = np.argsort(codes)
+        curves[corner] = (codes[order], table["vref"][order])
+        folders.append(run)
+    return {"curves": curves, "source": netlist_source(folders)}
+
+
 def psrr_data(folder):
     try:
         measure.check_powerup(folder)
@@ -204,6 +225,17 @@ def draw_noise(data, axes):
     axes.legend(fontsize=7, frameon=False)
 
 
+def draw_trim(data, axes):
+    for corner, (codes, vref) in data["curves"].items():
+        axes.plot(codes, vref * 1e3, color=COLOURS[corner], linewidth=1.0, marker=".", markersize=3, label=corner)
+    axes.axhspan(169.15, 170.85, color="grey", alpha=0.2, linewidth=0)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("Vref (mV)")
+    axes.set_title(f"Vref against trim code ({data['source']})")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, frameon=False)
+
+
 def draw_startup(data, figure):
     supply_axes, vref_axes = figure.subplots(2, 1, sharex=True)
     for label, (time, vsrc, vref) in data["waves"].items():
@@ -242,6 +274,7 @@ PLOTS = {
     "noise":   ("noise_spectrum.png",   noise_data,   single(draw_noise)),
     "startup": ("startup.png",          startup_data, draw_startup),
     "psrr":    ("psrr.png",             psrr_data,    draw_psrr),
+    "trim":    ("vref_trim.png",        trim_data,    single(draw_trim)),
 }
 
 

@@ -51,6 +51,9 @@ def runs(tmp_path):
         run(folders["startup"] / f"tt_ramp_{ramp}_vdd_1.1", {"plots_startup.txt": "startup.txt"})
     folders["noise"] = run(base / "noise" / "tt", {"plots_spectrum.txt": "spectrum.txt",
                                                    "plots_share_spectrum.txt": "share_spectrum.txt"})
+    for corner in plots.TRIM_CORNERS:
+        run(base / "trim" / corner, {"plots_trim.txt": "trim.txt"})
+    folders["trim"] = base / "trim"
     folders["psrr"] = run(base / "psrr" / "tt", {"psrr_op.txt": "op.txt", "psrr_powerup.txt": "powerup.txt",
                                                  "psrr_rejection.txt": "psrr.txt", "psrr_zout.txt": "zout.txt"})
     return folders
@@ -77,7 +80,8 @@ def test_every_plot_is_written_small(runs, tmp_path):
     out = tmp_path / "doc"
     assert plots.main(arguments(runs, out)) == 0
     names = {path.name for path in out.iterdir()}
-    assert names == {"vref_temperature.png", "vref_supply.png", "noise_spectrum.png", "startup.png", "psrr.png"}
+    assert names == {"vref_temperature.png", "vref_supply.png", "noise_spectrum.png", "startup.png", "psrr.png",
+                     "vref_trim.png"}
     for path in out.iterdir():
         assert path.stat().st_size < PNG_LIMIT
         assert png_size(path) == PNG_SIZE
@@ -144,3 +148,16 @@ def test_garbled_impedance_fails(runs, tmp_path, capsys):
 def test_mixed_netlists_fail(runs, tmp_path, capsys):
     shutil.copy(CASES / "plots_cells_schematic.spice", runs["line"] / "tt" / "cells.spice")
     fails(runs, tmp_path, capsys, "mix")
+
+
+def test_trim_curve_is_sorted_by_code(runs):
+    codes, vref = plots.trim_data(runs["trim"])["curves"]["tt"]
+    assert list(codes) == list(range(-16, 16))
+    assert vref[0] * 1e3 < 160.0 < 180.0 < vref[-1] * 1e3
+
+
+def test_trim_run_missing_a_code_fails(runs, tmp_path, capsys):
+    path = runs["trim"] / "ss_cold" / "trim.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    fails(runs, tmp_path, capsys, "every code")
