@@ -18,7 +18,7 @@ second reading of the plan and were checked here by simulation. DR12 to
 DR18 come from the review of the revised plan (layout, base-current term
 and model), two of them from runs of the first landed circuit. DR19, DR24
 and DR26 come from the review of the sign-off cost and of the drawn
-cell's runs.
+cell's runs. DR20 to DR23 and DR25 come from the review of the trim plan.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -221,6 +221,54 @@ cell's runs.
      - the CPU time of a clean-clone ``.ci/run`` and each bench's share,
        in the README: 40.7 min of CPU time and 8 min 51 s on 8 cores,
        with the op bench at 43 % and the temperature bench at 13 %.
+   * - DR20
+     - A trim of R1 scales every term of Vref and leaves the tilt at sf,
+       where the value error comes from the base term that rises with
+       temperature.
+     - decides where the trim acts
+     - The trim acts on I_b, the current that M5b and the trim segments
+       copy into vref, so a code changes the PTAT part and its slope
+       together.
+     - drift_trimmed at every corner and both supply ends. At sf the
+       searched code is -6 and the drift falls from 2.84 to 1.87 mV at
+       1.1 V and from 2.05 to 1.21 mV at 1.95 V (extracted). The row is
+       still missed at sf and 1.1 V and stands in ``signoff/pending``.
+   * - DR21
+     - Pfet switches with one inverter on trim4 reverse every step and
+       put code 0 at 198 fingers, and LVS cannot see it because schematic
+       and layout share the error.
+     - blocks every trim row
+     - nfet_01v8 switches (0.42/1) outside the well with the source on
+       vref and the gate at vdd when on, trim3 to trim0 on the gates
+       directly and one inverter for trim4, so that the fingers into vref
+       are 200 + 2·code.
+     - trim_step_min at tt, ss_cold and ff_hot (smallest step 0.709 mV at
+       ss_cold, every step positive), and vref_typical at code 0
+       (170.073 mV extracted, against 170.07 mV before the trim).
+   * - DR22
+     - The pfet array has no free slot for the 30 added fingers, a switch
+       cannot sit in a row whose strap ties every gate to pgate, and the
+       M5b slip fault used the dummy slots.
+     - blocks the layout and the faults check
+     - The sign segment is 16 of M5b's 100 pairs, point-symmetric, on a
+       sixth met2 track in the rows that hold it. The added segments, the
+       switches and the inverter are a trim group beside the array. The
+       slip fault now draws the 16-finger segment of trim3 onto vref past
+       its switch (216 fingers at code 0).
+     - ``signoff run signoff/ilmref_drawn.toml`` (DRC, LVS of every device
+       and of the trim pins, extraction) and the fault entries
+       m5b_slip_op, m5b_slip_model and trim_segment_open.
+   * - DR23
+     - A code searched at the row's own supply lies 2 to 3 codes off the
+       code of 27 C and 1.2 V, so the trimmed drift would be judged at a
+       code that no user picks.
+     - risks the trimmed drift figure
+     - One include (``benches/trim_search.inc``) searches the code at
+       27 C and 1.2 V, in the op bench and in the temperature sessions,
+       which then move to the row's supply. The code is printed as a
+       figure.
+     - drift_trimmed and its printed code at every corner and supply end
+       (tt 0, sf -6, extracted).
    * - DR24
      - KLU reaches .noise through the shared fixture or the [spice]
        options and gives no noise figure or a wrong one.
@@ -230,6 +278,16 @@ cell's runs.
        the power-up reset names the sparse solver in the run log.
      - noise row at tt (57.5 uV, extracted, unchanged), and the unit
        tests with a KLU log, which the measurement refuses.
+   * - DR25
+     - Rounding to the nearest code alone gives a 3-sigma of 0.87 LSB,
+       and 30 draws understate sigma, so a step above 0.95 mV would fail
+       the trimmed spread by itself.
+     - risks spread_trimmed
+     - Segments of 2 fingers, so the step is 0.71 to 0.91 mV over tt,
+       ss_cold and ff_hot, and a step row that holds it at 0.2 to
+       0.95 mV.
+     - trim_step_max (largest step 0.912 mV at ff_hot, extracted) and
+       spread_trimmed at every corner.
    * - DR26
      - Line misses at sf, 0 C, 1.1 V with low R and C: 3.65 mV/V
        extracted, M2 keeps 133 mV.

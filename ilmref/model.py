@@ -22,6 +22,7 @@ LOAD_CAPACITANCE = 2e-12
 
 # Trim codes, two's complement on trim4..trim0
 TRIM_PINS   = ("trim4", "trim3", "trim2", "trim1", "trim0")
+SEGMENT_NOISE = 1e-4            # share of I that a switched-off segment may read
 TRIM_CODES  = range(-16, 16)
 TARGET_VREF = 0.170
 
@@ -100,8 +101,9 @@ class Point:
         if self.segments and len(self.segments) != len(TRIM_PINS):
             raise ModelError(f"{len(self.segments)} trim segments at {self.celsius} C, "
                              f"{len(TRIM_PINS)} expected")
-        if not all(math.isfinite(value) and value > 0 for value in self.segments):
-            raise ModelError(f"a trim segment carries no current at {self.celsius} C")
+        # A dead segment is a result that the steps show, a negative one is not
+        if not all(math.isfinite(value) and value >= -SEGMENT_NOISE for value in self.segments):
+            raise ModelError(f"a trim segment carries a negative current at {self.celsius} C")
         if self.code not in TRIM_CODES or (self.code and not self.segments):
             raise ModelError(f"no trim code {self.code} at {self.celsius} C")
 

@@ -347,7 +347,7 @@ def segment_ratios(first, segments, rs, celsius):
     sign = first["current_b"] / (first["drop"] / rs) - fixed
     added = [ratio(segments[pin], pin) - fixed for pin in model.TRIM_PINS[1:]]
     for pin, value in zip(model.TRIM_PINS, [sign] + added):
-        if not value > 0:
+        if not value >= -model.SEGMENT_NOISE:
             raise BenchError(f"the segment of {pin} adds {value * 100:.3g} % of I at {celsius} C")
     return fixed, [sign] + added
 

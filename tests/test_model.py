@@ -383,15 +383,19 @@ def test_parameter_file_without_segments_fails(tmp_path):
     ("model_parameters_segments_missing.json", "segments"),
     ("model_parameters_segments_short.json", "4 trim segments"),
     ("model_parameters_segments_text.json", "not a number"),
-    ("model_parameters_segments_dead.json", "no current"),
+    ("model_parameters_segments_negative.json", "negative current"),
 ])
 def test_garbled_parameter_file_fails(case, message):
     with pytest.raises(model.ModelError, match=message):
         model.load_parameters(CASES / case)
 
 
+def test_dead_segment_loads_as_zero():
+    assert model.load_parameters(CASES / "model_parameters_segments_dead.json")[0].segments[3] == 0.0
+
+
 def test_case_files_load_once_their_fault_is_mended(tmp_path):
-    data = json.loads((CASES / "model_parameters_segments_dead.json").read_text())
+    data = json.loads((CASES / "model_parameters_segments_negative.json").read_text())
     data["points"][0]["segments"][3] = 0.02
     path = tmp_path / "model_parameters.json"
     path.write_text(json.dumps(data))

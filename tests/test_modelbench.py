@@ -151,17 +151,24 @@ def test_segments_are_each_point_less_the_fixed_fingers(tmp_path):
     assert segments == pytest.approx([32 / 200, 16 / 200, 8 / 200, 4 / 200, 2 / 200], rel=1e-9)
 
 
-def test_segment_of_a_pin_that_did_not_switch_fails(tmp_path):
+def test_segment_of_a_pin_that_did_not_switch_reads_zero(tmp_path):
     folder = segment_folder(tmp_path)
     shutil.copy(folder / "segment_27c_fixed", folder / "segment_27c_trim2")
-    with pytest.raises(modelbench.BenchError, match="trim2"):
-        modelbench.segment_ratios(CODE_ZERO, modelbench.segment_tables(folder, 27), RS, 27)
+    _, segments = modelbench.segment_ratios(CODE_ZERO, modelbench.segment_tables(folder, 27), RS, 27)
+    assert segments[2] == pytest.approx(0.0, abs=1e-12)
+    assert segments[:2] + segments[3:] == pytest.approx([32 / 200, 16 / 200, 4 / 200, 2 / 200], rel=1e-9)
 
 
-def test_sign_segment_that_is_off_at_code_zero_fails(tmp_path):
+def test_sign_segment_that_is_off_at_code_zero_reads_zero(tmp_path):
+    tables = modelbench.segment_tables(segment_folder(tmp_path), 27)
+    _, segments = modelbench.segment_ratios({"current_b": 151.2e-9, "drop": 0.18}, tables, RS, 27)
+    assert segments[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_code_zero_below_the_fixed_fingers_fails(tmp_path):
     tables = modelbench.segment_tables(segment_folder(tmp_path), 27)
     with pytest.raises(modelbench.BenchError, match="trim4"):
-        modelbench.segment_ratios({"current_b": 151.2e-9, "drop": 0.18}, tables, RS, 27)
+        modelbench.segment_ratios({"current_b": 150e-9, "drop": 0.18}, tables, RS, 27)
 
 
 @pytest.mark.parametrize("case", ["model_segment_two_rows.txt", "model_segment_text.txt", None])
