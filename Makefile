@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables layout picture run test signoff generator split psrr model records plots clean
+.PHONY: all deps tables layout picture run test signoff generator split psrr trim_change model records plots clean
 
 all: tables layout
 
@@ -45,6 +45,10 @@ split: deps
 # supply rejection and output impedance at tt
 psrr: deps layout
 	$(SIGNOFF) sim signoff/ilmref.toml psrr --corner tt --samples 0
+
+# trim code changed while running, at tt, ss_cold and ff_hot
+trim_change: deps layout
+	$(SIGNOFF) sim signoff/ilmref.toml trim_change --corner tt,ss_cold,ff_hot --samples 0
 
 # model against the extracted Vref(T) at tt, as the model row runs it
 model: deps layout

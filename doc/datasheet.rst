@@ -12,14 +12,16 @@ ilmref datasheet
 
 ilmref is a 170 mV voltage reference for SKY130 that needs no operational
 amplifier. It runs from 1.1 to 1.95 V over 0 to 70 C on 0.99 uA (tt,
-1.2 V, 27 C) and is drawn as one hard cell of 309.8 x 158.4 um. It is a
+1.2 V, 27 C) and is drawn as one hard cell of 312.7 x 158.4 um. It is a
 sub-threshold fractional band-gap derived from the reference design "A
 low-voltage band-gap reference circuit with second-order analyses"
 (Sections 2 and 3), with the vertical NPN pair of that design replaced by
 substrate PNPs (pnp_05v5) whose collectors sit on vss. A fraction of the
 emitter-base voltage of Q2, set by R1/R2, is added to a PTAT voltage that
 a weak-inversion current generator (Vittoz type, resistor Rs) drives
-through R1 and R3. No block has a cascode or an amplifier.
+through R1 and R3. No block has a cascode or an amplifier. A 5-bit trim
+(trim4 to trim0, two's complement) sets the number of M5b fingers that
+feed vref, and with it the PTAT part of Vref (Section 8).
 
 Every figure below comes from ngspice 45 with the sky130A models or from
 the Python model of the circuit (``ilmref/model.py``), and is marked
@@ -31,7 +33,7 @@ cell. No silicon has been measured.
 1.1 Block diagram
 -----------------
 
-The four blocks and the nets between them are shown below.
+The blocks and the nets between them are shown below.
 
 ::
 
@@ -40,7 +42,8 @@ The four blocks and the nets between them are shown below.
           │  M6 charger      │  M3, M4 pfet 1.25:1   │  M5a ──► ia (2.18 I) │
           │  C1 1 pF MIM     │  M1, M2 nfet, 1:20    │  M5b ──► vref (I)    │
           │  M7 pull-up ─────┼─► ngate      pgate ───┼─► gates of M5a, M5b  │
-          │                  │  Rs                   │                      │
+          │                  │  Rs                   │  ilmref_trim ──► vref │
+          │                  │                       │  (segments of M5b)   │
     vss ──┴──────────────────┴───────────────────────┴──────────────────────┘
 
     ia (I_a) ──┬── emitter Q1 (8 units), base ──────────── vref ◄── I_b (M5b)
@@ -59,7 +62,9 @@ ilmref_startup  M6 pfet_01v8 35/10, C1 cap_mim_m3_1 22 x 22 um,              pul
                 M7 pfet_01v8_lvt 1/8
 ilmref_bias     M1 nfet_g5v0d10v5 two stacks of two 8/8, M2 160/8 (20),      PTAT current I, 184 nA at tt and 27 C
                 M4 pfet_01v8 1000/4, M3 1250/4, Rs 7 units 1.41 x 66.4 um
-ilmref_mirror   M5a two pfet_01v8 1090/4, M5b 1000/4                         I_a = 2.18 I into ia, I_b = I into vref
+ilmref_mirror   M5a two pfet_01v8 1090/4, M5b 840/4 (168 fingers)            I_a = 2.18 I into ia, the fixed part of I_b
+ilmref_trim     pfet_01v8 segments of 32, 16, 8, 4 and 2 fingers of 5/4,     I_b = (200 + 2·code)/200 · I into vref
+                five nfet_01v8 0.42/1 switches, one inverter
 ilmref_core     Q1 8 and Q2 1 pnp_05v5_W3p40L3p40, R2 27 and R1 4 units     adds (R1/R2)·VEB2 to the PTAT drop
                 1.41 x 64.7 um, R3 1.41 x 28.1 um
 ==============  ==========================================================  =========================================
@@ -67,16 +72,24 @@ ilmref_core     Q1 8 and Q2 1 pnp_05v5_W3p40L3p40, R2 27 and R1 4 units     adds
 1.2 Pins
 --------
 
-The cell has three pins, each a met3 shape on the cell edge drawn by
+The cell has eight pins, each a met3 shape on the cell edge drawn by
 ``layout/ilmref.py``.
 
-====  =========  ======  ========================================================
-Pin   Direction  Edge    Description
-====  =========  ======  ========================================================
-vdd   supply     bottom  1.1 to 1.95 V
-vss   ground     bottom  ground, collectors of Q1 and Q2, PNP guard ring
-vref  output     top     170 mV, high impedance, for gate loads only (Section 7)
-====  =========  ======  ========================================================
+=====  =========  ======  ========================================================
+Pin    Direction  Edge    Description
+=====  =========  ======  ========================================================
+vdd    supply     bottom  1.1 to 1.95 V
+vss    ground     bottom  ground, collectors of Q1 and Q2, PNP guard ring
+vref   output     top     170 mV, high impedance, for gate loads only (Section 7)
+trim4  input      right   sign bit of the trim code, static CMOS at vdd levels
+trim3  input      right   trim code bit 3 (8 LSB)
+trim2  input      right   trim code bit 2 (4 LSB)
+trim1  input      right   trim code bit 1 (2 LSB)
+trim0  input      right   trim code bit 0 (1 LSB)
+=====  =========  ======  ========================================================
+
+The trim pins are gates alone and draw no static current. They must be
+tied or driven, and every pin at vss is code 0.
 
 2. Electrical characteristics
 =============================
@@ -98,7 +111,8 @@ Every bench feeds vdd through 10 ohm and loads vref with a 2 pF
 cap_mim_m3_1. The temperature bench sweeps 0 to 70 C in 5 C steps at 1.1
 and 1.95 V, and the line bench sweeps 1.1 to 1.95 V, both with the
 temperature coefficient of xhigh_po restored (ngspice drops it). The other
-benches keep the 25 C sheet value (Section 10).
+benches keep the 25 C sheet value (Section 11). Every bench drives the
+trim pins through 1 kOhm, at code 0 unless a row says otherwise.
 
 The table below gives every row with its worst figure over all corners,
 from the sign-off run. The margin is the distance from the worst figure to
@@ -106,29 +120,37 @@ the nearer limit, negative where the row is missed. The spread figures are
 the lowest mean minus 3 sigma and the highest mean plus 3 sigma of 30
 mismatch samples at 27 C and 1.2 V.
 
-===============  ===================  =====================  =============================  ==========  ===========  ===================
-Row              Limit                Worst figure           Where                          Margin      Source       State
-===============  ===================  =====================  =============================  ==========  ===========  ===================
-vref_typical     169.15 to 170.85 mV  170.07 mV              tt                             0.78 mV     extracted    met
-vref_corners     155 to 185 mV        168.42 to 174.32 mV    sf                             10.68 mV    extracted    met
-supply_current   at most 4 uA         0.99 uA                tt, 1.2 V, 27 C                3.01 uA     extracted    met
-drift            at most 1.5 mV       1.25 mV                ff_hot, 1.1 V                  0.25 mV     extracted    met except at sf
-drift at sf      at most 1.5 mV       2.84 mV                sf, 1.1 V                      -1.34 mV    extracted    missed, pending
-line             at most 3 mV/V       2.92 mV/V              sf                             0.08 mV/V   extracted    met
-startup          at most 1 %          0.064 %                sf, 1.95 V, 1 ms ramp          0.94 %      extracted    met
-spread           162.31 to 177.61 mV  167.40 to 173.04 mV    ff_hot                         4.57 mV     extracted    met
-spread_crossing  162.31 to 177.61 mV  166.83 to 176.04 mV    sf                             1.57 mV     extracted    met
-noise            at most 100 uV       57.5 uV                tt                             42.5 uV     extracted    met
-model            at most 0.5 mV       0.036 mV               tt, 70 C                       0.46 mV     model and    met
-                                                                                                        extracted
-model_vref       169.15 to 170.85 mV  170.09 mV              tt, 27 C                       0.76 mV     model        met
-dip_restart      at most 1 %          0.015 %                ss_cold, dip to 0.1 V          0.98 %      extracted    met
-drift_stretch    at most 0.8 mV       0.72 mV                tt, 1.1 V                      0.08 mV     extracted    met (stretch)
-line_stretch     at most 1 mV/V       2.92 mV/V              sf                             -1.92 mV/V  extracted    missed (stretch)
-===============  ===================  =====================  =============================  ==========  ===========  ===================
+===================  ===================  =====================  =============================  ==========  ===========  ===================
+Row                  Limit                Worst figure           Where                          Margin      Source       State
+===================  ===================  =====================  =============================  ==========  ===========  ===================
+vref_typical         169.15 to 170.85 mV  170.07 mV              tt                             0.78 mV     extracted    met
+vref_corners         155 to 185 mV        168.42 to 174.32 mV    sf                             10.68 mV    extracted    met
+supply_current       at most 4 uA         0.99 uA                tt, 1.2 V, 27 C                3.01 uA     extracted    met
+drift                at most 1.5 mV       1.25 mV                ff_hot, 1.1 V                  0.25 mV     extracted    met except at sf
+drift at sf          at most 1.5 mV       2.84 mV                sf, 1.1 V                      -1.34 mV    extracted    missed, pending
+line                 at most 3 mV/V       2.92 mV/V              sf                             0.08 mV/V   extracted    met
+startup              at most 1 %          0.089 %                sf, 1.95 V, 1 ms ramp          0.91 %      extracted    met
+spread               162.31 to 177.61 mV  167.34 to 173.50 mV    ff_hot                         4.11 mV     extracted    met
+spread_crossing      162.31 to 177.61 mV  166.79 to 176.55 mV    sf                             1.06 mV     extracted    met
+noise                at most 100 uV       57.2 uV                tt                             42.8 uV     extracted    met
+model                at most 0.5 mV       0.035 mV               tt, 70 C                       0.46 mV     model and    met
+                                                                                                            extracted
+model_vref           169.15 to 170.85 mV  170.09 mV              tt, 27 C                       0.76 mV     model        met
+dip_restart          at most 1 %          0.018 %                ss_cold, dip to 0.1 V          0.98 %      extracted    met
+trim_range_low       at most 161.5 mV     157.50 mV              tt, code -16                   4.00 mV     extracted    met
+trim_range_high      at least 178.5 mV    181.86 mV              tt, code +15                   3.36 mV     extracted    met
+trim_step_min        at least 0.2 mV      0.709 mV               ss_cold                        0.51 mV     extracted    met
+trim_step_max        at most 0.95 mV      0.912 mV               ff_hot                         0.038 mV    extracted    met
+spread_trimmed       169.15 to 170.85 mV  169.21 to 170.78 mV    ss_cold                        0.06 mV     extracted    met
+drift_trimmed        at most 1.5 mV       0.99 mV                ff_hot, 1.1 V                  0.51 mV     extracted    met except at sf
+drift_trimmed at sf  at most 1.5 mV       1.87 mV                sf, 1.1 V, code -6             -0.37 mV    extracted    missed, pending
+drift_stretch        at most 0.8 mV       0.72 mV                tt, 1.1 V                      0.08 mV     extracted    met (stretch)
+line_stretch         at most 1 mV/V       2.92 mV/V              sf                             -1.92 mV/V  extracted    missed (stretch)
+===================  ===================  =====================  =============================  ==========  ===========  ===================
 
-The rows spread_crossing, model_vref and dip_restart, and the corners sf
-and fs, are the project's own. The model row compares the model, solved
+The rows spread_crossing, model_vref and dip_restart, the trim rows, and
+the corners sf and fs, are the project's own. Every row but the trim rows
+runs at code 0. The model row compares the model, solved
 from block parameters, with the extracted Vref at 16 temperatures from 0
 to 70 C (Section 4). A stretch row gates nothing.
 
@@ -142,7 +164,10 @@ supply current (uA)      0.99       0.78       1.35       0.99       0.99
 drift at 1.1 V (mV)      0.72       0.72       1.25       2.84       0.74
 drift at 1.95 V (mV)     0.50       0.93       0.90       2.05       0.89
 line (mV/V)              2.40       2.68       2.25       2.92       2.19
-start-up, worst (%)      0.039      0.038      0.0001     0.064      0.032
+start-up, worst (%)      0.041      0.037      0.0001     0.089      0.041
+trim code, 27 C, 1.2 V   0          +1         -2         -6         +2
+trimmed drift, 1.1 V     0.72       0.62       0.99       1.87       0.51
+trimmed drift, 1.95 V    0.50       0.81       0.67       1.21       0.62
 =======================  =========  =========  =========  =========  =========
 
 The drawn cell is judged by ``signoff run signoff/ilmref_drawn.toml``.
@@ -150,12 +175,12 @@ The drawn cell is judged by ``signoff run signoff/ilmref_drawn.toml``.
 =============================  ==================================
 Figure                         Value
 =============================  ==================================
-size                           309.8 x 158.4 um
-area                           49073 um² (0.049 mm²)
-pfet array (M3, M4, M5a, M5b)  199.7 x 158.4 um
-extracted wiring capacitance   8.29 pF
+size                           312.7 x 158.4 um
+area                           49532 um² (0.050 mm²)
+extracted wiring capacitance   9.08 pF
+extracted devices              1315
 DRC (KLayout and Magic)        no error
-LVS                            61 devices and 3 ports matched
+LVS                            73 devices (38 after merging) and 8 ports matched
 =============================  ==================================
 
 The pfet array takes most of the area, because its gate area alone is
@@ -196,15 +221,15 @@ shares are given beside them (model, ``make records``).
 Share                       Extracted   Model
 ==========================  ==========  =========
 Q1, eight units             40.7 uV     41.4 uV
-of which flicker            40.1 uV
-Q2                          15.2 uV     15.4 uV
-M5b                         21.4 uV     23.0 uV
-M4                          14.7 uV     16.0 uV
-M1                          4.3 uV      4.6 uV
-M2, M3, M5a                 6.3 uV      7.0 uV
-R1                          21.9 uV     23.4 uV
-R2, R3, Rs                  14.5 uV     15.6 uV
-total                       57.5 uV     59.9 uV
+of which flicker            40.0 uV
+Q2                          15.1 uV     15.4 uV
+M5b with its segments       21.3 uV     23.0 uV
+M4                          14.5 uV     15.7 uV
+M1                          4.2 uV      4.5 uV
+M2, M3, M5a                 6.3 uV      6.9 uV
+R1                          21.7 uV     23.4 uV
+R2, R3, Rs                  14.3 uV     15.4 uV
+total                       57.2 uV     59.8 uV
 ==========================  ==========  =========
 
 .. figure:: startup.png
@@ -355,11 +380,11 @@ Appendix A, and sign-off run, extracted).
 =======  =====  =====  ========  ========  =======  ===========  ===================  =========
 Corner   beta1  beta2  P         Q         B        model drift  drift, 1.1 / 1.95 V  mean Vref
 =======  =====  =====  ========  ========  =======  ===========  ===================  =========
-tt       11.23  11.61  12.38 mV  7.03 mV   5.35 mV  0.55 mV      0.72 / 0.50 mV       170.07 mV
-ss_cold  12.60  13.15  11.05 mV  6.31 mV   4.73 mV  0.77 mV      0.72 / 0.93 mV       169.02 mV
-ff_hot   10.05  10.30  13.98 mV  7.80 mV   6.18 mV  0.94 mV      1.25 / 0.90 mV       171.39 mV
-sf       5.88   5.98   21.83 mV  12.48 mV  9.35 mV  2.38 mV      2.84 / 2.05 mV       174.33 mV
-fs       16.69  17.52  8.63 mV   4.86 mV   3.77 mV  0.89 mV      0.74 / 0.89 mV       168.44 mV
+tt       11.23  11.61  12.38 mV  7.03 mV   5.35 mV  0.55 mV      0.72 / 0.50 mV       170.27 mV
+ss_cold  12.60  13.15  11.05 mV  6.31 mV   4.73 mV  0.77 mV      0.72 / 0.93 mV       169.21 mV
+ff_hot   10.05  10.30  13.98 mV  7.80 mV   6.18 mV  0.94 mV      1.25 / 0.90 mV       171.58 mV
+sf       5.88   5.98   21.83 mV  12.48 mV  9.35 mV  2.38 mV      2.84 / 2.05 mV       174.52 mV
+fs       16.69  17.52  8.63 mV   4.86 mV   3.77 mV  0.89 mV      0.74 / 0.89 mV       168.63 mV
 =======  =====  =====  ========  ========  =======  ===========  ===================  =========
 
 The model drift is taken at each corner's own supply. The mean Vref is the
@@ -397,7 +422,7 @@ runs 7.7 % short of its full current at a VDS of 0.1 V and 2.8 % at
 divided by ln K. M2 keeps 175.4 mV, about seven VT at 0 C. The M5a branch
 keeps 305.9 mV, so the generator stack is the one that sets the floor. At
 sf, 0 C and 1.1 V with low resistors M2 keeps only 133 mV, and the line
-misses there (Section 10).
+misses there (Section 11).
 
 No block has a cascode, and none would fit. A cascode on M3 and M4 or on
 M2 would put one more saturation voltage into the generator stack, taken
@@ -420,11 +445,11 @@ extracted, 2 pF load).
 =======  ============  ============  ============  ===========  ==========
 Corner   PSRR 10 Hz    PSRR 1 kHz    PSRR 100 kHz  Zout 10 Hz   Zout pole
 =======  ============  ============  ============  ===========  ==========
-tt       -48.6 dB      -36.1 dB      -14.3 dB      428 kOhm     105 kHz
-ss_cold  -39.4 dB      -32.7 dB      -13.7 dB      492 kOhm     83 kHz
-ff_hot   -56.2 dB      -38.2 dB      -14.8 dB      364 kOhm     138 kHz
-sf       -46.4 dB      -35.1 dB      -13.5 dB      427 kOhm     100 kHz
-fs       -49.7 dB      -36.6 dB      -14.5 dB      428 kOhm     107 kHz
+tt       -48.6 dB      -35.7 dB      -13.2 dB      428 kOhm     99 kHz
+ss_cold  -39.4 dB      -32.5 dB      -12.7 dB      492 kOhm     78 kHz
+ff_hot   -56.2 dB      -37.8 dB      -13.9 dB      364 kOhm     129 kHz
+sf       -46.4 dB      -34.7 dB      -12.6 dB      427 kOhm     95 kHz
+fs       -49.7 dB      -36.2 dB      -13.5 dB      428 kOhm     100 kHz
 =======  ============  ============  ============  ===========  ==========
 
 The rejection at 10 Hz agrees within 0.1 dB with the slope of the line
@@ -437,9 +462,132 @@ A buffer placed on vref later must draw no DC current from it, since
 capacitance adds to the 2 pF that start-up, noise and rejection were run
 with, and lowers the output pole. It must supply its own rejection above
 a few kHz, and its offset and noise add to the 3-sigma spread of about
-1.7 mV and the 57.5 uV of output noise.
+1.9 mV and the 57.2 uV of output noise.
 
-8. Sensitivity and spread
+8. Trim
+=======
+
+8.1 Operation
+-------------
+
+The trim sets I_b, the current that M5b copies into vref, and so the PTAT
+part of Vref (R1·I_b + R3·I_b, about 78 mV at tt). M5b keeps 168 fixed
+fingers. A sign segment of 32 fingers is on while trim4 is low, and
+segments of 16, 8, 4 and 2 fingers are on while trim3 to trim0 are high,
+so the fingers into vref are 200 + 2·code for codes from -16 to +15 in
+two's complement. Each segment reaches vref through an nfet_01v8 switch
+whose source sits on vref, and one inverter drives the switch of the sign
+segment. Code 0 is the untrimmed cell. A change of the PTAT part moves
+the slope of Vref with its value, so a code that centres Vref also takes
+part of the tilt out where the value error comes from the base term.
+
+Vref at a few codes is given below (sign-off run, trim bench, extracted,
+at each corner's own supply and temperature). The supply current moves
+from 0.963 to 1.019 uA over the codes at tt.
+
+======  ======================  =========  =========  =========
+Code    trim4 to trim0          tt         ss_cold    ff_hot
+======  ======================  =========  =========  =========
+-16     1 0 0 0 0               157.50 mV  157.06 mV  157.33 mV
+-8      1 1 0 0 0               163.79 mV  162.74 mV  164.62 mV
+-4      1 1 1 0 0               166.93 mV  165.58 mV  168.27 mV
+-1      1 1 1 1 1               169.29 mV  167.71 mV  171.00 mV
+0       0 0 0 0 0               170.07 mV  168.42 mV  171.91 mV
++1      0 0 0 0 1               170.86 mV  169.13 mV  172.82 mV
++4      0 0 1 0 0               173.22 mV  171.26 mV  175.56 mV
++8      0 1 0 0 0               176.36 mV  174.09 mV  179.20 mV
++15     0 1 1 1 1               181.86 mV  179.06 mV  185.58 mV
+======  ======================  =========  =========  =========
+
+The step between adjacent codes is 0.786 mV at tt, 0.709 to 0.710 mV at
+ss_cold and 0.910 to 0.912 mV at ff_hot, and every step is positive
+(trim_step_min and trim_step_max rows). The step follows the PTAT voltage,
+so it is smallest cold and largest hot.
+
+.. figure:: vref_trim.png
+
+   Vref against the trim code at tt, ss_cold and ff_hot, with the typical
+   window shaded (sign-off run, trim bench, extracted).
+
+8.2 Trimmed spread and drift
+----------------------------
+
+The op bench searches, in every run at 27 C and 1.2 V, the code whose Vref
+lies nearest 170 mV (``benches/trim_search.inc``), so the spread rows and
+spread_trimmed share their 30 mismatch samples. The temperature bench
+searches the code at 27 C and 1.2 V in its own session and then runs its
+15 points at that code at the row's supply. The figures are given below
+(sign-off run, extracted).
+
+=======  ===============  ===============  ==========  ==================  ==================
+Corner   Trimmed, mean    Trimmed, mean    Code,       Trimmed drift,      Trimmed drift,
+         - 3 sigma        + 3 sigma        no samples  1.1 V               1.95 V
+=======  ===============  ===============  ==========  ==================  ==================
+tt       169.43 mV        170.65 mV        0           0.72 mV             0.50 mV
+ss_cold  169.21 mV        170.67 mV        +1          0.62 mV             0.81 mV
+ff_hot   169.24 mV        170.70 mV        -2          0.99 mV             0.67 mV
+sf       169.32 mV        170.78 mV        -6          1.87 mV (missed)    1.21 mV
+fs       169.34 mV        170.65 mV        +2          0.51 mV             0.62 mV
+=======  ===============  ===============  ==========  ==================  ==================
+
+The trimmed spread holds within the typical window at every corner, with
+0.06 mV of margin at ss_cold. Rounding to the nearest code leaves up to
+half a step of error, which takes 0.36 to 0.46 mV of the 0.85 mV
+half-window, so the margin rests on the mismatch left by the trim and on
+30 samples. At sf the code -6 takes the drift at 1.1 V from 2.84 to
+1.87 mV, against 1.5 mV, because the trim removes the part of the tilt
+that follows the PTAT voltage and leaves the rest of the base term
+(Section 5).
+
+8.3 Choosing the code
+---------------------
+
+The code is chosen once, at 27 C and 1.2 V, and held on the pins.
+
+1. With every trim pin at vss, read Vref at 27 C and 1.2 V through a
+   buffer or a meter of more than 10 GOhm. Vref has an output resistance
+   of about 430 kOhm, so 1 nA of load moves it by 0.43 mV.
+2. Take the code as (170 mV - Vref)/0.786 mV, rounded to the nearest
+   whole number and held within -16 to +15.
+3. Read Vref at that code and at the neighbour on the side of the
+   remaining error, and keep the nearer of the two.
+
+This is the search that the benches run. At 27 C the step is 0.786 mV at
+tt and a few percent more or less at the other processes, so the first
+estimate lies within one code of the best.
+
+8.4 Code changes and mode changes
+---------------------------------
+
+The code is meant to be set before or at power-up. A change while the
+reference runs settles, but it kicks Vref, because a segment that turns
+on empties the charge of its drain, which sat at vdd, into vref. The
+record below was run once (``make trim_change``: ``benches/trim_change.sp``
+at tt, ss_cold and ff_hot, extracted, 2 pF load, pins driven through
+1 kOhm with 1 us edges).
+
+=======  ========================  ========================  ========================
+Corner   0 to +15                  +15 to -16                -16 to 0
+=======  ========================  ========================  ========================
+tt       kick 16 %, 5.3 us to 1 %  kick 13 %, 39 us to 1 %   kick 56 %, 22 us to 1 %
+ss_cold  kick 14 %, 5.8 us to 1 %  kick 12 %, 42 us to 1 %   kick 45 %, 23 us to 1 %
+ff_hot   kick 31 %, 11 us to 1 %   kick 16 %, 47 us to 1 %   kick 103 %, 26 us to 1 %
+=======  ========================  ========================  ========================
+
+The kick is the largest departure from the new value, in percent of that
+value, and the time is measured from the code change until Vref stays
+within 1 % of its new value. The largest kick comes with the sign
+segment, whose drain has the longest wire. After the three changes Vref
+returns to its code 0 value within 0.08 uV.
+
+Start-up, restart after a 10 ms power-off, and a 200 us dip to 0.3 V were
+also run once at the lowest and highest codes, at ss_cold and ff_hot
+(start-up and dip benches with the trim code set, extracted). The worst
+start-up error 1 ms after the supply passes 1.1 V was 0.039 % (ss_cold,
+code +15), and the worst error after the dip 0.0034 %, against 1 % in
+each case.
+
+9. Sensitivity and spread
 =========================
 
 Vref moves with each current of the generator and mirror, because its
@@ -466,18 +614,18 @@ spread_crossing rows of the sign-off run, 30 samples at 27 C and 1.2 V).
 =======  ==============  ==============  =========  =======  ========
 Corner   Mean - 3 sigma  Mean + 3 sigma  Mean       3 sigma  Margin
 =======  ==============  ==============  =========  =======  ========
-tt       168.44 mV       171.71 mV       170.07 mV  1.64 mV  5.90 mV
-ss_cold  167.40 mV       170.65 mV       169.02 mV  1.62 mV  5.09 mV
-ff_hot   169.74 mV       173.04 mV       171.39 mV  1.65 mV  4.57 mV
-sf       172.61 mV       176.04 mV       174.33 mV  1.71 mV  1.57 mV
-fs       166.83 mV       170.05 mV       168.44 mV  1.61 mV  4.52 mV
+tt       168.37 mV       172.16 mV       170.27 mV  1.89 mV  5.45 mV
+ss_cold  167.34 mV       171.07 mV       169.21 mV  1.86 mV  5.03 mV
+ff_hot   169.66 mV       173.50 mV       171.58 mV  1.92 mV  4.11 mV
+sf       172.49 mV       176.55 mV       174.52 mV  2.03 mV  1.06 mV
+fs       166.79 mV       170.47 mV       168.63 mV  1.84 mV  4.48 mV
 =======  ==============  ==============  =========  =======  ========
 
 The mismatch term is nearly the same at every corner. The margin at sf is
 small because the mean there sits 4.3 mV above tt (Section 5).
 
-9. Against the reference design
-===============================
+10. Against the reference design
+================================
 
 The published results of "A low-voltage band-gap reference circuit with
 second-order analyses" (Section 4 and Table II, measured on silicon) are
@@ -501,7 +649,7 @@ The range of ilmref does not reach 1 V, -20 C or 100 C, so those
 conditions were not simulated, and the reference design's area includes
 its buffer.
 
-10. Known limits
+11. Known limits
 ================
 
 The rows below are missed and stand in ``signoff/pending``, or are
@@ -511,6 +659,7 @@ stretch rows.
 Item                                 Best figure                          Limit   State
 ===================================  ===================================  ======  ===========================
 drift at sf                          2.84 mV at 1.1 V, 2.05 mV at 1.95 V  1.5 mV  missed, pending (Section 5)
+drift_trimmed at sf, code -6         1.87 mV at 1.1 V, 1.21 mV at 1.95 V  1.5 mV  missed, pending (Section 8)
 line at sf, 0 C, 1.1 V, low R and C  3.65 mV/V (extracted, outside CI)    3 mV/V  missed, pending (Section 6)
 line_stretch                         2.92 mV/V at sf                      1 mV/V  missed, stretch row
 ===================================  ===================================  ======  ===========================
@@ -530,8 +679,8 @@ signoff/ilmref.toml model --corner tt,ss_cold,ff_hot,sf,fs``,
 their schematics, whose pfets are written with nf, and against the
 schematic top it agrees within 0.014 mV at sf and fs. The model also leaves
 out the capacitance of the extracted wiring on vref, so its output pole
-is too high and its noise 2.4 uV above that of the noise bench at tt
-(59.9 against 57.5 uV).
+is too high and its noise 2.6 uV above that of the noise bench at tt
+(59.8 against 57.2 uV).
 
 A supply dip of 200 us to 0.1, 0.3, 0.5 or 0.7 V restarted within
 0.015 % at every corner (dip_restart, extracted). Shorter or longer dips

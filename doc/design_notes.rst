@@ -695,7 +695,8 @@ the real part, and the reader fails on a repeated column whose values
 differ. With the Q1 bases (28 fF a unit) and the M5b drain (0.39 pF), the
 pole is 142.6 kHz and the model's noise at tt 59.9 uV, against 59.7 uV
 from the noise bench on the schematic and 57.5 uV extracted. The extracted
-wiring on vref lowers the pole to 105 kHz (psrr bench), which the model
+wiring on vref lowers the pole to 99 kHz (psrr bench, 105 kHz before the
+trim was drawn), which the model
 does not see.
 
 6.3 M5b slip
@@ -794,3 +795,105 @@ and cost 10 to 16 s of CPU time a run. The worst start-up figure is
 the phase after the dip, which ends with the run and never saw the fault,
 and its worst figure moved from 0.007 % to 0.015 % (ss_cold, dip to
 0.1 V) with the integration.
+
+8. Trim
+=======
+
+8.1 Cell and layout
+-------------------
+
+The trim (``cells/ilmref_trim.spice``) switches segments of the M5b
+current into vref, so the fingers into vref are 200 + 2·code. M5b keeps
+168 fingers, the sign segment is 16 of its former pairs in the array, and
+the segments of 16, 8, 4 and 2 fingers sit in a trim group of their own
+with the five nfet_01v8 switches and the inverter on trim4. Placing the
+sign segment as a device of its own made the spreading rule of the array
+place every device again, so M3, M4 and M5a moved with it. Vref at tt and
+code 0 moved from 170.07 to 170.073 mV (extracted), and the cell grew to
+312.7 x 158.4 um for the bus of nsign and one more strap track. The sizes
+of the switches come from the nfet_01v8 table (``make tables``): an off
+switch leaks about 10 fA into vref at ff_hot, and an on switch drops
+about 1 mV at the 23 to 40 nA of the sign segment.
+
+8.2 Command benches lost the trim pins
+--------------------------------------
+
+``benches/fixture.inc`` includes the pin drivers through $ROOT, which
+signoff sets for its decks but not for command benches. The temperature,
+line and model benches then stopped with "Cannot read environmental
+variable ROOT". The ngspice runner of the command benches
+(``tempbench.run_ngspice``) now sets it.
+
+8.3 Model without the sign segment
+----------------------------------
+
+The model's block deck held the mirror alone, so its I_b counted the 168
+fixed fingers and missed the 32 of the sign segment, and the model read
+157.5 mV against 170.1 mV at tt. The block deck now holds ilmref_trim as
+well, and the same session takes the current of each segment with its
+pin switched by ``alter`` (31.99, 15.99, 8.00, 4.00 and 2.00 fingers
+against 167.92 fixed, schematic, tt).
+
+The model bench at first refused a segment that carried no current. The
+planted M5b slip draws the trim3 segment onto vref past its switch, so
+switching trim3 adds nothing, and the bench gave no figure at all, which
+the faults check counts as a crash and not a catch. A dead segment is a
+result that the model's steps show, so the bench now takes it as zero and
+refuses only a segment below -0.01 % of I. With the slip the model's own
+Vref at code 0 reads 176.38 mV, and model_vref fails as it must.
+
+8.4 Code search
+---------------
+
+``benches/trim_search.inc`` runs the operating point at code 0, a code
+estimated from a step of 0.786 mV, and then one code at a time towards
+170 mV until the error changes sign, keeping the nearer of the last two.
+Every point runs at a reltol of 1e-5, because the default reltol left
+errors of up to 0.1 mV from seeds at another condition (7.2). The op
+bench first ran its own point at code 0 and the search ran it again, which
+cost about 2 s of the 12 s of an extracted run. The op bench now runs its
+point at the same reltol and the search takes it over, with Vref equal to
+1e-11 V. Over the 153 searches of the sign-off run the search took 2.7
+operating points on average, code 0 included.
+
+8.5 Code changed while running
+------------------------------
+
+A code change couples the swing of the trim pins and of the segment drains
+into vref. When a segment is switched on its drain falls from vdd to vref
+and gives its charge to the vref node, so Vref jumps by about 10 % of its
+value for a few us before it settles (``benches/trim_change.sp``,
+schematic, tt: 0 to +15, +15 to -16 and back to 0, settled within 1 % in
+2.8, 9.8 and 2.7 us). The first measurement took the final value of a
+phase on the next edge, where vref had already moved with the pins, and
+read 177.74 mV for code +15 in place of 181.85 mV. A phase now ends 10 us
+before the next change.
+
+On the extracted netlist (``make trim_change``) the kicks are larger,
+because the segment drains carry their wiring. At ff_hot the change from
+-16 to 0, which turns on the sign segment with its track through 16 rows
+of the pfet array, lifts Vref to twice its value for a moment. Every
+change settles within 1 % in 47 us or less at tt, ss_cold and ff_hot
+(datasheet, Section 8.4). The code is meant to be set at power-up, so the
+kick was accepted and no row holds it.
+
+8.7 Start-up and dips at the ends of the code
+---------------------------------------------
+
+The start-up bench (power-up and restart after a 10 ms power-off, both
+ramps and both supply ends) and the dip bench (200 us at 0.3 V) were run
+once at codes -16 and +15 at ss_cold and ff_hot (``signoff sim ...
+startup`` and ``dip`` with ``--at trim_code=-16,15``, extracted). The
+worst start-up error was 0.039 % (ss_cold, code +15, 1.95 V) and the worst
+error after the dip 0.0034 % (ss_cold, code +15), against 1 %.
+
+8.6 Trimmed drift at sf
+-----------------------
+
+At the code that trims the cell at 27 C and 1.2 V, the drift falls at
+every corner but tt, where the code is 0. At sf the code is -6 and the
+drift falls from 2.84 to 1.87 mV at 1.1 V and from 2.05 to 1.21 mV at
+1.95 V (sign-off run, extracted), against 1.95 and 1.1 mV expected from
+the PTAT share alone. The row drift_trimmed therefore misses at sf and
+1.1 V by 0.37 mV and stands in ``signoff/pending``. What is left is the
+tilt of the base term (3.5), which the trim does not reach.
