@@ -34,8 +34,9 @@ set num_threads=1
 * state also solves every DC analysis. The DC solver can still reach the
 * running state from dead seeds, so the last sample is written out and the
 * measurement holds it to the running windows as well.
-* KLU serves the power-up alone, because it breaks .noise, and the sparse
-* solver is set again for every analysis that follows. A 20 us step over
+* KLU serves the power-up, and the sparse solver is set again for what
+* follows, because KLU breaks .noise. Benches that run no .noise or .ac set
+* KLU again for their operating points. A 20 us step over
 * 1.5 ms leaves every corner, supply end and temperature end within 0.1 %
 * of its operating point, and the seeded operating point within 1 uV of
 * the one seeded by a 3 ms power-up at 5 us.

@@ -7,9 +7,10 @@
 .include $ROOT/benches/fixture.inc
 
 * operating point at code 0
-* At the reltol of the search's own points, which takes this point over.
+* At the reltol and solver of the search's own points, which takes this
+* point over. KLU is set again, since the session runs no .noise.
 .control
-option reltol = 1e-5
+option klu reltol = 1e-5
 op
 let idd     = -i(vsup)
 let pgate   = v(xdut.pgate)

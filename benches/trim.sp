@@ -34,7 +34,8 @@ let trim_bit2  = 0
 let trim_bit1  = 0
 let trim_bit0  = 0
 
-option reltol = 1e-5
+* KLU again after the power-up, since the session runs no .noise
+option klu reltol = 1e-5
 while trim_index lt 32
   let trim_word[0] = trim_codes[trim_index] + 32 * (trim_codes[trim_index] lt 0)
   let trim_bit4[0] = floor(trim_word / 16) - 2 * floor(trim_word / 32)

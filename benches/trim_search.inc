@@ -8,7 +8,8 @@
 * and 1.2 V the search stops after its point at code 0 and writes no file.
 * Every point runs at a reltol of 1e-5, code 0 as well, because points of
 * the temperature bench stopped up to 0.1 mV short at the default reltol,
-* an eighth of a step.
+* an eighth of a step. The points run under KLU, so a deck that includes
+* the search must run no .noise after it.
 
 .control
 
@@ -68,7 +69,7 @@ let search_bit2      = 0
 let search_bit1      = 0
 let search_bit0      = 0
 
-option reltol = 1e-5
+option klu reltol = 1e-5
 
 * ---------------------------------------------------------------------------
 * Search

@@ -301,7 +301,7 @@ def simulate_blocks(header, parameters_path, parameters, netlist, folder):
 
     points = "".join(tempbench.point_control(sheet, celsius, BLOCK_POINT.format(
         blocks=blocks, analyses=MIRROR_SWEEP.format(start=start, stop=stop, step=step, mirror=mirror)
-        + SEGMENT_POINTS.format(prefix=f"segment_{celsius}c")))
+        + SEGMENT_POINTS.format(prefix=f"segment_{celsius}c")), solver="sparse")
         for celsius, (blocks, mirror, _) in files.items())
     deck = block_deck(header_path, netlist, HOLD_IA, HOLD_VREF, points)
     tempbench.run_ngspice(deck, folder, "blocks")
@@ -451,7 +451,8 @@ def noise_sources(sheet, netlist, folder, point, solution):
     header_path = folder / BLOCK_HEADER
     fstart, fstop = model.BAND
     analyses = MIRROR_NOISE.format(points=NOISE_POINTS, fstart=fstart, fstop=fstop, transfer="transfer_rs.txt")
-    points = tempbench.point_control(sheet, celsius, BLOCK_POINT.format(blocks="noise_op.txt", analyses=analyses))
+    points = tempbench.point_control(sheet, celsius, BLOCK_POINT.format(blocks="noise_op.txt", analyses=analyses),
+                                     solver="sparse")
     deck = block_deck(header_path, netlist, solution.v_ia, solution.vref, points)
     tempbench.run_ngspice(deck, folder, f"noise_{celsius}c")
     deck = PNP_NOISE_DECK.format(celsius=celsius, header=header_path, model=PNP_MODEL, base=PNP_BASE,

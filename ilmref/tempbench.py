@@ -76,13 +76,19 @@ def session_header(header, parameters_path, parameters, celsius, folder):
 # lands within 0.01 uV of the solution at 1e-7.
 POINT_RELTOL = 1e-5
 
+# Points of the temperature, line and top sessions run under KLU, which
+# solves an operating point of the extracted netlist about four times faster
+# than the default solver, with the same result to 0.03 uV. KLU breaks
+# .noise, so the block sessions of the model keep the default solver.
+SOLVER_OPTIONS = {"klu": f"reltol = {POINT_RELTOL:g} klu", "sparse": f"reltol = {POINT_RELTOL:g} sparse"}
 
-def point_control(sheet, celsius, analyses):
+
+def point_control(sheet, celsius, analyses, solver="klu"):
     """Control lines that move a running session to celsius, then its analyses."""
     # reset applies the sheet scale and drops the options
     return (f"alterparam {SCALE_PARAMETER} = {sheet_factor(sheet, celsius):.9f}\n"
             f"reset\n"
-            f"option temp = {celsius} reltol = {POINT_RELTOL:g}\n"
+            f"option temp = {celsius} {SOLVER_OPTIONS[solver]}\n"
             f"{analyses}\n")
 
 
@@ -107,7 +113,8 @@ let vsrc  = v(src)
 wrdata {data} point idd vdd pgate vref vsrc trim4 trim3 trim2 trim1 trim0"""
 POINT_COLUMNS = measure.OP_COLUMNS + ("point", "vsrc") + measure.TRIM_PINS
 
-LINE_ANALYSIS = """dc vsup 1.1 1.95 0.025
+LINE_ANALYSIS = """option klu
+dc vsup 1.1 1.95 0.025
 let idd   = -i(vsup)
 let pgate = v(xdut.pgate)
 wrdata {data} idd vdd pgate vref
@@ -160,7 +167,7 @@ def search_control(sheet, supply):
     return (f"alterparam {SCALE_PARAMETER} = {sheet_factor(sheet, celsius):.9f}\n"
             f"alterparam supply_dc = {measure.SEARCH_SUPPLY:g}\n"
             f"reset\n"
-            f"option temp = {celsius:g} reltol = {POINT_RELTOL:g}\n"
+            f"option temp = {celsius:g} {SOLVER_OPTIONS['klu']}\n"
             f".endc\n"
             f".include {TRIM_SEARCH}\n"
             f".control\n"

@@ -44,11 +44,17 @@ def test_session_header_scales_only_xhigh_po(tmp_path):
     assert "{319.8+corner_factor*0.0}" in scaled
 
 
+def test_point_control_keeps_the_sparse_solver_for_noise_sessions():
+    lines = tempbench.point_control(2300.0, 27, "noise", solver="sparse").splitlines()
+    assert lines[2] == f"option temp = 27 reltol = {tempbench.POINT_RELTOL:g} sparse"
+    assert "klu" not in "".join(lines)
+
+
 def test_point_control_moves_scale_and_temperature_after_the_reset():
     lines = tempbench.point_control(2300.0, 0, "op").splitlines()
     assert lines == [f"alterparam xhigh_po_scale = {tempbench.sheet_factor(2300.0, 0.0):.9f}",
                      "reset",
-                     f"option temp = 0 reltol = {tempbench.POINT_RELTOL:g}",
+                     f"option temp = 0 reltol = {tempbench.POINT_RELTOL:g} klu",
                      "op"]
     # cold body is high, hot body is low
     assert tempbench.sheet_factor(2300.0, 0.0) > 1.0 > tempbench.sheet_factor(2300.0, 70.0)
@@ -104,7 +110,7 @@ def test_drift_deck_searches_at_27c_between_the_passes(supply):
     assert lines[include - 5:include] == [f"alterparam xhigh_po_scale = {tempbench.sheet_factor(2300.0, 27.0):.9f}",
                                           "alterparam supply_dc = 1.2",
                                           "reset",
-                                          f"option temp = 27 reltol = {tempbench.POINT_RELTOL:g}",
+                                          f"option temp = 27 reltol = {tempbench.POINT_RELTOL:g} klu",
                                           ".endc"]
     assert lines[include + 1:include + 5] == [".control",
                                               f"alterparam supply_dc = {supply:g}",
@@ -124,7 +130,7 @@ def test_search_include_moves_pins_and_leaves_code():
     for pin in measure.TRIM_PINS:
         assert f"alter e{pin} gain = $&search_bit{pin[-1]}" in text
     assert "alterparam trim_code = $&search_found" in text
-    assert "option reltol = 1e-5" in text
+    assert "option klu reltol = 1e-5" in text
     assert "let search_target   = 0.170" in text
     assert "wrdata trim_search.txt" in text
 
