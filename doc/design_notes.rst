@@ -897,3 +897,19 @@ drift falls from 2.84 to 1.87 mV at 1.1 V and from 2.05 to 1.21 mV at
 the PTAT share alone. The row drift_trimmed therefore misses at sf and
 1.1 V by 0.37 mV and stands in ``signoff/pending``. What is left is the
 tilt of the base term (3.5), which the trim does not reach.
+
+8.8 Sign-off cost with the trim
+-------------------------------
+
+The first clean-clone ``.ci/run`` with the trim rows took 64.1 CPU-minutes
+(12 min 0 s on 8 cores), over the 60 CPU-minutes that the trim may use.
+The op bench had grown from about 7 to 10 s of CPU time a run with the
+search, and the trim bench took 56 s a corner, most of it in operating
+points on the default sparse solver. Under KLU the same points of the
+trim bench at tt took 13.7 s in all and agreed within 21 nV, and an op run
+fell to 5.0 s with Vref equal within 7 nV and the supply current within
+0.001 %. The op, trim, temperature and line sessions, and the top points
+of the model, now set KLU again for their operating points after the
+power-up. The sessions that run .noise or .ac (noise, psrr and the model's
+blocks) keep the sparse solver, and the noise measurement still refuses a
+run whose analyses after the power-up used another solver.

@@ -275,7 +275,9 @@ cell's runs. DR20 to DR23 and DR25 come from the review of the trim plan.
      - risks the noise row
      - KLU only before the power-up transient, ``option sparse`` after
        it, and a noise measurement that fails unless every analysis after
-       the power-up reset names the sparse solver in the run log.
+       the power-up reset names the sparse solver in the run log. Sessions
+       that run no .noise or .ac (op, trim, temperature, line) set KLU
+       again for their operating points (design notes, 8.8).
      - noise row at tt (57.5 uV, extracted, unchanged), and the unit
        tests with a KLU log, which the measurement refuses.
    * - DR25
