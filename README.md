@@ -30,7 +30,8 @@ The table below gives every row of the specification and of the project
 at the corners tt, ss_cold and ff_hot and at the beta crossings sf and fs
 (27 C). Every transistor figure comes from the extracted netlist of the
 drawn cell, in the run `signoff run signoff/ilmref.toml` of the committed
-sources (spec check of 458 s and faults check of 247 s on 8 cores). The
+sources (spec check of 458 s on 8 cores, before the operating points
+moved to KLU, and repeated by the CI run below). The
 model rows take the blocks from their schematics. The margin is the limit
 minus the worst figure. Every locked row runs at code 0.
 
@@ -106,7 +107,37 @@ last run before the lock named those files and before the trim, and ended
 SIGNOFF FAIL with the spec check in error, because signoff read each
 entry as the path of a file that did not exist. It has not been run since.
 
-CI_TIME_TABLE
+A whole `.ci/run` in a fresh clone with an empty HOME took 8 min 54 s on
+8 cores and 40.7 min of CPU time (2232 s user, 208 s sys), inside the
+budget of 60 CPU-minutes with the trim rows for a CI machine with two
+cores. It ended SIGNOFF OPEN for `ilmref.toml` (spec 269 s, faults 226 s),
+with only the drift row and the trimmed drift row open at sf, and SIGNOFF
+PASS for `ilmref_drawn.toml`. Its figures agree with those of the table
+above within 0.3 uV, 0.1 uV/V and 0.001 % of the supply current. A first
+clean-clone run with the trim took 64.1 CPU-minutes, before the operating
+points of the op, trim, temperature and line sessions moved to KLU
+(`doc/design_notes.rst`, 8.8).
+
+The table below gives each part's CPU time. Each bench was timed alone
+with `signoff sim signoff/ilmref.toml BENCH` over every corner, supply
+point and sample of its rows, and the drawn configuration with its own
+`signoff run`, in the CI clone after the CI run. The last line is the CI
+total less the others, and was not timed by itself.
+
+| Part | Runs | CPU time | Share |
+|---|---|---|---|
+| op (rows vref_typical, vref_corners, supply_current, spread, spread_crossing, spread_trimmed) | 155 | 17.1 min | 42 % |
+| temp (drift, drift_stretch, drift_trimmed) | 10 sessions of 30 points and a search | 8.4 min | 21 % |
+| startup | 20 | 4.0 min | 10 % |
+| dip (dip_restart) | 20 | 3.4 min | 8 % |
+| line (line, line_stretch) | 5 | 0.8 min | 2 % |
+| trim (trim_range_low, trim_range_high, trim_step_min, trim_step_max) | 3 | 0.7 min | 2 % |
+| model | 1 | 0.6 min | 1 % |
+| noise | 1 | 0.4 min | 1 % |
+| model_blocks (model_vref) | 1 | 0.2 min | 0 % |
+| `ilmref_drawn.toml` (DRC, LVS, extraction, 3 op runs, 1 fault) | 4 | 0.7 min | 2 % |
+| faults of `ilmref.toml`, tables, layout, tests and installs | 26 fault runs | 4.4 min | 11 % |
+| whole `.ci/run` | | 40.7 min | 100 % |
 
 Rows still missed, with their best figure and reason, stand in
 `signoff/pending`, which CI prints. ilmref has no logic beyond the trim's
