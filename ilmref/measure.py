@@ -512,20 +512,20 @@ def generator_figures(table):
     }
 
 
-def corner_temperature():
-    text = os.environ.get("SIGNOFF_TEMP")
+def corner_value(name, what):
+    text = os.environ.get(name)
     try:
         return float(text)
     except (TypeError, ValueError):
-        raise MeasureError(f"SIGNOFF_TEMP is {text!r}, not a temperature") from None
+        raise MeasureError(f"{name} is {text!r}, not {what}") from None
+
+
+def corner_temperature():
+    return corner_value("SIGNOFF_TEMP", "a temperature")
 
 
 def corner_supply():
-    text = os.environ.get("SIGNOFF_VDD")
-    try:
-        return float(text)
-    except (TypeError, ValueError):
-        raise MeasureError(f"SIGNOFF_VDD is {text!r}, not a supply") from None
+    return corner_value("SIGNOFF_VDD", "a supply")
 
 
 def rising_crossings(time, values, level):
@@ -635,7 +635,6 @@ def trim_change_figures(table):
 # cell ilmref, which the benches instantiate as xdut.
 DUT_INSTANCE = "xdut"
 DUT_CELL = "ilmref"
-TRIM_PINS     = ("trim4", "trim3", "trim2", "trim1", "trim0")
 SEGMENT_NETS  = ("nsign", "nseg3", "nseg2", "nseg1", "nseg0")
 LABELLED_NETS = ("vdd", "vss", "vref", "pgate", "ngate", "nkick", "nsrc", "ia", "nb") + TRIM_PINS + SEGMENT_NETS
 

@@ -12,7 +12,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from ilmref import measure
-from ilmref.measure import BOLTZMANN
+from ilmref.measure import BOLTZMANN, TRIM_CODES, TRIM_PINS, TRIM_TARGET
 
 KELVIN = 273.15
 
@@ -20,11 +20,7 @@ KELVIN = 273.15
 BAND = (10.0, 100e3)
 LOAD_CAPACITANCE = 2e-12
 
-# Trim codes, two's complement on trim4..trim0
-TRIM_PINS   = ("trim4", "trim3", "trim2", "trim1", "trim0")
 SEGMENT_NOISE = 1e-4            # share of I that a switched-off segment may read
-TRIM_CODES  = range(-16, 16)
-TARGET_VREF = 0.170
 
 
 class ModelError(Exception):
@@ -259,7 +255,7 @@ def code_figures(points, celsius, codes=TRIM_CODES):
     return figures
 
 
-def centring_code(vrefs, target=TARGET_VREF):
+def centring_code(vrefs, target=TRIM_TARGET):
     """Code whose Vref lies nearest the target, the lower one on a tie."""
     if not vrefs:
         raise ModelError("no codes to centre")

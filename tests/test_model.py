@@ -329,7 +329,7 @@ def test_record_codes_about_the_centre():
     points = record_points()
     centre, near = records.centred_codes(points)
     vrefs = {code: model.solve(model.at_code(points[1], code)).vref for code in model.TRIM_CODES}
-    assert all(abs(vrefs[centre] - model.TARGET_VREF) <= abs(vref - model.TARGET_VREF) for vref in vrefs.values())
+    assert all(abs(vrefs[centre] - model.TRIM_TARGET) <= abs(vref - model.TRIM_TARGET) for vref in vrefs.values())
     assert list(near) == [code for code in range(centre - 2, centre + 3) if code in model.TRIM_CODES]
 
 
