@@ -108,9 +108,9 @@ SIGNOFF FAIL with the spec check in error, because signoff read each
 entry as the path of a file that did not exist. It has not been run since.
 
 A whole `.ci/run` in a fresh clone with an empty HOME took 8 min 54 s on
-8 cores and 40.7 min of CPU time (2232 s user, 208 s sys), inside the
+8 cores and 39.6 min of CPU time (2179 s user, 199 s sys), inside the
 budget of 60 CPU-minutes with the trim rows for a CI machine with two
-cores. It ended SIGNOFF OPEN for `ilmref.toml` (spec 269 s, faults 226 s),
+cores. It ended SIGNOFF OPEN for `ilmref.toml` (spec 259 s, faults 236 s),
 with only the drift row and the trimmed drift row open at sf, and SIGNOFF
 PASS for `ilmref_drawn.toml`. Its figures agree with those of the table
 above within 0.3 uV, 0.1 uV/V and 0.001 % of the supply current. A first
@@ -121,8 +121,9 @@ points of the op, trim, temperature and line sessions moved to KLU
 The table below gives each part's CPU time. Each bench was timed alone
 with `signoff sim signoff/ilmref.toml BENCH` over every corner, supply
 point and sample of its rows, and the drawn configuration with its own
-`signoff run`, in the CI clone after the CI run. The last line is the CI
-total less the others, and was not timed by itself.
+`signoff run`, in the clone of an earlier CI run of 40.7 CPU-minutes,
+after that run. The last line is that run's total less the others, and
+was not timed by itself.
 
 | Part | Runs | CPU time | Share |
 |---|---|---|---|
