@@ -18,9 +18,10 @@ vsup src 0 dc 0 pwl(0          0
 +                   11.22m     {vdd})
 rsrc src vdd 10
 
-xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 ilmref
+xdut vdd 0 vref vref_buf trim4 trim3 trim2 trim1 trim0 ilmref
 .include $ROOT/benches/trim_pins.inc
 xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+cbuf vref_buf 0 20p
 
 * ---------------------------------------------------------------------------
 * Transient

@@ -9,12 +9,14 @@
 .param supply_dc=0
 vsup src 0 dc {supply_dc} ac 1 pwl(0 0 10u {vstart})
 rsrc src vdd 10
-xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 ilmref
+xdut vdd 0 vref vref_buf trim4 trim3 trim2 trim1 trim0 ilmref
 
 * trim pins, two's complement code
 * A high pin follows the supply, as a pin tied to vdd does at power-up.
 .include $ROOT/benches/trim_pins.inc
 xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* vref_buf at its heaviest load
+cbuf vref_buf 0 20p
 
 * temperature probe
 btemp celsius 0 v=temper

@@ -10,8 +10,9 @@
 vsup src 0 dc 0 pwl(0 0 10u {vdd})
 rsrc src vdd 10
 
-xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 ilmref
+xdut vdd 0 vref vref_buf trim4 trim3 trim2 trim1 trim0 ilmref
 xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+cbuf vref_buf 0 20p
 
 * code 0 to 2 ms, +15 to 3 ms, -16 to 4 ms, then 0 again
 * Edges of 1 us through 1 kOhm, as a logic output driving the pins.
