@@ -877,16 +877,6 @@ change settles within 1 % in 47 us or less at tt, ss_cold and ff_hot
 (datasheet, Section 8.4). The code is meant to be set at power-up, so the
 kick was accepted and no row holds it.
 
-8.7 Start-up and dips at the ends of the code
----------------------------------------------
-
-The start-up bench (power-up and restart after a 10 ms power-off, both
-ramps and both supply ends) and the dip bench (200 us at 0.3 V) were run
-once at codes -16 and +15 at ss_cold and ff_hot (``signoff sim ...
-startup`` and ``dip`` with ``--at trim_code=-16,15``, extracted). The
-worst start-up error was 0.039 % (ss_cold, code +15, 1.95 V) and the worst
-error after the dip 0.0034 % (ss_cold, code +15), against 1 %.
-
 8.6 Trimmed drift at sf
 -----------------------
 
@@ -897,6 +887,16 @@ drift falls from 2.84 to 1.87 mV at 1.1 V and from 2.05 to 1.21 mV at
 the PTAT share alone. The row drift_trimmed therefore misses at sf and
 1.1 V by 0.37 mV and stands in ``signoff/pending``. What is left is the
 tilt of the base term (3.5), which the trim does not reach.
+
+8.7 Start-up and dips at the ends of the code
+---------------------------------------------
+
+The start-up bench (power-up and restart after a 10 ms power-off, both
+ramps and both supply ends) and the dip bench (200 us at 0.3 V) were run
+once at codes -16 and +15 at ss_cold and ff_hot (``signoff sim ...
+startup`` and ``dip`` with ``--at trim_code=-16,15``, extracted). The
+worst start-up error was 0.039 % (ss_cold, code +15, 1.95 V) and the worst
+error after the dip 0.0034 % (ss_cold, code +15), against 1 %.
 
 8.8 Sign-off cost with the trim
 -------------------------------
@@ -913,3 +913,82 @@ of the model, now set KLU again for their operating points after the
 power-up. The sessions that run .noise or .ac (noise, psrr and the model's
 blocks) keep the sparse solver, and the noise measurement still refuses a
 run whose analyses after the power-up used another solver.
+
+9. Output buffer
+================
+
+9.1 Sizing
+----------
+
+The buffer (``cells/ilmref_buffer.spice``) is a two-stage Miller amplifier
+in unity gain. A pfet_01v8 pair with its wells on the tail drives an
+nfet_g5v0d10v5 mirror, an nfet_01v8 common-source stage drives vref_buf,
+and the tail and the output source are pfets on pgate, so the buffer's
+currents are copies of I and stop with the generator. Rz (four
+res_xhigh_po_0p35 units) and Cc (cap_mim_m3_1, 50 x 50 um) compensate it.
+The sizes were read from the tables of ``make tables`` and checked with
+design decks of the schematic that broke the loop at the feedback gate
+(Tian's probe, as the stability bench now does). Those decks were scratch
+runs and are not kept. The figures of this section come from them unless
+a bench is named.
+
+The table below gives the operating points at 27 C and 1.2 V (tt), 0 C
+and 1.1 V (ss_cold) and 70 C and 1.95 V (ff_hot), from the sizing
+summary of ``make tables``.
+
+===========================  =========  =========  =========
+Device                       tt         ss_cold    ff_hot
+===========================  =========  =========  =========
+tail current                 15.6 nA    12.2 nA    21.8 nA
+output source current        246 nA     192 nA     341 nA
+tail VSD                     0.38 V     0.22 V     1.22 V
+load VGS (pair drain)        0.41 V     0.48 V     0.32 V
+===========================  =========  =========  =========
+
+9.2 Thin-oxide mirror load
+--------------------------
+
+The first cut loaded the pair with nfet_01v8 at L = 8 um. In weak
+inversion its Early voltage is about 8 V at 0.3 to 0.5 V of drain
+(``build/tables/nfet_01v8_w8_l8.csv``, and a sweep at L = 4 and 20 um
+gave the same), so the first-stage gain A1 would be near 180, against the
+350 that buf_load needs at ss_cold (DR31). The load is now nfet_g5v0d10v5
+at L = 8 um, whose Early voltage is 17 V at 0.3 V and 40 V at 0.5 V of
+drain. Its drain sits at its own VGS (0.32 to 0.48 V), and A1 is 464 at
+tt, 546 at ss_cold and 329 at ff_hot (design deck with vref_buf forced at
+its operating value and the feedback gate moved by +-50 uV).
+
+9.3 Output source at L = 4
+--------------------------
+
+The output source was first drawn as the plan's 1.25·I at L = 4 um, 1250 um
+as fifty 25 um fingers. It carried 158 nA at tt and 123 nA at ss_cold, not
+the 230 nA that 250 fingers of the mirror carry, because 25 um fingers run
+about 30 % weaker per width than the mirror's 5 um fingers (1.5). Sourcing
+100 nA at ss_cold left 23 nA in the output nfet, gm2 fell to 0.67 uS and
+the phase margin at 20 pF to 32°. At L = 4 um the right current needs
+1850 um, which would add 7400 um² of gate to pgate. The source is now
+300/1, which carries 246 nA at tt, 192 nA at ss_cold, 341 nA at ff_hot
+and 217 nA at sf, and keeps at least 92 nA in the output nfet while
+sourcing 100 nA. Its current tracks I less closely than an L = 4 copy
+would, which the load range tolerates. With this source the phase margin
+of the design decks was 56 to 72° over the five corners, CL of 2 and
+20 pF and both load ends. The tail was kept at five 25 um fingers of
+L = 4 um, which carry about I/12 for the same reason, and the lower GBW
+(4 to 7 kHz) helps the margin.
+
+9.4 Offset
+----------
+
+With the plan's 2000 um² devices (pair 500/4, load 250/8) 40 mismatch
+draws at tt gave a sigma of 0.295 mV and a mean + 3 sigma of 0.95 mV. The
+load adds about as much as the pair. Pair and load at about 3000 um² a
+side (750/4, 375/8) gave a sigma of 0.245, 0.239 and 0.246 mV at tt,
+ss_cold and ff_hot, but a systematic mean of +0.225 mV at ff_hot, where
+the output nfet's VGS at its quiescent current sits about 75 mV above the
+load's, so mean + 3 sigma read 0.96 mV. The output nfet was widened from
+40 to 120 um, which lowers its VGS by about 35 mV, and the means became
+-0.040, -0.082 and +0.069 mV with a worst mean +- 3 sigma of 0.83 mV (40
+draws each, at each corner's own supply and temperature). The load was
+then drawn as 400/8, so that each side has an even number of fingers for
+the common centroid.
