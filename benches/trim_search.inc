@@ -35,11 +35,14 @@ let search_highest  = 15
 let search_limit    = 32
 
 * points visited
+* vref_buf stays at -1 where a point's op failed, so the measurement
+* refuses it.
 let search_codes   = vector(32) * 0
 let search_idd     = vector(32) * 0
 let search_vdd     = vector(32) * 0
 let search_pgate   = vector(32) * 0
 let search_vref    = vector(32) * 0
+let search_vbuf    = vector(32) * 0 - 1
 let search_temp    = vector(32) * 0
 let search_vsrc    = vector(32) * 0
 let search_trim4   = vector(32) * 0
@@ -107,6 +110,7 @@ while search_done eq 0 and search_passes lt search_limit
     let search_vdd[search_count]   = v(vdd)
     let search_pgate[search_count] = v(xdut.pgate)
     let search_vref[search_count]  = v(vref)
+    let search_vbuf[search_count]  = v(vref_buf)
     let search_temp[search_count]  = v(celsius)
     let search_vsrc[search_count]  = v(src)
     let search_trim4[search_count] = v(trim4)
@@ -189,22 +193,23 @@ if search_wanted ne 0
   * The first vector of a new plot becomes its scale, so the rows come first.
   let search_last[0] = search_count - 1
   setplot new
-  let code    = search_codes[0,search_last]
-  let idd     = search_idd[0,search_last]
-  let vdd     = search_vdd[0,search_last]
-  let pgate   = search_pgate[0,search_last]
-  let vref    = search_vref[0,search_last]
-  let celsius = search_temp[0,search_last]
-  let vsrc    = search_vsrc[0,search_last]
-  let trim4   = search_trim4[0,search_last]
-  let trim3   = search_trim3[0,search_last]
-  let trim2   = search_trim2[0,search_last]
-  let trim1   = search_trim1[0,search_last]
-  let trim0   = search_trim0[0,search_last]
-  let found   = code eq search_found
+  let code     = search_codes[0,search_last]
+  let idd      = search_idd[0,search_last]
+  let vdd      = search_vdd[0,search_last]
+  let pgate    = search_pgate[0,search_last]
+  let vref     = search_vref[0,search_last]
+  let vref_buf = search_vbuf[0,search_last]
+  let celsius  = search_temp[0,search_last]
+  let vsrc     = search_vsrc[0,search_last]
+  let trim4    = search_trim4[0,search_last]
+  let trim3    = search_trim3[0,search_last]
+  let trim2    = search_trim2[0,search_last]
+  let trim1    = search_trim1[0,search_last]
+  let trim0    = search_trim0[0,search_last]
+  let found    = code eq search_found
   set wr_singlescale
   set wr_vecnames
-  wrdata trim_search.txt code idd vdd pgate vref celsius vsrc trim4 trim3 trim2 trim1 trim0 found
+  wrdata trim_search.txt code idd vdd pgate vref vref_buf celsius vsrc trim4 trim3 trim2 trim1 trim0 found
   echo "trim search: code $&search_found after $&search_count points"
 else
   echo "trim search: none away from 27 C and 1.2 V"

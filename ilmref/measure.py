@@ -242,25 +242,35 @@ def checked_codes(table, label):
 
 def search_figures(table):
     """Code found by the search, its Vref, and the points that it took."""
-    codes = checked_codes(table, SEARCH_FILE)
+    found, codes = searched_code(table, "vref", SEARCH_FILE)
+    return {
+        "vref_trimmed_mv": float(table["vref"][found]) * 1e3,
+        "trim_code":       int(codes[found]),
+        "search_points":   int(codes.size),
+    }
+
+
+def searched_code(table, column, label):
+    """Row of the code found for column, and the code of every row."""
+    codes = checked_codes(table, label)
     check_running(table)
     if codes[0] != 0:
-        raise MeasureError(f"{SEARCH_FILE}: first point at code {codes[0]}, not 0")
+        raise MeasureError(f"{label}: first point at code {codes[0]}, not 0")
     if np.unique(codes).size != codes.size:
-        raise MeasureError(f"{SEARCH_FILE}: a code is visited twice")
+        raise MeasureError(f"{label}: a code is visited twice")
     conditions = (("temperature", table["celsius"], SEARCH_CELSIUS, "C"), ("supply", table["vsrc"], SEARCH_SUPPLY, "V"))
-    for label, values, wanted, unit in conditions:
+    for name, values, wanted, unit in conditions:
         if np.any(np.abs(values - wanted) > CONDITION_TOLERANCE):
-            raise MeasureError(f"{SEARCH_FILE}: {label} {values[np.argmax(np.abs(values - wanted))]:g} {unit}, "
+            raise MeasureError(f"{label}: {name} {values[np.argmax(np.abs(values - wanted))]:g} {unit}, "
                                f"not {wanted:g} {unit}")
 
     flags = table["found"]
     if np.any((flags != 0) & (flags != 1)) or np.count_nonzero(flags) != 1:
-        raise MeasureError(f"{SEARCH_FILE}: {np.count_nonzero(flags)} points marked found, one needed")
+        raise MeasureError(f"{label}: {np.count_nonzero(flags)} points marked found, one needed")
     found = int(np.argmax(flags))
-    error = table["vref"] - TRIM_TARGET
+    error = table[column] - TRIM_TARGET
     if abs(error[found]) > np.min(np.abs(error)):
-        raise MeasureError(f"{SEARCH_FILE}: code {codes[found]} is not the nearest of the points visited")
+        raise MeasureError(f"{label}: code {codes[found]} is not the nearest of the points visited")
 
     # the target must lie between the code found and a visited neighbour,
     # or beyond the end of the code that was reached
@@ -269,13 +279,8 @@ def search_figures(table):
     bracketed = sign == 0 or any(np.sign(error[index]) != sign for index in neighbours)
     at_end = (code == TRIM_CODES[-1] and sign < 0) or (code == TRIM_CODES[0] and sign > 0)
     if not (bracketed or at_end):
-        raise MeasureError(f"{SEARCH_FILE}: search stopped at code {code} short of 170 mV")
-
-    return {
-        "vref_trimmed_mv": float(table["vref"][found]) * 1e3,
-        "trim_code":       int(code),
-        "search_points":   int(codes.size),
-    }
+        raise MeasureError(f"{label}: search stopped at code {code} short of 170 mV")
+    return found, codes
 
 
 def at_search_conditions(table):
@@ -285,19 +290,109 @@ def at_search_conditions(table):
 
 def op_bench(folder):
     """Figures of the op bench at code 0, and the trimmed Vref at 27 C and 1.2 V."""
-    table = read_table(folder / "op.txt", OP_COLUMNS + ("vds2", "vsd5a", "vsrc", "celsius"))
-    figures = op_figures(table)
-    search = folder / SEARCH_FILE
+    table = read_table(folder / "op.txt", OP_COLUMNS + ("vds2", "vsd5a", "vsrc", "celsius", "vref_buf"))
+    points = [read_table(folder / name, columns) for name, columns in BUFFER_POINTS]
+    figures = op_figures(table) | buffer_figures(table, *points)
+    search, buffered = folder / SEARCH_FILE, folder / BUFFER_SEARCH_FILE
     if not at_search_conditions(table):
-        if search.exists():
-            raise MeasureError(f"{SEARCH_FILE}: written away from 27 C and 1.2 V")
+        for path in (search, buffered):
+            if path.exists():
+                raise MeasureError(f"{path.name}: written away from 27 C and 1.2 V")
         return figures
 
     searched = read_table(search, SEARCH_COLUMNS)
     if abs(float(searched["vref"][0]) - float(table["vref"][0])) > SEARCH_AGREEMENT:
         raise MeasureError(f"{SEARCH_FILE}: Vref at code 0 differs from the op figure by more than "
                            f"{SEARCH_AGREEMENT * 1e3:g} mV")
-    return figures | search_figures(searched)
+    return (figures | search_figures(searched)
+            | buffer_search_figures(read_table(buffered, BUFFER_SEARCH_COLUMNS), searched))
+
+
+# ---------------------------------------------------------------------------
+# Output buffer in the op session
+# ---------------------------------------------------------------------------
+
+BUFFER_COLUMNS = OP_COLUMNS + ("vsrc", "celsius", "vref_buf")
+BUFFER_POINTS = (
+    ("buffer_sink.txt",   BUFFER_COLUMNS + ("iload",)),
+    ("buffer_source.txt", BUFFER_COLUMNS + ("iload",)),
+    ("buffer_defeat.txt", BUFFER_COLUMNS + ("vsd_tail", "vsd_out")),
+)
+BUFFER_SEARCH_FILE    = "buffer_search.txt"
+BUFFER_SEARCH_COLUMNS = SEARCH_COLUMNS + ("vref_buf",)
+LOAD_CURRENT   = 100e-9    # drawn from vref_buf at the source end (A)
+LOAD_TOLERANCE = 1e-3      # share of the load current
+
+# The defeated tail and output source still pass about VSD/UT of their
+# current, so 10 uV leaves under 0.1 nA in the core's figure.
+DEFEAT_VSD = 10e-6         # V
+
+
+def single_point(table, label):
+    if table["vref"].size != 1:
+        raise MeasureError(f"{label}: {table['vref'].size} rows, one operating point needed")
+    check_running(table)
+    return {name: float(values[0]) for name, values in table.items()}
+
+
+def buffer_figures(op, sink, source, defeat):
+    """vref_buf, its load move and the buffer's current, all at code 0."""
+    points = {"op": op, "sink": sink, "source": source, "defeat": defeat}
+    values = {label: single_point(table, f"{label} point") for label, table in points.items()}
+    for label, point in values.items():
+        for column, unit in (("vsrc", "V"), ("celsius", "C")):
+            if abs(point[column] - values["op"][column]) > CONDITION_TOLERANCE:
+                raise MeasureError(f"{label} point at {point[column]:g} {unit}, op point at "
+                                   f"{values['op'][column]:g} {unit}")
+
+    for label, wanted in (("sink", -LOAD_CURRENT), ("source", LOAD_CURRENT)):
+        load = values[label]["iload"]
+        if abs(load - wanted) > LOAD_TOLERANCE * LOAD_CURRENT:
+            raise MeasureError(f"{label} point draws {load * 1e9:.4g} nA from vref_buf, "
+                               f"{wanted * 1e9:+g} nA needed")
+    for column, label in (("vsd_tail", "tail"), ("vsd_out", "output source")):
+        vsd = values["defeat"][column]
+        if abs(vsd) > DEFEAT_VSD:
+            raise MeasureError(f"defeat leaves the {label} at VSD {vsd * 1e6:.3g} uV, "
+                               f"{DEFEAT_VSD * 1e6:g} uV at most")
+
+    idd, core = values["op"]["idd"], values["defeat"]["idd"]
+    if core >= idd:
+        raise MeasureError(f"supply current {core * 1e6:.4g} uA with the buffer defeated, "
+                           f"{idd * 1e6:.4g} uA without")
+    vref_buf = values["op"]["vref_buf"]
+    return {
+        "vref_buf_mv":        vref_buf * 1e3,
+        "buf_offset_mv":      (vref_buf - values["op"]["vref"]) * 1e3,
+        "buf_load_mv":        abs(values["source"]["vref_buf"] - values["sink"]["vref_buf"]) * 1e3,
+        "vref_buf_sink_mv":   values["sink"]["vref_buf"] * 1e3,
+        "vref_buf_source_mv": values["source"]["vref_buf"] * 1e3,
+        "buf_current_na":     (idd - core) * 1e9,
+        "idd_core_ua":        core * 1e6,
+        "power_uw":           idd * values["op"]["vdd"] * 1e6,
+        "power_core_uw":      core * values["defeat"]["vdd"] * 1e6,
+    }
+
+
+def buffer_search_figures(table, search):
+    """Code found on vref_buf from the points of the Vref search and any added."""
+    shared = search["code"].size
+    if table["code"].size < shared:
+        raise MeasureError(f"{BUFFER_SEARCH_FILE}: {table['code'].size} points, the Vref search has {shared}")
+    for column in ("code", "vref"):
+        if not np.array_equal(table[column][:shared], search[column]):
+            raise MeasureError(f"{BUFFER_SEARCH_FILE}: {column} of the first {shared} points differs "
+                               f"from {SEARCH_FILE}")
+    if np.any(table["vref_buf"] <= 0):
+        raise MeasureError(f"{BUFFER_SEARCH_FILE}: no vref_buf at code "
+                           f"{table['code'][np.argmax(table['vref_buf'] <= 0)]:g}, its op failed")
+    found, codes = searched_code(table, "vref_buf", BUFFER_SEARCH_FILE)
+    return {
+        "vref_buf_trimmed_mv": float(table["vref_buf"][found]) * 1e3,
+        "buf_trim_code":       int(codes[found]),
+        "buf_search_points":   int(codes.size),
+        "buf_added_points":    int(codes.size - shared),
+    }
 
 
 def trim_figures(table):
