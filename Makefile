@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables layout picture run test signoff generator split psrr trim_change model records plots clean
+.PHONY: all deps tables layout picture run test signoff generator split psrr trim_change stability model records plots clean
 
 all: tables layout
 
@@ -49,6 +49,11 @@ psrr: deps layout
 # trim code changed while running, at tt, ss_cold and ff_hot
 trim_change: deps layout
 	$(SIGNOFF) sim signoff/ilmref.toml trim_change --corner tt,ss_cold,ff_hot --samples 0
+
+# buffer loop gain and 1 mV step at both loads and both load capacitances
+# The layout does not draw the buffer yet, so this runs on the schematic.
+stability: deps
+	$(SIGNOFF) sim signoff/ilmref.toml stability --corner tt,ss_cold,ff_hot --samples 0 -j 2 --schematic --at cl=2e-12,2e-11
 
 # model against the extracted Vref(T) at tt, as the model row runs it
 model: deps layout
