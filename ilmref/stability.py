@@ -413,7 +413,8 @@ wrdata current_{load}.txt probe_re probe_im
 alter iprobe acmag = 0
 
 * Gear at a 1 us step, because trapezoidal integration rings on this
-* netlist above a 10 us step.
+* netlist above a 10 us step. Steps of 0.25 and 2 us moved the overshoot
+* at tt and 20 pF by less than 0.05 % of the step.
 option method = gear
 tran {max_step:g} {stop_time:g} 0 {max_step:g}
 let idd   = -i(vsup)
