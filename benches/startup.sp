@@ -32,7 +32,7 @@ set num_threads=1
 
 * The stop time leaves 10 ms of settling after the second ramp for ramps up
 * to 2 ms.
-save v(src) v(vdd) v(vref) v(xdut.pgate) i(vsup)
+save v(src) v(vdd) v(vref) v(vref_buf) v(xdut.pgate) i(vsup)
 * KLU and Gear integration at a 50 us step. Trapezoidal integration rings
 * on this netlist above a 10 us step, while Gear at 50 us stays within
 * 0.04 percentage points of the 10 us trapezoidal run at every corner.
@@ -41,5 +41,11 @@ tran 1u 37m 0 50u
 .endc
 
 .include $ROOT/benches/record.inc
+
+* vref_buf beside vref, on the same time points
+.control
+let vref_buf = v(vref_buf)
+wrdata startup_buffer.txt vref vref_buf
+.endc
 
 .end

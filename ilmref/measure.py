@@ -24,6 +24,11 @@ IDD_WINDOW  = (0.2e-6, 6.0e-6)   # supply current (A)
 VSG_WINDOW  = (0.5, 1.2)         # vdd - pgate (V)
 VREF_WINDOW = (0.100, 0.250)     # vref (V)
 
+# A buffer that never started, or a dead one, leaves vref_buf flat and far
+# from vref, which would read as no drift at all. Its figures are refused
+# unless vref_buf follows vref this closely.
+FOLLOW_WINDOW = 10e-3            # |vref_buf - vref| (V)
+
 # ---------------------------------------------------------------------------
 # Bench conditions
 # ---------------------------------------------------------------------------
@@ -103,6 +108,29 @@ def check_running(table, where=None):
             value = values[np.argmax(outside)]
             raise NotRunning(f"{label} {value * scale:.4g} {unit} outside "
                              f"{low * scale:g} to {high * scale:g} {unit}")
+
+
+def check_following(table, where=None):
+    """Raise NotRunning unless vref_buf follows vref at every sample."""
+    offset = np.atleast_1d(table["vref_buf"] - table["vref"])
+    offset = offset if where is None else np.atleast_1d(offset[where])
+    outside = np.abs(offset) > FOLLOW_WINDOW
+    if outside.any():
+        raise NotRunning(f"vref_buf {offset[np.argmax(outside)] * 1e3:.4g} mV off vref, "
+                         f"{FOLLOW_WINDOW * 1e3:g} mV allowed")
+
+
+def buffer_figures(compute):
+    """Figures of vref_buf from compute(), or none with the reason printed.
+
+    A refused buffer fails the rows of vref_buf alone, so the figures of
+    vref are still printed beside it.
+    """
+    try:
+        return compute()
+    except NotRunning as error:
+        print(f"vref_buf not following, no buffer figure: {error}")
+        return {}
 
 
 def peak_to_peak(values):
@@ -186,6 +214,20 @@ def line_figures(table):
     require_span(supply, SUPPLY_RANGE, "supply sweep")
     check_running(table)
     return {"reg_mv_per_v": peak_to_peak(table["vref"]) * 1e3 / peak_to_peak(supply)}
+
+
+def buffer_temp_figures(table):
+    """Drift of vref_buf, from the points of the vref drift."""
+    temp_figures(table)
+    check_following(table)
+    return {"buf_drift_mv": peak_to_peak(table["vref_buf"]) * 1e3}
+
+
+def buffer_line_figures(table):
+    """Line figure of vref_buf, from the sweep of the vref figure."""
+    line_figures(table)
+    check_following(table)
+    return {"buf_line_mv_per_v": peak_to_peak(table["vref_buf"]) * 1e3 / peak_to_peak(table["scale"])}
 
 
 # ---------------------------------------------------------------------------
@@ -537,9 +579,9 @@ def rising_crossings(time, values, level):
     return crossings
 
 
-def startup_phase(table, crossing):
+def startup_phase(table, crossing, output="vref"):
     """Worst error in percent of one power-up, from 1 ms after the crossing."""
-    time, supply, vref = table["scale"], table["vsrc"], table["vref"]
+    time, supply, vout = table["scale"], table["vsrc"], table[output]
     start = crossing + START_TIME
     plateau = np.interp(start, time, supply)
 
@@ -552,20 +594,39 @@ def startup_phase(table, crossing):
                            f"{SETTLE_TIME * 1e3:g} ms needed")
 
     check_running(table, where=end - 1)
-    final = vref[end - 1]
+    if output != "vref":
+        check_following(table, where=end - 1)
+    final = vout[end - 1]
     window = (time >= start) & (np.arange(time.size) < end)
-    samples = np.append(vref[window], np.interp(start, time, vref))
+    samples = np.append(vout[window], np.interp(start, time, vout))
     return float(np.max(np.abs(samples - final)) / final * 100.0)
 
 
-def startup_figures(table):
+def startup_figures(table, output="vref", prefix=""):
     crossings = rising_crossings(table["scale"], table["vsrc"], PASS_LEVEL)
     if not crossings:
         raise MeasureError(f"the supply never passes {PASS_LEVEL} V")
-    errors = [startup_phase(table, crossing) for crossing in crossings]
-    figures = {"error_pct": max(errors)}
-    figures.update({f"error_pct_phase{index + 1}": error for index, error in enumerate(errors)})
+    errors = [startup_phase(table, crossing, output) for crossing in crossings]
+    figures = {f"{prefix}error_pct": max(errors)}
+    figures.update({f"{prefix}error_pct_phase{index + 1}": error for index, error in enumerate(errors)})
     return figures
+
+
+def buffer_startup_figures(table, buffer):
+    """Start-up errors of vref_buf, its samples from the run of the vref figures."""
+    if buffer["scale"].shape != table["scale"].shape or not np.array_equal(buffer["scale"], table["scale"]):
+        raise MeasureError(f"{BUFFER_FILE}: time points differ from the start-up record")
+    if not np.array_equal(buffer["vref"], table["vref"]):
+        raise MeasureError(f"{BUFFER_FILE}: vref differs from the start-up record")
+    return startup_figures(table | {"vref_buf": buffer["vref_buf"]}, "vref_buf", "buf_")
+
+
+def startup_bench(folder):
+    """Start-up errors of vref, then of vref_buf, from one transient."""
+    table = read_table(folder / "startup.txt", STARTUP_COLUMNS)
+    figures = startup_figures(table)
+    buffer = read_table(folder / BUFFER_FILE, ("vref", "vref_buf"))
+    return figures | buffer_figures(lambda: buffer_startup_figures(table, buffer))
 
 
 # ---------------------------------------------------------------------------
@@ -947,6 +1008,7 @@ def noise_bench(folder):
 # ---------------------------------------------------------------------------
 
 STARTUP_COLUMNS = ("vsrc", "vdd", "vref", "pgate", "idd")
+BUFFER_FILE = "startup_buffer.txt"
 
 BENCHES = {
     "op":        op_bench,
@@ -956,7 +1018,7 @@ BENCHES = {
     "line":      lambda folder: line_figures(read_table(folder / "line.txt", OP_COLUMNS)),
     "noise":     noise_bench,
     "generator": lambda folder: generator_figures(read_table(folder / "generator.txt", OP_COLUMNS + ("vrs", "igen"))),
-    "startup":   lambda folder: startup_figures(read_table(folder / "startup.txt", STARTUP_COLUMNS)),
+    "startup":   startup_bench,
     "trim_change": lambda folder: trim_change_figures(read_table(folder / "trim_change.txt",
                                                                  STARTUP_COLUMNS + PIN_COLUMNS)),
 }

@@ -110,15 +110,19 @@ let idd   = -i(vsup)
 let pgate = v(xdut.pgate)
 let point = v(celsius)
 let vsrc  = v(src)
-wrdata {data} point idd vdd pgate vref vsrc trim4 trim3 trim2 trim1 trim0"""
-POINT_COLUMNS = measure.OP_COLUMNS + ("point", "vsrc") + measure.TRIM_PINS
+wrdata {data} point idd vdd pgate vref vref_buf vsrc trim4 trim3 trim2 trim1 trim0"""
+POINT_COLUMNS = measure.OP_COLUMNS + ("point", "vref_buf", "vsrc") + measure.TRIM_PINS
 
-LINE_ANALYSIS = """option klu
+# The sweep runs at the points' reltol as well. At the default of 1e-3 the
+# buffer's high-gain node stops early at some steps, and vref_buf jumps by
+# 20 to 30 uV against a smooth vref.
+LINE_ANALYSIS = f"""option klu reltol = {POINT_RELTOL:g}
 dc vsup 1.1 1.95 0.025
 let idd   = -i(vsup)
 let pgate = v(xdut.pgate)
-wrdata {data} idd vdd pgate vref
+wrdata {{data}} idd vdd pgate vref vref_buf
 """
+LINE_COLUMNS = measure.OP_COLUMNS + ("vref_buf",)
 
 
 def run_ngspice(deck, folder, name):
@@ -197,13 +201,15 @@ def drift(header, parameters_path, parameters, netlist, folder):
         raise BenchError("untrimmed point away from code 0")
     search = measure.read_table(folder / measure.SEARCH_FILE, measure.SEARCH_COLUMNS)
     trimmed = point_table(folder, trimmed_files, TEMPERATURES)
-    return measure.temp_figures(untrimmed) | measure.trimmed_temp_figures(trimmed, search, supply)
+    figures = measure.temp_figures(untrimmed) | measure.trimmed_temp_figures(trimmed, search, supply)
+    return figures | measure.buffer_figures(lambda: measure.buffer_temp_figures(untrimmed))
 
 
 def line(header, parameters_path, parameters, netlist, folder):
     run_session(header, parameters_path, parameters, netlist, folder, "line",
                 lambda sheet: LINE_ANALYSIS.format(data="line.txt"))
-    return measure.line_figures(measure.read_table(folder / "line.txt", measure.OP_COLUMNS))
+    table = measure.read_table(folder / "line.txt", LINE_COLUMNS)
+    return measure.line_figures(table) | measure.buffer_figures(lambda: measure.buffer_line_figures(table))
 
 
 BENCHES = {"temp": drift, "line": line}
