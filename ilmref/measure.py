@@ -402,6 +402,13 @@ def band_power(frequency, density):
 RESISTOR_MODEL = "sky130_fd_pr__res_xhigh_po_1p41"
 CHAINS = {"r1": ("nb", "vss"), "r2": ("ia", "nb"), "r3": ("vref", "nb"), "rs": ("nsrc", "vss")}
 RESISTORS = tuple(CHAINS)
+
+# nulling resistor of the buffer, a chain of narrower units
+BUFFER_RESISTOR_MODEL = "sky130_fd_pr__res_xhigh_po_0p35"
+BUFFER_CHAINS = {"rz": ("n1", "ncc")}
+BUFFER_RESISTORS = tuple(BUFFER_CHAINS)
+RESISTOR_MODELS = (RESISTOR_MODEL, BUFFER_RESISTOR_MODEL)
+
 REFERENCE_LENGTHS = (10.0, 100.0)
 INTEGRATION_TOLERANCE = 0.02
 
@@ -418,8 +425,8 @@ def netlist_lines(text):
     return lines
 
 
-def netlist_resistors(text):
-    """Resistor units of each subcircuit of a SPICE netlist, as (node, node, l)."""
+def netlist_resistors(text, wanted=RESISTOR_MODEL):
+    """Resistor units of one model in each subcircuit of a SPICE netlist, as (node, node, l)."""
     units, subcircuit = {}, None
     for line in netlist_lines(text):
         fields = line.split()
@@ -435,8 +442,10 @@ def netlist_resistors(text):
             model = fields[model_index]
             if "res_" not in model:
                 continue
-            if model != RESISTOR_MODEL:
-                raise MeasureError(f"{fields[0]}: resistor model {model} is not {RESISTOR_MODEL}")
+            if model not in RESISTOR_MODELS:
+                raise MeasureError(f"{fields[0]}: resistor model {model} is not {' or '.join(RESISTOR_MODELS)}")
+            if model != wanted:
+                continue
             parameters = dict(field.split("=", 1) for field in fields[model_index + 1:])
             try:
                 length = float(parameters["l"])
@@ -454,7 +463,7 @@ def chain_units(units, start, end):
             neighbours.setdefault(first, []).append((index, second))
             neighbours.setdefault(second, []).append((index, first))
 
-    named = {net for ends in CHAINS.values() for net in ends}
+    named = {net for ends in (CHAINS | BUFFER_CHAINS).values() for net in ends}
     chains = []
     for index, node in neighbours.get(start, []):
         members = [index]
@@ -474,17 +483,19 @@ def chain_lengths(units, start, end):
     return None if members is None else [units[index][2] for index in members]
 
 
-def chain_resistances(netlist, short, long):
-    """Resistance of every chain of CHAINS, from the two reference resistors."""
+def chain_resistances(netlist, short, long, chains=CHAINS, model=RESISTOR_MODEL):
+    """Resistance of every chain, from the two reference resistors of its model."""
     low, high = REFERENCE_LENGTHS
     slope = (long - short) / (high - low)
     offset = short - slope * low
-    if slope <= 0 or offset < 0:
+    # The kit's body length is l - 0.0592 um, which outweighs the heads of
+    # the 0p35 unit, so its offset is below zero (about -0.2 kOhm at tt).
+    if slope <= 0 or short <= 0:
         raise MeasureError(f"reference resistors read {short:g} and {long:g} ohm")
 
-    units = netlist_resistors(netlist)
+    units = netlist_resistors(netlist, model)
     values = {}
-    for name, (start, end) in CHAINS.items():
+    for name, (start, end) in chains.items():
         found = [lengths for lengths in (chain_lengths(subcircuit, start, end) for subcircuit in units.values())
                  if lengths is not None]
         if len(found) != 1:
@@ -494,15 +505,23 @@ def chain_resistances(netlist, short, long):
 
 
 def resistor_densities(frequency, impedances, values, celsius):
-    """Noise power density at vref of each resistor chain, in V^2/Hz."""
+    """Noise power density at the output of each resistor chain, in V^2/Hz."""
     # thermal noise current 4kT/R of every xhigh_po body, through its transfer impedance
     densities = {}
-    for name in RESISTORS:
+    for name in values:
+        if name not in impedances:
+            raise MeasureError(f"no transfer impedance of {name}")
         impedance = impedances[name]
         if impedance["scale"].shape != frequency.shape or not np.allclose(impedance["scale"], frequency):
             raise MeasureError(f"transfer of {name} is not on the noise frequency grid")
         densities[name] = 4 * BOLTZMANN * (celsius + 273.15) / values[name] * impedance["z"] ** 2
     return densities
+
+
+def buffer_chain(op_table, netlist):
+    """Value of the nulling resistor, from the reference resistors of its width."""
+    return chain_resistances(netlist, float(op_table["rshort_0p35"][0]), float(op_table["rlong_0p35"][0]),
+                             BUFFER_CHAINS, BUFFER_RESISTOR_MODEL)
 
 
 def resistor_chains(op_table, netlist, frequency, impedances, celsius):
@@ -697,12 +716,15 @@ def trim_change_figures(table):
 DUT_INSTANCE = "xdut"
 DUT_CELL = "ilmref"
 SEGMENT_NETS  = ("nsign", "nseg3", "nseg2", "nseg1", "nseg0")
-LABELLED_NETS = ("vdd", "vss", "vref", "pgate", "ngate", "nkick", "nsrc", "ia", "nb") + TRIM_PINS + SEGMENT_NETS
+BUFFER_NETS   = ("vref_buf", "ntail", "n1", "ncc")
+LABELLED_NETS = ("vdd", "vss", "vref", "pgate", "ngate", "nkick", "nsrc", "ia", "nb") + TRIM_PINS + SEGMENT_NETS \
+                + BUFFER_NETS
 
-# elements of the bench around the reference: source resistance, load, the
-# two reference resistors, whose heads are noisy but sit across ideal sources,
+# elements of the bench around the reference: source resistance, loads, the
+# reference resistors, whose heads are noisy but sit across ideal sources,
 # and the series resistors of the trim pins
-BENCH_DEVICES = ("rsrc", "xcl", "xref_short", "xref_long") + tuple(f"r{pin}" for pin in TRIM_PINS)
+BENCH_DEVICES = ("rsrc", "xcl", "cbuf", "xref_short", "xref_long", "xref_short_0p35", "xref_long_0p35") \
+                + tuple(f"r{pin}" for pin in TRIM_PINS)
 
 PFET_MODEL      = "sky130_fd_pr__pfet_01v8"
 PFET_LVT_MODEL  = "sky130_fd_pr__pfet_01v8_lvt"
@@ -715,11 +737,12 @@ CAPACITOR_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 # either end of a finger its drain. M6 of the start-up charges nkick. The
 # trim segments are fingers of M5b with their own drains.
 PFET_DRAINS = {"vref": "m5b", "ia": "m5a", "pgate": "m4", "ngate": "m3", "nkick": "other",
-               **dict.fromkeys(SEGMENT_NETS, "m5b")}
+               **dict.fromkeys(SEGMENT_NETS, "m5b"), "ntail": "tail", "vref_buf": "output"}
 PNP_BASES = {"vref": "q1", "nb": "q2"}
 
-DEVICE_GROUPS = ("q1", "q2", "m5b", "m5a", "m4", "m3", "m1", "m2")
-SHARE_GROUPS = DEVICE_GROUPS + RESISTORS + ("other",)
+BUFFER_GROUPS = ("pair", "load", "tail", "output")
+DEVICE_GROUPS = ("q1", "q2", "m5b", "m5a", "m4", "m3", "m1", "m2") + BUFFER_GROUPS
+SHARE_GROUPS = DEVICE_GROUPS + RESISTORS + BUFFER_RESISTORS + ("other",)
 SHARE_TOLERANCE = 0.02
 SHARE_SPECTRUM = "share_spectrum.txt"
 
@@ -797,11 +820,30 @@ def m1_stacks(devices):
     return members
 
 
+def buffer_group(model, nets):
+    """Group of a pair, load or output nfet of the buffer, or None."""
+    if len(nets) != 4:
+        return None
+    ends, gate, bulk = {nets[0], nets[2]}, nets[1], nets[3]
+    if model == PFET_MODEL and gate in ("vref", "vref_buf") and bulk == "ntail" and "ntail" in ends:
+        return "pair"
+    if model == NFET_MODEL and bulk == "vss" and "vss" in ends and gate not in LABELLED_NETS:
+        # The mirror node carries no label, and the diode side drains onto it.
+        if ends - {"vss"} <= {gate, "n1"}:
+            return "load"
+    if model == SWITCH_MODEL and gate == "n1" and ends == {"vref_buf", "vss"}:
+        return "output"
+    return None
+
+
 def device_group(model, nets):
     """Group of one device from its model and nets, or None."""
     if len(set(nets)) == 1:
         # dummy, every terminal on one net
         return "other"
+    group = buffer_group(model, nets)
+    if group:
+        return group
     if model.startswith(PNP_FAMILY) and len(nets) == 3:
         collector, base, emitter = nets
         if collector == "vss" and emitter == "ia":
@@ -839,12 +881,13 @@ def device_groups(devices):
     groups = {path: device_group(model, nets) for path, (model, nets) in devices.items()}
     groups.update(dict.fromkeys(m1_stacks(devices), "m1"))
 
-    resistors = [path for path, (model, nets) in devices.items()
-                 if model == RESISTOR_MODEL and len(nets) == 3 and nets[0] != nets[1]]
-    units = [(devices[path][1][0], devices[path][1][1], None) for path in resistors]
-    for name, (start, end) in CHAINS.items():
-        for index in chain_units(units, start, end) or []:
-            groups[resistors[index]] = name
+    for model, chains in ((RESISTOR_MODEL, CHAINS), (BUFFER_RESISTOR_MODEL, BUFFER_CHAINS)):
+        resistors = [path for path, (unit, nets) in devices.items()
+                     if unit == model and len(nets) == 3 and nets[0] != nets[1]]
+        units = [(devices[path][1][0], devices[path][1][1], None) for path in resistors]
+        for name, (start, end) in chains.items():
+            for index in chain_units(units, start, end) or []:
+                groups[resistors[index]] = name
     return groups
 
 
@@ -898,7 +941,9 @@ def noise_shares(summary, densities, netlist, chains):
         raise MeasureError(f"noise summary and spectra differ in {len(odd)} devices, first {odd[0]}")
 
     frequency = densities["scale"]
-    for name in RESISTORS:
+    for name in RESISTORS + BUFFER_RESISTORS:
+        if name not in chains:
+            raise MeasureError(f"no density of resistor chain {name}")
         if chains[name].shape != frequency.shape:
             raise MeasureError(f"density of {name} is not on the noise frequency grid")
 
@@ -938,7 +983,7 @@ def noise_shares(summary, densities, netlist, chains):
     # resistors, which ngspice counts. The heads stay in the share of their
     # chain, beside the thermal noise of the whole unit from its transfer
     # impedance, so they weigh twice there (about 0.15 % of its power).
-    for name in RESISTORS:
+    for name in RESISTORS + BUFFER_RESISTORS:
         power[name] += band_power(frequency, chains[name])
         density[name] += chains[name]
 
@@ -982,25 +1027,48 @@ def check_noise_solver(log):
         raise MeasureError(f"run.log: {other[0]} solver after the reset, {DEFAULT_SOLVER} needed for .noise")
 
 
+# files of the vref_buf noise carry this prefix, its figures BUFFER_PREFIX
+BUFFER_FILES  = "buffer_"
+BUFFER_PREFIX = "buf_"
+NOISE_OP_COLUMNS = OP_COLUMNS + ("vref_buf", "rshort", "rlong", "rshort_0p35", "rlong_0p35")
+
+
+def output_noise(folder, files, values, netlist):
+    """Totals and shares of the noise at one output, its share spectrum written beside them."""
+    spectrum = read_table(folder / f"{files}spectrum.txt", ("density",))
+    frequency = spectrum["scale"]
+    impedances = {name: read_table(folder / f"{files}impedance_{name}", ("z",)) for name in values}
+    chains = resistor_densities(frequency, impedances, values, corner_temperature())
+    figures = noise_totals(read_table(folder / f"{files}noise.txt", ("vn", "fstart", "fstop")), spectrum, values,
+                           chains)
+
+    summary = read_table(folder / f"{files}devices_total.txt", ("onoise_total",))
+    densities = read_table(folder / f"{files}devices_density.txt", ("onoise_spectrum",))
+    if densities["scale"].shape != frequency.shape or not np.allclose(densities["scale"], frequency):
+        raise MeasureError(f"{files}devices_density.txt: device spectra are not on the noise frequency grid")
+    shares, groups = noise_shares(summary, densities, netlist, chains)
+    write_share_spectrum(folder / f"{files}{SHARE_SPECTRUM}", frequency, groups)
+    return figures | shares
+
+
 def noise_bench(folder):
-    """Figures of the noise bench, and the share spectrum written beside them."""
+    """Figures of the noise bench at vref and vref_buf, and the share spectra written beside them."""
     folder = Path(folder)
     check_noise_solver(read_text(folder / "run.log"))
-    op_table = read_table(folder / "op.txt", OP_COLUMNS + ("rshort", "rlong"))
-    spectrum = read_table(folder / "spectrum.txt", ("density",))
-    impedances = {name: read_table(folder / f"impedance_{name}", ("z",)) for name in RESISTORS}
+    op_table = read_table(folder / "op.txt", NOISE_OP_COLUMNS)
     netlist = read_text(folder / "cells.spice")
-    values, chains = resistor_chains(op_table, netlist, spectrum["scale"], impedances, corner_temperature())
-    figures = noise_totals(read_table(folder / "noise.txt", ("vn", "fstart", "fstop")), spectrum, values, chains)
+    check_running(op_table)
+    values = chain_resistances(netlist, float(op_table["rshort"][0]), float(op_table["rlong"][0])) \
+        | buffer_chain(op_table, netlist)
+    figures = output_noise(folder, "", values, netlist)
 
-    summary = read_table(folder / "devices_total.txt", ("onoise_total",))
-    densities = read_table(folder / "devices_density.txt", ("onoise_spectrum",))
-    frequency = densities["scale"]
-    if frequency.shape != spectrum["scale"].shape or not np.allclose(frequency, spectrum["scale"]):
-        raise MeasureError("device spectra are not on the noise frequency grid")
-    shares, groups = noise_shares(summary, densities, netlist, chains)
-    write_share_spectrum(folder / SHARE_SPECTRUM, frequency, groups)
-    return figures | shares
+    def buffer():
+        check_following(op_table)
+        return {f"{BUFFER_PREFIX}{name}": value
+                for name, value in output_noise(folder, BUFFER_FILES, values, netlist).items()
+                if not name.endswith("_kohm")}
+
+    return figures | buffer_figures(buffer)
 
 
 # ---------------------------------------------------------------------------

@@ -42,7 +42,7 @@ DPI  = 100
 
 STARTUP_WINDOW = 3e-3    # first power-up (s)
 SHARES_SHOWN   = 5
-SHARE_COLUMNS  = ("q1", "q2", "m5b", "m5a", "m4", "m3", "m1", "m2", "r1", "r2", "r3", "rs", "other")
+SHARE_COLUMNS  = measure.SHARE_GROUPS
 
 
 class PlotError(Exception):

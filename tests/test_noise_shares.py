@@ -36,7 +36,8 @@ def heads(path, uv):
 # name. Both netlists give the same shares:
 #   q1 5 (flicker sqrt 5), q2 2, m5b 10 with the sign segment 4.8, m5a 1.5,
 #   m4 0.5, m3 7, m1 2, m2 2.5, other 1.5 with the trim switches and inverter
-#   1.2, and heads of 1, 1, 0.5 and 0.5 uV^2 in r1, r2, r3 and rs.
+#   1.2, the buffer's pair 3, load 2, tail 1 and output 1, and heads of 1, 1,
+#   0.5, 0.5 and 2 uV^2 in r1, r2, r3, rs and rz.
 FLAT = {
     device("q", "x0", PNP): (3.0, 1.0),
     device("q", "x7", PNP): (4.0, 2.0),
@@ -71,6 +72,15 @@ FLAT = {
     **heads("x62", 0.5), **heads("x63", 0.5),
     **heads("x64", 0.5),
     **heads("x65", 0.5),
+    device("m", "x90", PFET): (1.0, 0.5),
+    device("m", "x91", PFET): (0.6, 0.3),
+    device("m", "x92", PFET): (1.8, 1.0),
+    device("m", "x93", PFET): (2.4, 1.0),
+    device("m", "x94", NFET): (1.2, 0.5),
+    device("m", "x95", NFET): (1.6, 0.5),
+    device("m", "x96", SWITCH): (0.8, 0.3),
+    device("m", "x97", SWITCH): (0.0, 0.0),
+    **{name: value for index in range(100, 104) for name, value in heads(f"x{index}", 0.5).items()},
 }
 
 HIERARCHY = {
@@ -102,15 +112,23 @@ HIERARCHY = {
     **heads("xcore.xr2_1", 0.5), **heads("xcore.xr2_2", 0.5),
     **heads("xcore.xr3", 0.5),
     **heads("xbias.xrs", 0.5),
+    device("m", "xbuffer.xmtail", PFET): (1.0, 0.5),
+    device("m", "xbuffer.xmsrc", PFET): (0.6, 0.3),
+    device("m", "xbuffer.xminn", PFET): (1.8, 1.0),
+    device("m", "xbuffer.xminp", PFET): (2.4, 1.0),
+    device("m", "xbuffer.xmla", NFET): (1.2, 0.5),
+    device("m", "xbuffer.xmlb", NFET): (1.6, 0.5),
+    device("m", "xbuffer.xmout", SWITCH): (0.8, 0.3),
+    **{name: value for index in range(1, 5) for name, value in heads(f"xbuffer.xrz_{index}", 0.5).items()},
 }
 
 # band power of each resistor chain through its transfer impedance (uV^2),
-# which with the heads above gives r1 5, r2 3, r3 2 and rs 1 uV
-CHAIN_POWER = {"r1": 24.0, "r2": 8.0, "r3": 3.5, "rs": 0.5}
+# which with the heads above gives r1 5, r2 3, r3 2, rs 1 and rz 3 uV
+CHAIN_POWER = {"r1": 24.0, "r2": 8.0, "r3": 3.5, "rs": 0.5, "rz": 7.0}
 
 SHARES = {"q1_uv": 5.0, "q1_flicker_uv": math.sqrt(5.0), "q2_uv": 2.0, "m5b_uv": 10.0, "m5a_uv": 1.5,
-          "m4_uv": 0.5, "m3_uv": 7.0, "m1_uv": 2.0, "m2_uv": 2.5, "r1_uv": 5.0, "r2_uv": 3.0, "r3_uv": 2.0,
-          "rs_uv": 1.0, "other_uv": 1.5}
+          "m4_uv": 0.5, "m3_uv": 7.0, "m1_uv": 2.0, "m2_uv": 2.5, "pair_uv": 3.0, "load_uv": 2.0, "tail_uv": 1.0,
+          "output_uv": 1.0, "r1_uv": 5.0, "r2_uv": 3.0, "r3_uv": 2.0, "rs_uv": 1.0, "rz_uv": 3.0, "other_uv": 1.5}
 
 
 def vector_names(name, prefix):
@@ -185,6 +203,42 @@ def test_groups_of_the_flat_netlist():
     assert [groups[f"xdut.x{index}"] for index in (80, 81, 82, 83, 84, 85, 86)] == ["other"] * 7
 
 
+def test_groups_of_the_flat_buffer():
+    groups = measure.device_groups(measure.netlist_devices((CASES / "noise_cells_flat.spice").read_text()))
+    assert [groups[f"xdut.x{index}"] for index in (92, 93)] == ["pair"] * 2
+    assert [groups[f"xdut.x{index}"] for index in (94, 95)] == ["load"] * 2
+    assert groups["xdut.x90"] == "tail"
+    assert groups["xdut.x91"] == groups["xdut.x96"] == "output"
+    assert groups["xdut.x97"] == "other"
+    assert [groups[f"xdut.x{index}"] for index in (100, 101, 102, 103)] == ["rz"] * 4
+
+
+def test_groups_of_the_buffer_block():
+    devices = measure.netlist_devices((CASES / "noise_cells_hierarchy.spice").read_text())
+    groups = measure.device_groups(devices)
+    assert devices["xdut.xbuffer.xmla"][1] == ["xdut.xbuffer.mir"] * 2 + ["vss", "vss"]
+    assert groups["xdut.xbuffer.xminn"] == groups["xdut.xbuffer.xminp"] == "pair"
+    assert groups["xdut.xbuffer.xmla"] == groups["xdut.xbuffer.xmlb"] == "load"
+    assert groups["xdut.xbuffer.xmtail"] == "tail"
+    assert groups["xdut.xbuffer.xmsrc"] == groups["xdut.xbuffer.xmout"] == "output"
+    assert [groups[f"xdut.xbuffer.xrz_{index}"] for index in range(1, 5)] == ["rz"] * 4
+
+
+@pytest.mark.parametrize("old, new", [
+    # load gate on a labelled net, as if the mirror node were shorted to n1
+    ("X94 net_410_22 net_410_22 vss vss", "X94 n1 n1 vss vss"),
+    # output nfet driving vref in place of vref_buf
+    ("X96 vref_buf n1 vss vss", "X96 vref n1 vss vss"),
+    # pair with its well on vdd
+    ("X93 ntail vref n1 ntail", "X93 ntail vref n1 vdd"),
+])
+def test_buffer_device_off_its_nets_is_unplaced(old, new):
+    text = (CASES / "noise_cells_flat.spice").read_text()
+    assert old in text
+    groups = measure.device_groups(measure.netlist_devices(text.replace(old, new)))
+    assert groups[f"xdut.{old.split()[0].lower()}"] is None
+
+
 def test_groups_of_the_trim_block():
     devices = measure.netlist_devices((CASES / "noise_cells_hierarchy.spice").read_text())
     groups = measure.device_groups(devices)
@@ -208,9 +262,10 @@ def test_share_spectrum_file(tmp_path):
     path = tmp_path / measure.SHARE_SPECTRUM
     measure.write_share_spectrum(path, FREQUENCY, groups)
     lines = path.read_text().splitlines()
-    assert lines[0].split() == "frequency q1 q2 m5b m5a m4 m3 m1 m2 r1 r2 r3 rs other".split()
+    assert lines[0].split() == ("frequency q1 q2 m5b m5a m4 m3 m1 m2 pair load tail output "
+                                "r1 r2 r3 rs rz other").split()
     rows = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    assert rows.shape == (FREQUENCY.size, 14)
+    assert rows.shape == (FREQUENCY.size, 19)
     assert rows[:, 0] == pytest.approx(FREQUENCY, rel=1e-8)
     assert rows[:, 3] == pytest.approx(np.full(FREQUENCY.size, 10e-6 / math.sqrt(BANDWIDTH)), rel=1e-8)
 
@@ -288,24 +343,45 @@ def write_table(path, scale_name, scale, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_folder(folder, monkeypatch):
-    """Files of a noise run on the flat netlist: 100 kOhm per um, 10 kOhm to vref."""
+def write_output(folder, files, devices, transfer):
+    """Noise files of one output, every resistor chain through the same transfer impedance."""
+    for name in measure.RESISTORS + measure.BUFFER_RESISTORS:
+        write_table(folder / f"{files}impedance_{name}", "frequency", FREQUENCY,
+                    {"z": np.full(FREQUENCY.size, transfer)})
+    summary, densities = noise_plots(devices)
+    vn = summary["onoise_total"][0]
+    write_table(folder / f"{files}noise.txt", "onoise_total", [vn], {"vn": [vn], "fstart": [10.0], "fstop": [1e5]})
+    write_table(folder / f"{files}spectrum.txt", "frequency", FREQUENCY, {"density": densities["onoise_spectrum"]})
+    write_table(folder / f"{files}devices_total.txt", "onoise_total", [vn],
+                {name: values for name, values in summary.items() if name != "scale"})
+    write_table(folder / f"{files}devices_density.txt", "frequency", FREQUENCY,
+                {name: values for name, values in densities.items() if name != "scale"})
+
+
+def run_folder(folder, monkeypatch, vref_buf=0.16994):
+    """Files of a noise run on the flat netlist.
+
+    The references give 100 kOhm per um for 1p41 and 300 kOhm per um for
+    0p35, both without heads. Every chain reaches vref through 10 kOhm and
+    vref_buf through 20 kOhm, and every device reaches vref_buf twice as
+    strongly as vref, so every share of vref_buf is twice that of vref.
+    """
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     running = {"idd": [2e-6], "vdd": [1.2], "pgate": [0.35], "vref": [0.170]}
     write_table(folder / "powerup.txt", "time", [3e-3], running)
-    write_table(folder / "op.txt", "src", [1.2], dict(running, rshort=[1e6], rlong=[10e6]))
-    for name in measure.RESISTORS:
-        write_table(folder / f"impedance_{name}", "frequency", FREQUENCY, {"z": np.full(FREQUENCY.size, 1e4)})
-    summary, densities = noise_plots(FLAT)
-    vn = summary["onoise_total"][0]
-    write_table(folder / "noise.txt", "onoise_total", [vn], {"vn": [vn], "fstart": [10.0], "fstop": [1e5]})
-    write_table(folder / "spectrum.txt", "frequency", FREQUENCY, {"density": densities["onoise_spectrum"]})
-    write_table(folder / "devices_total.txt", "onoise_total", [vn],
-                {name: values for name, values in summary.items() if name != "scale"})
-    write_table(folder / "devices_density.txt", "frequency", FREQUENCY,
-                {name: values for name, values in densities.items() if name != "scale"})
+    write_table(folder / "op.txt", "src", [1.2], dict(running, vref_buf=[vref_buf], rshort=[1e6], rlong=[10e6],
+                                                      rshort_0p35=[3e6], rlong_0p35=[30e6]))
+    write_output(folder, "", FLAT, 1e4)
+    write_output(folder, measure.BUFFER_FILES, {name: (2 * uv, 2 * flicker) for name, (uv, flicker) in FLAT.items()},
+                 2e4)
     shutil.copy(CASES / "noise_cells_flat.spice", folder / "cells.spice")
     shutil.copy(CASES / "noise_log_sparse.log", folder / "run.log")
+
+
+def bench_figures(folder, capsys):
+    assert measure.main(["noise", "--dir", str(folder)]) == 0
+    output = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}, output
 
 
 def test_bench_with_klu_analyses_in_its_log_prints_no_figure(tmp_path, monkeypatch, capsys):
@@ -317,14 +393,14 @@ def test_bench_with_klu_analyses_in_its_log_prints_no_figure(tmp_path, monkeypat
 
 def test_bench_prints_shares_and_writes_spectrum(tmp_path, monkeypatch, capsys):
     run_folder(tmp_path, monkeypatch)
-    assert measure.main(["noise", "--dir", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    figures = {name: float(value) for name, value in printed.items()}
+    figures, _ = bench_figures(tmp_path, capsys)
     assert figures["q1_uv"] == pytest.approx(5.0, rel=1e-5)
     assert figures["m5b_uv"] == pytest.approx(10.0, rel=1e-5)
+    assert figures["pair_uv"] == pytest.approx(3.0, rel=1e-5)
 
     # 4kT/R of each chain through 10 kOhm, beside its heads
-    for name, heads_power in (("r1", 1.0), ("r2", 1.0), ("r3", 0.5), ("rs", 0.5)):
+    assert figures["rz_kohm"] == pytest.approx(4 * 300 * 50.16, rel=1e-5)
+    for name, heads_power in (("r1", 1.0), ("r2", 1.0), ("r3", 0.5), ("rs", 0.5), ("rz", 2.0)):
         thermal = 4 * measure.BOLTZMANN * 300.15 / (figures[f"{name}_kohm"] * 1e3) * 1e8 * BANDWIDTH
         assert figures[f"{name}_uv"] == pytest.approx(math.sqrt(thermal * 1e12 + heads_power), rel=1e-5)
 
@@ -334,6 +410,51 @@ def test_bench_prints_shares_and_writes_spectrum(tmp_path, monkeypatch, capsys):
     assert groups == pytest.approx(figures["vn_uv"] ** 2, rel=1e-5)
     lines = (tmp_path / measure.SHARE_SPECTRUM).read_text().splitlines()
     assert len(lines) == FREQUENCY.size + 1
+
+
+def test_bench_prints_the_shares_of_vref_buf(tmp_path, monkeypatch, capsys):
+    run_folder(tmp_path, monkeypatch)
+    figures, _ = bench_figures(tmp_path, capsys)
+    for name in ("vn_uv", "vn_sim_uv", "vn_res_uv") + tuple(f"{group}_uv" for group in measure.SHARE_GROUPS):
+        assert figures[f"buf_{name}"] == pytest.approx(2 * figures[name], rel=1e-5), name
+    assert not any(name.startswith("buf_") and name.endswith("_kohm") for name in figures)
+    lines = (tmp_path / f"{measure.BUFFER_FILES}{measure.SHARE_SPECTRUM}").read_text().splitlines()
+    assert len(lines) == FREQUENCY.size + 1
+
+
+def test_bench_of_a_dead_buffer_prints_the_figures_of_vref_alone(tmp_path, monkeypatch, capsys):
+    run_folder(tmp_path, monkeypatch, vref_buf=0.0)
+    figures, output = bench_figures(tmp_path, capsys)
+    assert figures["vn_uv"] > 0
+    assert not any(name.startswith("buf_") for name in figures)
+    assert "vref_buf not following" in output
+
+
+@pytest.mark.parametrize("name", ["buffer_noise.txt", "buffer_spectrum.txt", "buffer_devices_total.txt",
+                                  "buffer_devices_density.txt", "buffer_impedance_rz", "impedance_rz"])
+def test_bench_without_a_file_of_vref_buf_fails(tmp_path, monkeypatch, name):
+    run_folder(tmp_path, monkeypatch)
+    (tmp_path / name).unlink()
+    assert measure.main(["noise", "--dir", str(tmp_path)]) == 2
+
+
+def test_bench_without_the_narrow_references_fails(tmp_path, monkeypatch):
+    run_folder(tmp_path, monkeypatch)
+    path = tmp_path / "op.txt"
+    header, values = path.read_text().splitlines()
+    keep = [index for index, name in enumerate(header.split()) if not name.endswith("_0p35")]
+    path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in (header, values)) + "\n")
+    assert measure.main(["noise", "--dir", str(tmp_path)]) == 2
+
+
+def test_bench_without_the_buffer_in_its_netlist_fails(tmp_path, monkeypatch, capsys):
+    run_folder(tmp_path, monkeypatch)
+    path = tmp_path / "cells.spice"
+    lines = path.read_text().splitlines()
+    buffer = {f"X{index}" for index in (*range(90, 98), *range(100, 105))}
+    path.write_text("\n".join(line for line in lines if line.split()[0] not in buffer) + "\n")
+    assert measure.main(["noise", "--dir", str(tmp_path)]) == 2
+    assert "n1 to ncc" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("case", ["noise_total_garbled.txt", "noise_total_short_row.txt",
@@ -352,3 +473,23 @@ def test_bench_with_missing_spectra_fails(tmp_path, monkeypatch):
     run_folder(tmp_path, monkeypatch)
     (tmp_path / "devices_density.txt").unlink()
     assert measure.main(["noise", "--dir", str(tmp_path)]) == 2
+
+
+def test_shares_without_a_buffer_group_fail():
+    devices = {name: value for name, value in FLAT.items() if ".x94." not in name and ".x95." not in name}
+    text = (CASES / "noise_cells_flat.spice").read_text()
+    lines = [line for line in text.splitlines() if line.split()[0] not in ("X94", "X95")]
+    summary, densities = noise_plots(devices)
+    with pytest.raises(measure.MeasureError, match="load"):
+        measure.noise_shares(summary, densities, "\n".join(lines), chain_densities())
+
+
+# references of 73.5 and 736.5 kOhm: 7.367 kOhm per um less 0.17 kOhm, as the
+# kit's body length of l - 0.0592 um gives for the 0p35 unit
+@pytest.mark.parametrize("netlist", ["noise_cells_flat.spice", "chains_buffer_hierarchy.spice"])
+def test_nulling_resistor_of_schematic_and_extraction(netlist):
+    values = measure.buffer_chain({"rshort_0p35": np.array([73.5e3]), "rlong_0p35": np.array([736.5e3])},
+                                  (CASES / netlist).read_text())
+    length = 50.16 if netlist == "noise_cells_flat.spice" else 50.0
+    assert list(values) == ["rz"]
+    assert values["rz"] == pytest.approx(4 * (7366.67 * length - 166.7), rel=1e-5)

@@ -49,11 +49,26 @@ XSt0 d0 p0 out vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 XMinvp inv p4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
 XMinvn inv p4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 .ends block_trim
-.subckt ilmref vdd vss vref trim4 trim3 trim2 trim1 trim0
+.subckt block_buffer vdd vss g p n out tail d c
+XMtail tail g vdd vdd sky130_fd_pr__pfet_01v8 w=125 l=4 nf=5
+XMsrc out g vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=12
+XMinn mir n tail tail sky130_fd_pr__pfet_01v8 w=750 l=4 nf=30
+XMinp d p tail tail sky130_fd_pr__pfet_01v8 w=750 l=4 nf=30
+XMla mir mir vss vss sky130_fd_pr__nfet_g5v0d10v5 w=400 l=8 nf=16
+XMlb d mir vss vss sky130_fd_pr__nfet_g5v0d10v5 w=400 l=8 nf=16
+XMout out d vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12
+XRz_1 d rz_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=50
+XRz_2 rz_1 rz_2 vss sky130_fd_pr__res_xhigh_po_0p35 l=50
+XRz_3 rz_2 rz_3 vss sky130_fd_pr__res_xhigh_po_0p35 l=50
+XRz_4 rz_3 c vss sky130_fd_pr__res_xhigh_po_0p35 l=50
+XCc c out sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+.ends block_buffer
+.subckt ilmref vdd vss vref vref_buf trim4 trim3 trim2 trim1 trim0
 Xstartup vdd vss pgate ngate nkick block_startup
 Xbias    vdd vss pgate ngate nsrc  block_bias
 Xmirror  vdd pgate ia vref         block_mirror
 Xtrim    vdd vss pgate vref trim4 trim3 trim2 trim1 trim0
 +        nsign nseg3 nseg2 nseg1 nseg0 block_trim
 Xcore    ia vref vss nb            block_core
+Xbuffer  vdd vss pgate vref vref_buf vref_buf ntail n1 ncc block_buffer
 .ends ilmref
