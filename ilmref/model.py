@@ -266,10 +266,11 @@ def centring_code(vrefs, target=TRIM_TARGET):
 # Noise
 # ---------------------------------------------------------------------------
 
-# I_b groups that reach vref alone: M5b with its segments, and the trim
-# switches in series with them. Every other group of the I_b summary reaches
-# I_a and I_b alike through pgate.
-INTO_VREF = ("m5b", "switches")
+# I_b groups that reach vref alone: M5b with its segments, the trim
+# switches in series with them, and the buffer, whose noise enters vref
+# through the gate of its input pair. Every other group of the I_b summary
+# reaches I_a and I_b alike through pgate.
+INTO_VREF = ("m5b", "switches", "buffer")
 
 
 @dataclass(frozen=True)
@@ -332,6 +333,45 @@ def noise_shares(point, sources):
         "r3": thermal / point.r3 * (into_vref - into_nb) ** 2 * np.ones_like(shape),
     }
     return {name: density * shape for name, density in shares.items()}, pole
+
+
+# ---------------------------------------------------------------------------
+# Buffer
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Buffer:
+    """The buffer from its block run, its input held at the model's Vref."""
+    offset: float                 # vref_buf - vref (V)
+    frequency: np.ndarray
+    gain: np.ndarray              # |vref_buf / vref| of the closed loop
+    shares: dict                  # own noise density of each group at vref_buf (V/sqrt(Hz))
+
+    def __post_init__(self):
+        frequency = np.asarray(self.frequency, dtype=float)
+        gain = np.asarray(self.gain, dtype=float)
+        object.__setattr__(self, "frequency", frequency)
+        object.__setattr__(self, "gain", gain)
+        if not math.isfinite(self.offset):
+            raise ModelError(f"buffer offset is {self.offset!r}")
+        if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+            raise ModelError("buffer frequencies must rise")
+        if gain.shape != frequency.shape or np.any(~np.isfinite(gain)) or np.any(gain < 0):
+            raise ModelError("buffer gain is not a magnitude on the frequency grid")
+        if not self.shares or any(np.shape(density) != frequency.shape for density in self.shares.values()):
+            raise ModelError("a buffer noise density is not on the frequency grid")
+
+
+def buffer_noise_shares(vref_shares, frequency, buffer):
+    """Density of each share at vref_buf (V^2/Hz): those of vref through the
+    closed-loop gain, and the buffer's own groups beside them."""
+    if not np.allclose(frequency, buffer.frequency):
+        raise ModelError("the buffer run is not on the noise frequency grid")
+    common = set(vref_shares) & set(buffer.shares)
+    if common:
+        raise ModelError(f"share {sorted(common)[0]} of vref and of the buffer")
+    shares = {name: density * buffer.gain ** 2 for name, density in vref_shares.items()}
+    return shares | {name: np.asarray(density) ** 2 for name, density in buffer.shares.items()}
 
 
 def integrated(frequency, density):

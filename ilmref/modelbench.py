@@ -66,7 +66,7 @@ vref_short nref_short 0 dc 0.1
 vref_long  nref_long  0 dc 0.1
 xref_short nref_short 0 0 sky130_fd_pr__res_xhigh_po_1p41 l={short}
 xref_long  nref_long  0 0 sky130_fd_pr__res_xhigh_po_1p41 l={long}
-
+{buffer}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -103,6 +103,26 @@ let rshort    = 0.1 / -i(vref_short)
 let rlong     = 0.1 / -i(vref_long)
 wrdata {blocks} supply gate drop current_a current_b rshort rlong
 {analyses}"""
+
+# The buffer joins the noise session alone. In the block session it would
+# slow the 17 temperature points from 3.1 to 7.9 s of CPU on the schematic,
+# and it draws no current from the blocks.
+BUFFER_LINES = """
+* buffer, its input on the held vref and its load as in the top-cell benches
+xbuffer  vdd     0 pgate vref buf_out buf_out ntail n1 ncc ilmref_buffer
+cbuf     buf_out 0 20p
+iinj_rz  ncc     n1 dc 0 ac 0
+vref_short_0p35 nref_short_0p35 0 dc 0.1
+vref_long_0p35  nref_long_0p35  0 dc 0.1
+xref_short_0p35 nref_short_0p35 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={short}
+xref_long_0p35  nref_long_0p35  0 0 sky130_fd_pr__res_xhigh_po_0p35 l={long}
+"""
+
+BUFFER_POINT = """let rshort_0p35 = 0.1 / -i(vref_short_0p35)
+let rlong_0p35  = 0.1 / -i(vref_long_0p35)
+let offset      = v(buf_out) - v(vref)
+wrdata {data} rshort_0p35 rlong_0p35 offset
+"""
 
 MIRROR_SWEEP = """
 dc vhold_a {start} {stop} {step}
@@ -142,6 +162,9 @@ write noise_b.raw
 noise v(out_a) vsup dec {points} {fstart} {fstop} 1
 setplot previous
 write noise_a.raw
+noise v(buf_out) vsup dec {points} {fstart} {fstop} 1
+setplot previous
+write noise_buffer.raw
 
 alter vsup acmag = 0
 alter iinj_rs acmag = 1
@@ -149,12 +172,24 @@ ac dec {points} {fstart} {fstop}
 let transfer = mag(v(out_b))
 wrdata {transfer} transfer
 
-* drain capacitance of M5b and the trim on vref
+* capacitance of M5b, the trim and the buffer's input on vref, and the
+* buffer's closed-loop gain
 alter iinj_rs acmag = 0
 alter vhold_b acmag = 1
 ac dec {points} {fstart} {fstop}
 let capacitance = abs(imag(i(vhold_b))) / (2 * pi * real(frequency))
 wrdata capacitance_m5b capacitance
+let gain = mag(v(buf_out))
+wrdata buffer_gain gain
+
+* Rz is an xhigh_po body as well, which reaches vref_buf and, through the
+* pair's gate, I_b
+alter vhold_b acmag = 0
+alter iinj_rz acmag = 1
+ac dec {points} {fstart} {fstop}
+let transfer   = mag(v(buf_out))
+let transfer_b = mag(v(out_b))
+wrdata transfer_rz transfer transfer_b
 """
 
 PNP_DECK = """* ilmref model PNP unit
@@ -226,10 +261,21 @@ DEVICE_GROUPS = (("xm5a", "m5a"), ("xm5b", "m5b"), ("xmsign", "m5b"), ("xmt", "m
                  ("xm2", "m2"), ("xm3", "m3"), ("xm4", "m4"), ("xm6", "startup"), ("xm7", "startup"),
                  ("xssign", "switches"), ("xst", "switches"), ("xminv", "switches"), ("xrs_", "rs"),
                  ("xref_", "bench"), ("rtrim", "bench"))
+
+# The buffer's devices, by instance name inside it. Its instance is looked
+# for first, since its xmtail would pass for a trim segment. In the mirror
+# runs the whole buffer is one group, and in its own run every device
+# outside it is one group, "bias", which reaches vref_buf through pgate.
+BUFFER_INSTANCE = "xbuffer"
+BUFFER_PARTS = (("xminp", "pair"), ("xminn", "pair"), ("xmla", "load"), ("xmlb", "load"), ("xmtail", "tail"),
+                ("xmsrc", "output"), ("xmout", "output"), ("xrz_", "rz"))
+BUFFER_CELL = "ilmref_buffer"
+BUFFER_LOAD = 20e-12
 SUMMARY_TOLERANCE = 0.02
 CAPACITANCE_FREQUENCY = 1e3
 
 BLOCK_COLUMNS   = ("supply", "gate", "drop", "current_a", "current_b", "rshort", "rlong")
+BUFFER_COLUMNS  = ("rshort_0p35", "rlong_0p35", "offset")
 MIRROR_COLUMNS  = ("drop", "current_a", "current_b")
 SEGMENT_COLUMNS = ("drop", "current_b")
 PNP_COLUMNS     = ("veb", "emitter", "base")
@@ -319,10 +365,11 @@ def simulate_blocks(header, parameters_path, parameters, netlist, folder):
                    for celsius, (blocks, mirror, pnp) in files.items()}
 
 
-def block_deck(header_path, netlist, hold_ia, hold_vref, points):
+def block_deck(header_path, netlist, hold_ia, hold_vref, points, buffer=False):
     short, long = measure.REFERENCE_LENGTHS
+    lines = BUFFER_LINES.format(short=short, long=long) if buffer else ""
     return BLOCK_DECK.format(header=header_path, netlist=netlist, pin_drivers=PIN_DRIVERS, hold_ia=hold_ia,
-                             hold_vref=hold_vref, short=short, long=long, points=points)
+                             hold_vref=hold_vref, short=short, long=long, buffer=lines, points=points)
 
 
 def segment_tables(folder, celsius):
@@ -420,7 +467,24 @@ def read_raw(path):
     return {name: table[:, index + 1] for index, name in enumerate(names)}
 
 
-def device_groups(vectors, label):
+def device_group(name, buffer_run):
+    """Group of one device of a noise summary, or None."""
+    # a device of the deck itself, such as the pin resistor rtrim0, has no path
+    tokens = name.split(".")[1:] or [name.partition("_")[2]]
+    if BUFFER_INSTANCE in tokens:
+        if not buffer_run:
+            return "buffer"
+        inner = tokens[tokens.index(BUFFER_INSTANCE) + 1:]
+        return next((group for token in reversed(inner) for prefix, group in BUFFER_PARTS
+                     if token.startswith(prefix)), None)
+    group = next((group for token in reversed(tokens) for prefix, group in DEVICE_GROUPS
+                  if token.startswith(prefix)), None)
+    if buffer_run and group not in (None, "bench"):
+        return "bias"
+    return group
+
+
+def device_groups(vectors, label, buffer_run=False):
     """Noise density of each device group from a noise summary (per sqrt(Hz))."""
     names = [name for name in vectors if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"]
     if "onoise_spectrum" not in vectors or not names:
@@ -430,10 +494,7 @@ def device_groups(vectors, label):
 
     power = {}
     for name in whole:
-        # a device of the deck itself, such as the pin resistor rtrim0, has no path
-        tokens = name.split(".")[1:] or [name.partition("_")[2]]
-        group = next((group for token in reversed(tokens) for prefix, group in DEVICE_GROUPS
-                      if token.startswith(prefix)), None)
+        group = device_group(name, buffer_run)
         if group is None:
             raise BenchError(f"{label}: no device group for {name}")
         power[group] = power.get(group, 0.0) + vectors[name] ** 2
@@ -450,10 +511,11 @@ def noise_sources(sheet, netlist, folder, point, solution):
     celsius = int(point.celsius)
     header_path = folder / BLOCK_HEADER
     fstart, fstop = model.BAND
-    analyses = MIRROR_NOISE.format(points=NOISE_POINTS, fstart=fstart, fstop=fstop, transfer="transfer_rs.txt")
+    analyses = BUFFER_POINT.format(data="buffer_op.txt") + MIRROR_NOISE.format(
+        points=NOISE_POINTS, fstart=fstart, fstop=fstop, transfer="transfer_rs.txt")
     points = tempbench.point_control(sheet, celsius, BLOCK_POINT.format(blocks="noise_op.txt", analyses=analyses),
                                      solver="sparse")
-    deck = block_deck(header_path, netlist, solution.v_ia, solution.vref, points)
+    deck = block_deck(header_path, netlist, solution.v_ia, solution.vref, points, buffer=True)
     tempbench.run_ngspice(deck, folder, f"noise_{celsius}c")
     deck = PNP_NOISE_DECK.format(celsius=celsius, header=header_path, model=PNP_MODEL, base=PNP_BASE,
                                  emit1=PNP_BASE + solution.veb1, emit2=PNP_BASE + solution.veb2,
@@ -472,8 +534,13 @@ def noise_sources(sheet, netlist, folder, point, solution):
     transfer = measure.read_table(folder / "transfer_rs.txt", ("transfer",))
     if not np.allclose(transfer["scale"], frequency):
         raise BenchError("the Rs transfer is not on the noise frequency grid")
-    body = 4 * model.BOLTZMANN * (point.celsius + model.KELVIN) / point.rs
-    groups_b["rs"] = np.sqrt(groups_b.get("rs", 0.0) ** 2 + body * transfer["transfer"] ** 2)
+    thermal = 4 * model.BOLTZMANN * (point.celsius + model.KELVIN)
+    groups_b["rs"] = np.sqrt(groups_b.get("rs", 0.0) ** 2 + thermal / point.rs * transfer["transfer"] ** 2)
+
+    buffer, rz_into_b = buffer_sources(folder, netlist, frequency, solution, thermal)
+    if "buffer" not in groups_b:
+        raise BenchError("noise_b.raw: no device of the buffer")
+    groups_b["buffer"] = np.sqrt(groups_b["buffer"] ** 2 + rz_into_b ** 2)
 
     pnp = {}
     for probe in PNP_PROBES:
@@ -488,19 +555,62 @@ def noise_sources(sheet, netlist, folder, point, solution):
         capacitance += count * float(np.interp(CAPACITANCE_FREQUENCY, table["scale"], table["capacitance"]))
     return model.NoiseSources(frequency=frequency, current_b=groups_b, current_a=groups_a,
                               base1=pnp["base1"], collector1=pnp["coll1"],
-                              base2=pnp["base2"], collector2=pnp["coll2"], capacitance=capacitance)
+                              base2=pnp["base2"], collector2=pnp["coll2"], capacitance=capacitance), buffer
+
+
+def buffer_sources(folder, netlist, frequency, solution, thermal):
+    """The buffer from the noise session, and the Rz body's noise current into I_b."""
+    table = measure.read_table(folder / "buffer_op.txt", BUFFER_COLUMNS)
+    if table["offset"].size != 1:
+        raise BenchError(f"buffer_op.txt holds {table['offset'].size} rows, one expected")
+    rz = measure.buffer_chain(table, subcircuit_text(Path(netlist).read_text(), BUFFER_CELL))["rz"]
+
+    shares = device_groups(read_raw(folder / "noise_buffer.raw"), "noise_buffer.raw", buffer_run=True)
+    missing = [group for _, group in BUFFER_PARTS if group not in shares]
+    if missing:
+        raise BenchError(f"noise_buffer.raw: no device in group {missing[0]}")
+    gain = measure.read_table(folder / "buffer_gain", ("gain",))
+    transfer = measure.read_table(folder / "transfer_rz", ("transfer", "transfer_b"))
+    for name, values in (("buffer_gain", gain), ("transfer_rz", transfer)):
+        if values["scale"].shape != frequency.shape or not np.allclose(values["scale"], frequency):
+            raise BenchError(f"{name} is not on the noise frequency grid")
+
+    # thermal noise of the Rz body, beside the heads that ngspice counts
+    shares["rz"] = np.sqrt(shares["rz"] ** 2 + thermal / rz * transfer["transfer"] ** 2)
+    buffer = model.Buffer(offset=float(table["offset"][0]), frequency=frequency, gain=gain["gain"], shares=shares)
+    return buffer, np.sqrt(thermal / rz) * transfer["transfer_b"]
+
+
+def write_shares(path, frequency, shares):
+    with path.open("w") as output:
+        output.write("frequency " + " ".join(shares) + "\n")
+        for index, point in enumerate(frequency):
+            output.write(f"{point:.6g} " + " ".join(f"{math.sqrt(density[index]):.6g}"
+                                                   for density in shares.values()) + "\n")
 
 
 def noise_figures(point, sources, folder):
     shares, pole = model.noise_shares(point, sources)
     power = {name: model.integrated(sources.frequency, density) for name, density in shares.items()}
-    with (folder / "model_noise.txt").open("w") as output:
-        output.write("frequency " + " ".join(shares) + "\n")
-        for index, frequency in enumerate(sources.frequency):
-            output.write(f"{frequency:.6g} " + " ".join(f"{math.sqrt(density[index]):.6g}"
-                                                       for density in shares.values()) + "\n")
+    write_shares(folder / "model_noise.txt", sources.frequency, shares)
     figures = {"vn_uv": math.sqrt(sum(power.values())) * 1e6, "pole_khz": pole * 1e-3}
     return figures | {f"{name}_uv": math.sqrt(value) * 1e6 for name, value in power.items()}
+
+
+def buffer_figures(point, solution, sources, buffer, folder):
+    """vref_buf of the model at the point, and its noise with the buffer's own shares."""
+    shares, _ = model.noise_shares(point, sources)
+    shares = model.buffer_noise_shares(shares, sources.frequency, buffer)
+    power = {name: model.integrated(sources.frequency, density) for name, density in shares.items()}
+    write_shares(folder / "model_buffer_noise.txt", sources.frequency, shares)
+    own = sum(power[name] for name in buffer.shares)
+    figures = {
+        "buf_offset_mv": buffer.offset * 1e3,
+        "buf_vref_mv":   (solution.vref + buffer.offset) * 1e3,
+        "buf_vn_uv":     math.sqrt(sum(power.values())) * 1e6,
+        "buf_own_uv":    math.sqrt(own) * 1e6,
+    }
+    return figures | {f"buf_{name}_uv": math.sqrt(power[name]) * 1e6 for name in buffer.shares}
 
 
 # ---------------------------------------------------------------------------
@@ -579,8 +689,9 @@ def run(bench, folder, header_file, netlist_file):
     if celsius not in TEMPERATURES:
         raise BenchError(f"corner temperature {celsius:g} C is not a model point")
     index = TEMPERATURES.index(celsius)
-    sources = noise_sources(sheet, netlist_file, folder, points[index], solutions[index])
+    sources, buffer = noise_sources(sheet, netlist_file, folder, points[index], solutions[index])
     figures |= noise_figures(points[index], sources, folder)
+    figures |= buffer_figures(points[index], solutions[index], sources, buffer, folder)
     if bench == "blocks":
         return figures
 
