@@ -25,7 +25,9 @@ GENERATOR_K = 25.0
 # relative step of the sensitivities
 STEP = 1e-3
 
-NOISE_SHARES = ("q1", "q2", "m5b", "switches", "m5a", "m4", "m3", "m1", "m2", "startup", "rs", "r1", "r2", "r3")
+NOISE_SHARES = ("q1", "q2", "m5b", "switches", "m5a", "m4", "m3", "m1", "m2", "startup", "buffer", "rs", "r1", "r2",
+                "r3")
+BUFFER_SHARES = ("pair", "load", "tail", "output", "rz", "bias")
 
 # codes of the trim table at tt, and the codes each side of the centring code
 # at every corner
@@ -176,6 +178,9 @@ def corner_records(folder):
     coarse = np.array([item.celsius for item in points])
     noise = measure.read_table(folder / "model_noise.txt", NOISE_SHARES)
     shares = {name: model.integrated(noise["scale"], noise[name] ** 2) for name in NOISE_SHARES}
+    buffer = measure.read_table(folder / "model_buffer_noise.txt", NOISE_SHARES + BUFFER_SHARES)
+    buffer_shares = {name: model.integrated(buffer["scale"], buffer[name] ** 2) for name in BUFFER_SHARES}
+    buffer_shares["vref"] = sum(model.integrated(buffer["scale"], buffer[name] ** 2) for name in NOISE_SHARES)
     centre, near = centred_codes(points)
     codes = model.TRIM_CODES if folder.name == TABLE_CORNER else near
     return {
@@ -184,6 +189,7 @@ def corner_records(folder):
         "bows": {name: bow(coarse, np.array([item[name] for item in terms])) for name in ("ctat", "ptat", "dv", "base")},
         "sensitivities": sensitivities(point),
         "noise": shares,
+        "buffer_noise": buffer_shares,
         "centre": centre, "near": near, "codes": code_rows(points, codes),
     }
 
@@ -235,6 +241,14 @@ def render(records):
             for name in NOISE_SHARES]
     rows.append(["total"] + [f"{math.sqrt(sum(records[corner]['noise'].values())) * 1e6:.1f}" for corner in corners])
     out += [table(["share"] + corners, rows)]
+
+    out += ["Noise of vref_buf in the model over the same band, in uV rms. The row vref holds every share above"
+            " through the buffer's closed-loop gain, and bias the noise of pgate on the buffer's sources.", ""]
+    rows = [[name] + [f"{math.sqrt(records[corner]['buffer_noise'][name]) * 1e6:.1f}" for corner in corners]
+            for name in ("vref",) + BUFFER_SHARES]
+    rows.append(["total"] + [f"{math.sqrt(sum(records[corner]['buffer_noise'].values())) * 1e6:.1f}"
+                             for corner in corners])
+    out += [table(["share"] + corners, rows)]
     return "\n".join(out)
 
 
@@ -252,7 +266,7 @@ def code_tables(records):
     out += [table(["code", "trim4..0", "I_b (nA)", "Vref (mV)", "step (mV)", "drift (mV)"], rows)]
 
     out += ["The codes near the centring code of each corner, the code whose model Vref at 27 C lies nearest"
-            f" {model.TARGET_VREF * 1e3:.0f} mV. These are model figures as well.", ""]
+            f" {model.TRIM_TARGET * 1e3:.0f} mV. These are model figures as well.", ""]
     rows = []
     for corner, record in records.items():
         for code in record["near"]:
