@@ -24,6 +24,11 @@ IDD_WINDOW  = (0.2e-6, 6.0e-6)   # supply current (A)
 VSG_WINDOW  = (0.5, 1.2)         # vdd - pgate (V)
 VREF_WINDOW = (0.100, 0.250)     # vref (V)
 
+# A buffer that never started, or a dead one, leaves vref_buf flat and far
+# from vref, which would read as no drift at all. Its figures are refused
+# unless vref_buf follows vref this closely.
+FOLLOW_WINDOW = 10e-3            # |vref_buf - vref| (V)
+
 # ---------------------------------------------------------------------------
 # Bench conditions
 # ---------------------------------------------------------------------------
@@ -103,6 +108,29 @@ def check_running(table, where=None):
             value = values[np.argmax(outside)]
             raise NotRunning(f"{label} {value * scale:.4g} {unit} outside "
                              f"{low * scale:g} to {high * scale:g} {unit}")
+
+
+def check_following(table, where=None):
+    """Raise NotRunning unless vref_buf follows vref at every sample."""
+    offset = np.atleast_1d(table["vref_buf"] - table["vref"])
+    offset = offset if where is None else np.atleast_1d(offset[where])
+    outside = np.abs(offset) > FOLLOW_WINDOW
+    if outside.any():
+        raise NotRunning(f"vref_buf {offset[np.argmax(outside)] * 1e3:.4g} mV off vref, "
+                         f"{FOLLOW_WINDOW * 1e3:g} mV allowed")
+
+
+def buffer_figures(compute):
+    """Figures of vref_buf from compute(), or none with the reason printed.
+
+    A refused buffer fails the rows of vref_buf alone, so the figures of
+    vref are still printed beside it.
+    """
+    try:
+        return compute()
+    except NotRunning as error:
+        print(f"vref_buf not following, no buffer figure: {error}")
+        return {}
 
 
 def peak_to_peak(values):
@@ -186,6 +214,20 @@ def line_figures(table):
     require_span(supply, SUPPLY_RANGE, "supply sweep")
     check_running(table)
     return {"reg_mv_per_v": peak_to_peak(table["vref"]) * 1e3 / peak_to_peak(supply)}
+
+
+def buffer_temp_figures(table):
+    """Drift of vref_buf, from the points of the vref drift."""
+    temp_figures(table)
+    check_following(table)
+    return {"buf_drift_mv": peak_to_peak(table["vref_buf"]) * 1e3}
+
+
+def buffer_line_figures(table):
+    """Line figure of vref_buf, from the sweep of the vref figure."""
+    line_figures(table)
+    check_following(table)
+    return {"buf_line_mv_per_v": peak_to_peak(table["vref_buf"]) * 1e3 / peak_to_peak(table["scale"])}
 
 
 # ---------------------------------------------------------------------------
@@ -455,6 +497,13 @@ def band_power(frequency, density):
 RESISTOR_MODEL = "sky130_fd_pr__res_xhigh_po_1p41"
 CHAINS = {"r1": ("nb", "vss"), "r2": ("ia", "nb"), "r3": ("vref", "nb"), "rs": ("nsrc", "vss")}
 RESISTORS = tuple(CHAINS)
+
+# nulling resistor of the buffer, a chain of narrower units
+BUFFER_RESISTOR_MODEL = "sky130_fd_pr__res_xhigh_po_0p35"
+BUFFER_CHAINS = {"rz": ("n1", "ncc")}
+BUFFER_RESISTORS = tuple(BUFFER_CHAINS)
+RESISTOR_MODELS = (RESISTOR_MODEL, BUFFER_RESISTOR_MODEL)
+
 REFERENCE_LENGTHS = (10.0, 100.0)
 INTEGRATION_TOLERANCE = 0.02
 
@@ -471,8 +520,8 @@ def netlist_lines(text):
     return lines
 
 
-def netlist_resistors(text):
-    """Resistor units of each subcircuit of a SPICE netlist, as (node, node, l)."""
+def netlist_resistors(text, wanted=RESISTOR_MODEL):
+    """Resistor units of one model in each subcircuit of a SPICE netlist, as (node, node, l)."""
     units, subcircuit = {}, None
     for line in netlist_lines(text):
         fields = line.split()
@@ -488,8 +537,10 @@ def netlist_resistors(text):
             model = fields[model_index]
             if "res_" not in model:
                 continue
-            if model != RESISTOR_MODEL:
-                raise MeasureError(f"{fields[0]}: resistor model {model} is not {RESISTOR_MODEL}")
+            if model not in RESISTOR_MODELS:
+                raise MeasureError(f"{fields[0]}: resistor model {model} is not {' or '.join(RESISTOR_MODELS)}")
+            if model != wanted:
+                continue
             parameters = dict(field.split("=", 1) for field in fields[model_index + 1:])
             try:
                 length = float(parameters["l"])
@@ -507,7 +558,7 @@ def chain_units(units, start, end):
             neighbours.setdefault(first, []).append((index, second))
             neighbours.setdefault(second, []).append((index, first))
 
-    named = {net for ends in CHAINS.values() for net in ends}
+    named = {net for ends in (CHAINS | BUFFER_CHAINS).values() for net in ends}
     chains = []
     for index, node in neighbours.get(start, []):
         members = [index]
@@ -527,17 +578,19 @@ def chain_lengths(units, start, end):
     return None if members is None else [units[index][2] for index in members]
 
 
-def chain_resistances(netlist, short, long):
-    """Resistance of every chain of CHAINS, from the two reference resistors."""
+def chain_resistances(netlist, short, long, chains=CHAINS, model=RESISTOR_MODEL):
+    """Resistance of every chain, from the two reference resistors of its model."""
     low, high = REFERENCE_LENGTHS
     slope = (long - short) / (high - low)
     offset = short - slope * low
-    if slope <= 0 or offset < 0:
+    # The kit's body length is l - 0.0592 um, which outweighs the heads of
+    # the 0p35 unit, so its offset is below zero (about -0.2 kOhm at tt).
+    if slope <= 0 or short <= 0:
         raise MeasureError(f"reference resistors read {short:g} and {long:g} ohm")
 
-    units = netlist_resistors(netlist)
+    units = netlist_resistors(netlist, model)
     values = {}
-    for name, (start, end) in CHAINS.items():
+    for name, (start, end) in chains.items():
         found = [lengths for lengths in (chain_lengths(subcircuit, start, end) for subcircuit in units.values())
                  if lengths is not None]
         if len(found) != 1:
@@ -547,15 +600,23 @@ def chain_resistances(netlist, short, long):
 
 
 def resistor_densities(frequency, impedances, values, celsius):
-    """Noise power density at vref of each resistor chain, in V^2/Hz."""
+    """Noise power density at the output of each resistor chain, in V^2/Hz."""
     # thermal noise current 4kT/R of every xhigh_po body, through its transfer impedance
     densities = {}
-    for name in RESISTORS:
+    for name in values:
+        if name not in impedances:
+            raise MeasureError(f"no transfer impedance of {name}")
         impedance = impedances[name]
         if impedance["scale"].shape != frequency.shape or not np.allclose(impedance["scale"], frequency):
             raise MeasureError(f"transfer of {name} is not on the noise frequency grid")
         densities[name] = 4 * BOLTZMANN * (celsius + 273.15) / values[name] * impedance["z"] ** 2
     return densities
+
+
+def buffer_chain(op_table, netlist):
+    """Value of the nulling resistor, from the reference resistors of its width."""
+    return chain_resistances(netlist, float(op_table["rshort_0p35"][0]), float(op_table["rlong_0p35"][0]),
+                             BUFFER_CHAINS, BUFFER_RESISTOR_MODEL)
 
 
 def resistor_chains(op_table, netlist, frequency, impedances, celsius):
@@ -632,9 +693,9 @@ def rising_crossings(time, values, level):
     return crossings
 
 
-def startup_phase(table, crossing):
+def startup_phase(table, crossing, output="vref"):
     """Worst error in percent of one power-up, from 1 ms after the crossing."""
-    time, supply, vref = table["scale"], table["vsrc"], table["vref"]
+    time, supply, vout = table["scale"], table["vsrc"], table[output]
     start = crossing + START_TIME
     plateau = np.interp(start, time, supply)
 
@@ -647,20 +708,39 @@ def startup_phase(table, crossing):
                            f"{SETTLE_TIME * 1e3:g} ms needed")
 
     check_running(table, where=end - 1)
-    final = vref[end - 1]
+    if output != "vref":
+        check_following(table, where=end - 1)
+    final = vout[end - 1]
     window = (time >= start) & (np.arange(time.size) < end)
-    samples = np.append(vref[window], np.interp(start, time, vref))
+    samples = np.append(vout[window], np.interp(start, time, vout))
     return float(np.max(np.abs(samples - final)) / final * 100.0)
 
 
-def startup_figures(table):
+def startup_figures(table, output="vref", prefix=""):
     crossings = rising_crossings(table["scale"], table["vsrc"], PASS_LEVEL)
     if not crossings:
         raise MeasureError(f"the supply never passes {PASS_LEVEL} V")
-    errors = [startup_phase(table, crossing) for crossing in crossings]
-    figures = {"error_pct": max(errors)}
-    figures.update({f"error_pct_phase{index + 1}": error for index, error in enumerate(errors)})
+    errors = [startup_phase(table, crossing, output) for crossing in crossings]
+    figures = {f"{prefix}error_pct": max(errors)}
+    figures.update({f"{prefix}error_pct_phase{index + 1}": error for index, error in enumerate(errors)})
     return figures
+
+
+def buffer_startup_figures(table, buffer):
+    """Start-up errors of vref_buf, its samples from the run of the vref figures."""
+    if buffer["scale"].shape != table["scale"].shape or not np.array_equal(buffer["scale"], table["scale"]):
+        raise MeasureError(f"{BUFFER_FILE}: time points differ from the start-up record")
+    if not np.array_equal(buffer["vref"], table["vref"]):
+        raise MeasureError(f"{BUFFER_FILE}: vref differs from the start-up record")
+    return startup_figures(table | {"vref_buf": buffer["vref_buf"]}, "vref_buf", "buf_")
+
+
+def startup_bench(folder):
+    """Start-up errors of vref, then of vref_buf, from one transient."""
+    table = read_table(folder / "startup.txt", STARTUP_COLUMNS)
+    figures = startup_figures(table)
+    buffer = read_table(folder / BUFFER_FILE, ("vref", "vref_buf"))
+    return figures | buffer_figures(lambda: buffer_startup_figures(table, buffer))
 
 
 # ---------------------------------------------------------------------------
@@ -731,12 +811,15 @@ def trim_change_figures(table):
 DUT_INSTANCE = "xdut"
 DUT_CELL = "ilmref"
 SEGMENT_NETS  = ("nsign", "nseg3", "nseg2", "nseg1", "nseg0")
-LABELLED_NETS = ("vdd", "vss", "vref", "pgate", "ngate", "nkick", "nsrc", "ia", "nb") + TRIM_PINS + SEGMENT_NETS
+BUFFER_NETS   = ("vref_buf", "ntail", "n1", "ncc")
+LABELLED_NETS = ("vdd", "vss", "vref", "pgate", "ngate", "nkick", "nsrc", "ia", "nb") + TRIM_PINS + SEGMENT_NETS \
+                + BUFFER_NETS
 
-# elements of the bench around the reference: source resistance, load, the
-# two reference resistors, whose heads are noisy but sit across ideal sources,
+# elements of the bench around the reference: source resistance, loads, the
+# reference resistors, whose heads are noisy but sit across ideal sources,
 # and the series resistors of the trim pins
-BENCH_DEVICES = ("rsrc", "xcl", "xref_short", "xref_long") + tuple(f"r{pin}" for pin in TRIM_PINS)
+BENCH_DEVICES = ("rsrc", "xcl", "cbuf", "xref_short", "xref_long", "xref_short_0p35", "xref_long_0p35") \
+                + tuple(f"r{pin}" for pin in TRIM_PINS)
 
 PFET_MODEL      = "sky130_fd_pr__pfet_01v8"
 PFET_LVT_MODEL  = "sky130_fd_pr__pfet_01v8_lvt"
@@ -749,11 +832,12 @@ CAPACITOR_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 # either end of a finger its drain. M6 of the start-up charges nkick. The
 # trim segments are fingers of M5b with their own drains.
 PFET_DRAINS = {"vref": "m5b", "ia": "m5a", "pgate": "m4", "ngate": "m3", "nkick": "other",
-               **dict.fromkeys(SEGMENT_NETS, "m5b")}
+               **dict.fromkeys(SEGMENT_NETS, "m5b"), "ntail": "tail", "vref_buf": "output"}
 PNP_BASES = {"vref": "q1", "nb": "q2"}
 
-DEVICE_GROUPS = ("q1", "q2", "m5b", "m5a", "m4", "m3", "m1", "m2")
-SHARE_GROUPS = DEVICE_GROUPS + RESISTORS + ("other",)
+BUFFER_GROUPS = ("pair", "load", "tail", "output")
+DEVICE_GROUPS = ("q1", "q2", "m5b", "m5a", "m4", "m3", "m1", "m2") + BUFFER_GROUPS
+SHARE_GROUPS = DEVICE_GROUPS + RESISTORS + BUFFER_RESISTORS + ("other",)
 SHARE_TOLERANCE = 0.02
 SHARE_SPECTRUM = "share_spectrum.txt"
 
@@ -831,11 +915,30 @@ def m1_stacks(devices):
     return members
 
 
+def buffer_group(model, nets):
+    """Group of a pair, load or output nfet of the buffer, or None."""
+    if len(nets) != 4:
+        return None
+    ends, gate, bulk = {nets[0], nets[2]}, nets[1], nets[3]
+    if model == PFET_MODEL and gate in ("vref", "vref_buf") and bulk == "ntail" and "ntail" in ends:
+        return "pair"
+    if model == NFET_MODEL and bulk == "vss" and "vss" in ends and gate not in LABELLED_NETS:
+        # The mirror node carries no label, and the diode side drains onto it.
+        if ends - {"vss"} <= {gate, "n1"}:
+            return "load"
+    if model == SWITCH_MODEL and gate == "n1" and ends == {"vref_buf", "vss"}:
+        return "output"
+    return None
+
+
 def device_group(model, nets):
     """Group of one device from its model and nets, or None."""
     if len(set(nets)) == 1:
         # dummy, every terminal on one net
         return "other"
+    group = buffer_group(model, nets)
+    if group:
+        return group
     if model.startswith(PNP_FAMILY) and len(nets) == 3:
         collector, base, emitter = nets
         if collector == "vss" and emitter == "ia":
@@ -873,12 +976,13 @@ def device_groups(devices):
     groups = {path: device_group(model, nets) for path, (model, nets) in devices.items()}
     groups.update(dict.fromkeys(m1_stacks(devices), "m1"))
 
-    resistors = [path for path, (model, nets) in devices.items()
-                 if model == RESISTOR_MODEL and len(nets) == 3 and nets[0] != nets[1]]
-    units = [(devices[path][1][0], devices[path][1][1], None) for path in resistors]
-    for name, (start, end) in CHAINS.items():
-        for index in chain_units(units, start, end) or []:
-            groups[resistors[index]] = name
+    for model, chains in ((RESISTOR_MODEL, CHAINS), (BUFFER_RESISTOR_MODEL, BUFFER_CHAINS)):
+        resistors = [path for path, (unit, nets) in devices.items()
+                     if unit == model and len(nets) == 3 and nets[0] != nets[1]]
+        units = [(devices[path][1][0], devices[path][1][1], None) for path in resistors]
+        for name, (start, end) in chains.items():
+            for index in chain_units(units, start, end) or []:
+                groups[resistors[index]] = name
     return groups
 
 
@@ -932,7 +1036,9 @@ def noise_shares(summary, densities, netlist, chains):
         raise MeasureError(f"noise summary and spectra differ in {len(odd)} devices, first {odd[0]}")
 
     frequency = densities["scale"]
-    for name in RESISTORS:
+    for name in RESISTORS + BUFFER_RESISTORS:
+        if name not in chains:
+            raise MeasureError(f"no density of resistor chain {name}")
         if chains[name].shape != frequency.shape:
             raise MeasureError(f"density of {name} is not on the noise frequency grid")
 
@@ -972,7 +1078,7 @@ def noise_shares(summary, densities, netlist, chains):
     # resistors, which ngspice counts. The heads stay in the share of their
     # chain, beside the thermal noise of the whole unit from its transfer
     # impedance, so they weigh twice there (about 0.15 % of its power).
-    for name in RESISTORS:
+    for name in RESISTORS + BUFFER_RESISTORS:
         power[name] += band_power(frequency, chains[name])
         density[name] += chains[name]
 
@@ -1016,25 +1122,48 @@ def check_noise_solver(log):
         raise MeasureError(f"run.log: {other[0]} solver after the reset, {DEFAULT_SOLVER} needed for .noise")
 
 
+# files of the vref_buf noise carry this prefix, its figures BUFFER_PREFIX
+BUFFER_FILES  = "buffer_"
+BUFFER_PREFIX = "buf_"
+NOISE_OP_COLUMNS = OP_COLUMNS + ("vref_buf", "rshort", "rlong", "rshort_0p35", "rlong_0p35")
+
+
+def output_noise(folder, files, values, netlist):
+    """Totals and shares of the noise at one output, its share spectrum written beside them."""
+    spectrum = read_table(folder / f"{files}spectrum.txt", ("density",))
+    frequency = spectrum["scale"]
+    impedances = {name: read_table(folder / f"{files}impedance_{name}", ("z",)) for name in values}
+    chains = resistor_densities(frequency, impedances, values, corner_temperature())
+    figures = noise_totals(read_table(folder / f"{files}noise.txt", ("vn", "fstart", "fstop")), spectrum, values,
+                           chains)
+
+    summary = read_table(folder / f"{files}devices_total.txt", ("onoise_total",))
+    densities = read_table(folder / f"{files}devices_density.txt", ("onoise_spectrum",))
+    if densities["scale"].shape != frequency.shape or not np.allclose(densities["scale"], frequency):
+        raise MeasureError(f"{files}devices_density.txt: device spectra are not on the noise frequency grid")
+    shares, groups = noise_shares(summary, densities, netlist, chains)
+    write_share_spectrum(folder / f"{files}{SHARE_SPECTRUM}", frequency, groups)
+    return figures | shares
+
+
 def noise_bench(folder):
-    """Figures of the noise bench, and the share spectrum written beside them."""
+    """Figures of the noise bench at vref and vref_buf, and the share spectra written beside them."""
     folder = Path(folder)
     check_noise_solver(read_text(folder / "run.log"))
-    op_table = read_table(folder / "op.txt", OP_COLUMNS + ("rshort", "rlong"))
-    spectrum = read_table(folder / "spectrum.txt", ("density",))
-    impedances = {name: read_table(folder / f"impedance_{name}", ("z",)) for name in RESISTORS}
+    op_table = read_table(folder / "op.txt", NOISE_OP_COLUMNS)
     netlist = read_text(folder / "cells.spice")
-    values, chains = resistor_chains(op_table, netlist, spectrum["scale"], impedances, corner_temperature())
-    figures = noise_totals(read_table(folder / "noise.txt", ("vn", "fstart", "fstop")), spectrum, values, chains)
+    check_running(op_table)
+    values = chain_resistances(netlist, float(op_table["rshort"][0]), float(op_table["rlong"][0])) \
+        | buffer_chain(op_table, netlist)
+    figures = output_noise(folder, "", values, netlist)
 
-    summary = read_table(folder / "devices_total.txt", ("onoise_total",))
-    densities = read_table(folder / "devices_density.txt", ("onoise_spectrum",))
-    frequency = densities["scale"]
-    if frequency.shape != spectrum["scale"].shape or not np.allclose(frequency, spectrum["scale"]):
-        raise MeasureError("device spectra are not on the noise frequency grid")
-    shares, groups = noise_shares(summary, densities, netlist, chains)
-    write_share_spectrum(folder / SHARE_SPECTRUM, frequency, groups)
-    return figures | shares
+    def buffer():
+        check_following(op_table)
+        return {f"{BUFFER_PREFIX}{name}": value
+                for name, value in output_noise(folder, BUFFER_FILES, values, netlist).items()
+                if not name.endswith("_kohm")}
+
+    return figures | buffer_figures(buffer)
 
 
 # ---------------------------------------------------------------------------
@@ -1042,6 +1171,7 @@ def noise_bench(folder):
 # ---------------------------------------------------------------------------
 
 STARTUP_COLUMNS = ("vsrc", "vdd", "vref", "pgate", "idd")
+BUFFER_FILE = "startup_buffer.txt"
 
 BENCHES = {
     "op":        op_bench,
@@ -1051,7 +1181,7 @@ BENCHES = {
     "line":      lambda folder: line_figures(read_table(folder / "line.txt", OP_COLUMNS)),
     "noise":     noise_bench,
     "generator": lambda folder: generator_figures(read_table(folder / "generator.txt", OP_COLUMNS + ("vrs", "igen"))),
-    "startup":   lambda folder: startup_figures(read_table(folder / "startup.txt", STARTUP_COLUMNS)),
+    "startup":   startup_bench,
     "trim_change": lambda folder: trim_change_figures(read_table(folder / "trim_change.txt",
                                                                  STARTUP_COLUMNS + PIN_COLUMNS)),
 }
