@@ -120,7 +120,7 @@ def check_following(table, where=None):
                          f"{FOLLOW_WINDOW * 1e3:g} mV allowed")
 
 
-def buffer_figures(compute):
+def following_buffer_figures(compute):
     """Figures of vref_buf from compute(), or none with the reason printed.
 
     A refused buffer fails the rows of vref_buf alone, so the figures of
@@ -740,7 +740,7 @@ def startup_bench(folder):
     table = read_table(folder / "startup.txt", STARTUP_COLUMNS)
     figures = startup_figures(table)
     buffer = read_table(folder / BUFFER_FILE, ("vref", "vref_buf"))
-    return figures | buffer_figures(lambda: buffer_startup_figures(table, buffer))
+    return figures | following_buffer_figures(lambda: buffer_startup_figures(table, buffer))
 
 
 # ---------------------------------------------------------------------------
@@ -1163,7 +1163,7 @@ def noise_bench(folder):
                 for name, value in output_noise(folder, BUFFER_FILES, values, netlist).items()
                 if not name.endswith("_kohm")}
 
-    return figures | buffer_figures(buffer)
+    return figures | following_buffer_figures(buffer)
 
 
 # ---------------------------------------------------------------------------

@@ -202,14 +202,14 @@ def drift(header, parameters_path, parameters, netlist, folder):
     search = measure.read_table(folder / measure.SEARCH_FILE, measure.SEARCH_COLUMNS)
     trimmed = point_table(folder, trimmed_files, TEMPERATURES)
     figures = measure.temp_figures(untrimmed) | measure.trimmed_temp_figures(trimmed, search, supply)
-    return figures | measure.buffer_figures(lambda: measure.buffer_temp_figures(untrimmed))
+    return figures | measure.following_buffer_figures(lambda: measure.buffer_temp_figures(untrimmed))
 
 
 def line(header, parameters_path, parameters, netlist, folder):
     run_session(header, parameters_path, parameters, netlist, folder, "line",
                 lambda sheet: LINE_ANALYSIS.format(data="line.txt"))
     table = measure.read_table(folder / "line.txt", LINE_COLUMNS)
-    return measure.line_figures(table) | measure.buffer_figures(lambda: measure.buffer_line_figures(table))
+    return measure.line_figures(table) | measure.following_buffer_figures(lambda: measure.buffer_line_figures(table))
 
 
 BENCHES = {"temp": drift, "line": line}

@@ -110,16 +110,16 @@ def test_buffer_line_off_vref_is_refused():
 def test_refused_buffer_prints_why_and_gives_no_figure(capsys):
     table = line_table(2e-3, 0.0)
     table["vref_buf"] = np.zeros(35)
-    assert measure.buffer_figures(lambda: measure.buffer_line_figures(table)) == {}
+    assert measure.following_buffer_figures(lambda: measure.buffer_line_figures(table)) == {}
     output = capsys.readouterr().out
     assert "vref_buf" in output and " = " not in output
 
 
-def test_buffer_figures_pass_other_errors_on():
+def test_following_buffer_figures_pass_other_errors_on():
     def garbled():
         raise measure.MeasureError("garbled")
     with pytest.raises(measure.MeasureError):
-        measure.buffer_figures(garbled)
+        measure.following_buffer_figures(garbled)
 
 
 # ---------------------------------------------------------------------------
