@@ -7,66 +7,9 @@ import sys
 
 import gdstk
 
-# ---------------------------------------------------------------------------
-# Layers and cuts
-# ---------------------------------------------------------------------------
-
-GRID = 0.005
-
-LAYERS = {
-    "nwell":   (64, 20),  "diff":  (65, 20),  "tap":   (65, 44),  "poly":  (66, 20),
-    "polyres": (66, 13),  "licon": (66, 44),  "li":    (67, 20),  "mcon":  (67, 44),
-    "met1":    (68, 20),  "via1":  (68, 44),  "met2":  (69, 20),  "via2":  (69, 44),
-    "met3":    (70, 20),  "via3":  (70, 44),  "met4":  (71, 20),  "hvi":   (75, 20),
-    "urpm":    (79, 20),  "capm":  (89, 44),  "nsdm":  (93, 44),  "psdm":  (94, 20),
-    "npc":     (95, 20),  "lvtn":  (125, 44),
-}
-LABEL     = 5                       # datatype of metal text
-PIN_SHAPE = 16                      # datatype of metal pins
-
-# size and spacing of each cut
-CUTS = {
-    "licon": (0.17, 0.17),
-    "mcon":  (0.17, 0.19),
-    "via1":  (0.15, 0.17),
-    "via2":  (0.20, 0.20),
-    "via3":  (0.20, 0.20),
-}
-
-PIN   = 2.0                         # side of a group pin on met2
-TAP_W = 0.41
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    corners = (snap(x0), snap(y0), snap(x1), snap(y1))
-    cell.add(gdstk.rectangle(corners[:2], corners[2:], *LAYERS[layer]))
-    return corners
-
-
-def cuts(cell, layer, x0, y0, x1, y1, margin=0.0, space=None):
-    """Fill a box, less a margin, with a centred array of cuts on the grid."""
-    size = round(CUTS[layer][0] / GRID)
-    pitch = size + round((space or CUTS[layer][1]) / GRID)
-    lows = [round((value + margin) / GRID) for value in (x0, y0)]
-    highs = [round((value - margin) / GRID) for value in (x1, y1)]
-    counts = [max(1, (high - low - size) // pitch + 1) for low, high in zip(lows, highs)]
-    starts = [low + (high - low - size - (count - 1) * pitch) // 2
-              for low, high, count in zip(lows, highs, counts)]
-    for i in range(counts[0]):
-        for j in range(counts[1]):
-            x = (starts[0] + i * pitch) * GRID
-            y = (starts[1] + j * pitch) * GRID
-            box(cell, layer, x, y, x + size * GRID, y + size * GRID)
-
-
-def placed(pins, dx, dy):
-    return {net: (layer, (snap(x0 + dx), snap(y0 + dy), snap(x1 + dx), snap(y1 + dy)))
-            for net, (layer, (x0, y0, x1, y1)) in pins.items()}
-
+from drawing import (CUTS, LABEL, LAYERS, PIN, PIN_SHAPE, TAP_W, box, contacts, cut, cuts,
+                     placed, snap, tap_contacts, vias)
+from ilmref_buffer import draw_buffer
 
 # ---------------------------------------------------------------------------
 # Pfet array, M3 M4 M5a M5b Msign
@@ -319,19 +262,6 @@ RES_TAP   = 0.60                    # poly.9 asks 0.48 from a precision resistor
 PNP_TAP   = 0.27                    # guard tap inside edge from the array boundary
 TRACK     = 1.0
 TRACK_GAP = 0.40
-
-
-def contacts(cell, x0, y0, x1, y1):
-    cuts(cell, "mcon", x0, y0, x1, y1, margin=0.06)
-
-
-def vias(cell, x0, y0, x1, y1):
-    cuts(cell, "via1", x0, y0, x1, y1, margin=0.085)
-
-
-def tap_contacts(cell, x0, y0, x1, y1):
-    # licon.5a keeps 0.12 of tap around each licon
-    cuts(cell, "licon", x0, y0, x1, y1, margin=0.12, space=0.34)
 
 
 def ring(cell, layer, x0, y0, x1, y1, width):
@@ -883,11 +813,6 @@ SWITCH   = {"nseg3": "trim3", "nseg2": "trim2", "nseg1": "trim1", "nseg0": "trim
 TRIM_LINE = {"trim4": 2.5, "trim3": 6.0, "trim2": 9.5, "trim1": 13.0, "trim0": 16.5}   # met3, rising to the right
 
 
-def cut(cell, layer, x, y):
-    half = CUTS[layer][0] / 2
-    return box(cell, layer, x - half, y - half, x + half, y + half)
-
-
 def draw_small_fet(cell, x, y, implant, contact=True):
     """One small fet on a horizontal diffusion, gate contact above it.
     Returns the centres of the left, gate and right contacts."""
@@ -1018,14 +943,15 @@ def draw_trim(library):
 STRAP_W     = 1.0                   # met3, for about 2 uA
 STRAP_SPACE = 0.4
 CHANNEL_GAP = 0.5                   # channel edge to the groups
-STACK_GAP   = 1.5                   # generator top to core bottom, at least
+STACK_GAP   = 1.5                   # between stacked groups, at least
 
 # channel track of each strapped net, from the pfet side; nets on one track
 # hold disjoint spans
-STRAP_TRACK = {"ngate": 0, "ia": 0, "vdd": 1, "nsign": 1, "nsrc": 2, "vss": 3, "pgate": 4, "vref": 4}
+STRAP_TRACK = {"ngate": 0, "ia": 0, "vdd": 1, "nsign": 1, "nsrc": 2, "vss": 3, "pgate": 4, "vref": 5}
 PORT_EDGE   = {"vdd": "bottom", "vss": "bottom", "vref": "top"}
-TRIM_PORTS  = ["trim4", "trim3", "trim2", "trim1", "trim0"]              # at the right edge
-PROBES      = ["pgate", "ngate", "nkick", "nsrc", "ia", "nb", "nsign", "nseg3", "nseg2", "nseg1", "nseg0"]
+RIGHT_PORTS = ["trim4", "trim3", "trim2", "trim1", "trim0", "vref_buf"]
+PROBES      = ["pgate", "ngate", "nkick", "nsrc", "ia", "nb", "nsign", "nseg3", "nseg2", "nseg1", "nseg0",
+               "ntail", "n1", "ncc"]
 
 
 def draw_ilmref(library):
@@ -1035,7 +961,8 @@ def draw_ilmref(library):
     generator, generator_pins = draw_generator(library)
     trim, trim_pins = draw_trim(library)
 
-    # floorplan: pfets on the left, core over trim over generator on the right
+    # floorplan: pfets on the left, core over trim over generator on the
+    # right, and the buffer across the bottom on both sides of the channel
     tracks = max(STRAP_TRACK.values()) + 1
     (px0, py0), (px1, py1) = pfets.bounding_box()
     (cx0, cy0), (cx1, cy1) = core.bounding_box()
@@ -1043,14 +970,18 @@ def draw_ilmref(library):
     (tx0, ty0), (tx1, ty1) = trim.bounding_box()
     channel_x0 = px1 - px0 + CHANNEL_GAP
     right_x = channel_x0 + tracks * STRAP_W + (tracks - 1) * STRAP_SPACE + CHANNEL_GAP
-    trim_y = gy1 - gy0 + STACK_GAP
-    height = max(py1 - py0, trim_y + ty1 - ty0 + STACK_GAP + cy1 - cy0)
+    buffer, buffer_pins = draw_buffer(library, px1 - px0, right_x)
+    (bx0, by0), (bx1, by1) = buffer.bounding_box()
+    base = by1 + STACK_GAP
+    trim_y = base + gy1 - gy0 + STACK_GAP
+    height = base + max(py1 - py0, trim_y - base + ty1 - ty0 + STACK_GAP + cy1 - cy0)
     core_y = height - (cy1 - cy0)
-    width = snap(right_x + max(cx1 - cx0, gx1 - gx0, tx1 - tx0))
+    width = snap(max(right_x + max(cx1 - cx0, gx1 - gx0, tx1 - tx0), bx1))
 
     groups = []
-    for cell, pins, x, y, (x0, y0) in ((pfets, pfet_pins, 0.0, 0.0, (px0, py0)),
-                                       (generator, generator_pins, right_x, 0.0, (gx0, gy0)),
+    for cell, pins, x, y, (x0, y0) in ((buffer, buffer_pins, 0.0, 0.0, (0.0, 0.0)),
+                                       (pfets, pfet_pins, 0.0, base, (px0, py0)),
+                                       (generator, generator_pins, right_x, base, (gx0, gy0)),
                                        (trim, trim_pins, right_x, trim_y, (tx0, ty0)),
                                        (core, core_pins, right_x, core_y, (cx0, cy0))):
         dx, dy = snap(x - x0), snap(y - y0)
@@ -1098,8 +1029,8 @@ def draw_ilmref(library):
         top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=PIN_SHAPE))
         top.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=number, texttype=LABEL))
 
-    # trim lines out to the right edge
-    for net in TRIM_PORTS:
+    # trim lines and vref_buf out to the right edge
+    for net in RIGHT_PORTS:
         _, (x0, y0, x1, y1) = next(pins[net] for pins in groups if net in pins)
         box(top, "met3", x1 - STRAP_W, y0, width, y1)
         top.add(gdstk.rectangle((width - STRAP_W, y0), (width, y1), layer=number, datatype=PIN_SHAPE))
