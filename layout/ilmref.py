@@ -7,8 +7,8 @@ import sys
 
 import gdstk
 
-from drawing import (CUTS, LABEL, LAYERS, PIN, PIN_SHAPE, TAP_W, box, contacts, cut, cuts,
-                     placed, snap, tap_contacts, vias)
+from drawing import (LABEL, LAYERS, PIN, PIN_SHAPE, TAP_W, box, contacts, cut, cuts, placed,
+                     snap, tap_contacts, vias)
 from ilmref_buffer import draw_buffer
 
 # ---------------------------------------------------------------------------

@@ -192,14 +192,15 @@ def draw_pair(cell, x0, pins):
 
         # dummies to the outer diffusions, which also take the well tap
         mid = y - BAR + 0.32
-        for gate, region, tap in ((gate_x[0], region_x[0], tap_x0), (gate_x[-1], region_x[-1], tap_x1 - TAP_W)):
+        ends = ((gate_x[0], region_x[0], tap_x0), (gate_x[-1], region_x[-1], tap_x1 - TAP_W))
+        for gate, region, tap in ends:
             cut(cell, "licon", gate, mid)
             box(cell, "npc", gate - 0.185, mid - 0.185, gate + 0.185, mid + 0.185)
             box(cell, "li", min(gate, region) - 0.165, mid - 0.085, max(gate, region) + 0.165, mid + 0.085)
             box(cell, "li", min(tap, region), y + 1.0, max(tap + TAP_W, region), y + 2.0)
 
         # sources and drains onto the row tracks
-        nets = ["ntail"] + [PAIR_DRAIN[owner[i]] if i % 2 == 0 else "ntail" for i in range(1, gates)] + ["ntail"]
+        nets = ["ntail" if i % 2 or i in (0, gates) else PAIR_DRAIN[owner[i]] for i in range(gates + 1)]
         for i, (x, net) in enumerate(zip(region_x, nets)):
             li = (mid - 0.085, top) if i in (0, len(region_x) - 1) else None
             strip(cell, x, y, top, li)
@@ -306,12 +307,11 @@ def draw_load(cell, buses):
         # sources onto the middle tap, drains up to their tracks
         ends = {net: [] for net in LOAD_TRACK}
         for i, x in enumerate(region_x):
-            slot = (i - 2) // 2
             if i % 2 or i in (0, gates):
                 li = (y + 0.04, middle + TAP_W) if inner else (middle, top - 0.04)
                 strip(cell, x, y, top, li, metal=False, half=0.125)
                 continue
-            net = LOAD_DRAIN["la" if (row + slot) % 2 == 0 else "lb"]
+            net = LOAD_DRAIN["la" if (row + (i - 2) // 2) % 2 == 0 else "lb"]
             strip(cell, x, y, top, (y + 0.04, top - 0.04), half=0.125)
             track_via(cell, x, y + LOAD_TRACK[net])
             ends[net].append(x)
