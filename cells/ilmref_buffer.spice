@@ -22,14 +22,17 @@ XMsrc  out   pgate vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=12 ad=43.5  as=5
 * First stage
 * ---------------------------------------------------------------------------
 
-* input pair, wells on the tail
+* input pair, wells on vdd
 * 3000 um2 a side for the offset, since the kit's pfet_01v8 mismatch is
 * 5.86 mV um a device. At 7.8 nA a side (0.04 nA per square) VSG is 0.76 V
-* at ss_cold and 1.1 V, which leaves the tail 0.17 V, and 0.58 V at ff_hot,
-* which keeps the pair 0.4 V above its load. L = 4 for a VA of 40 to 60 V.
+* at ss_cold and 1.1 V with the body effect, which leaves the tail 0.17 V,
+* and 0.79 V at ff_hot, which keeps the pair 0.4 V above its load. L = 4
+* for a VA of 40 to 60 V. The wells sit on vdd, because on the tail their
+* gate capacitance coupled the slow charging of ntail at power-up into
+* vref (1.2 % at 1 ms, tt).
 * Drawn as 40 fingers of 18.75 um a side, in four checkerboard rows.
-XMinn  nmir  inn   ntail ntail sky130_fd_pr__pfet_01v8 w=750 l=4 nf=40 ad=108.75 as=114.19 pd=761.6 ps=799.68
-XMinp  n1    inp   ntail ntail sky130_fd_pr__pfet_01v8 w=750 l=4 nf=40 ad=108.75 as=114.19 pd=761.6 ps=799.68
+XMinn  nmir  inn   ntail vdd   sky130_fd_pr__pfet_01v8 w=750 l=4 nf=40 ad=108.75 as=114.19 pd=761.6 ps=799.68
+XMinp  n1    inp   ntail vdd   sky130_fd_pr__pfet_01v8 w=750 l=4 nf=40 ad=108.75 as=114.19 pd=761.6 ps=799.68
 
 * mirror load, thick oxide
 * nfet_01v8 has a VA of only 8 V at these currents, so A1 would be near 170.
