@@ -24,9 +24,12 @@ btemp celsius 0 v=temper
 * seeds, set from the power-up transient
 .param seed_pgate=0 seed_ngate=0 seed_nkick=0 seed_nsrc=0
 .param seed_ia=0 seed_nb=0 seed_vref=0
+.param seed_ntail=0 seed_n1=0 seed_ncc=0 seed_vref_buf=0
 .nodeset v(xdut.pgate)={seed_pgate} v(xdut.ngate)={seed_ngate}
 .nodeset v(xdut.nkick)={seed_nkick} v(xdut.nsrc)={seed_nsrc}
 .nodeset v(xdut.ia)={seed_ia} v(xdut.nb)={seed_nb} v(vref)={seed_vref}
+.nodeset v(xdut.ntail)={seed_ntail} v(xdut.n1)={seed_n1} v(xdut.ncc)={seed_ncc}
+.nodeset v(vref_buf)={seed_vref_buf}
 
 .control
 set num_threads=1
@@ -67,6 +70,14 @@ let seed = v(xdut.nb)[last]
 alterparam seed_nb = $&seed
 let seed = v(vref)[last]
 alterparam seed_vref = $&seed
+let seed = v(xdut.ntail)[last]
+alterparam seed_ntail = $&seed
+let seed = v(xdut.n1)[last]
+alterparam seed_n1 = $&seed
+let seed = v(xdut.ncc)[last]
+alterparam seed_ncc = $&seed
+let seed = v(vref_buf)[last]
+alterparam seed_vref_buf = $&seed
 let seed = v(src)[last]
 alterparam supply_dc = $&seed
 reset

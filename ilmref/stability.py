@@ -309,18 +309,25 @@ def worst_load(values, lowest):
 
 
 def stability_figures(loops, steps):
-    """Figures of both loads from loop_figures and step_overshoot results."""
-    if set(loops) != set(LOADS) or set(steps) != set(LOADS):
-        raise measure.MeasureError(f"figures of loads {sorted(loops)} and {sorted(steps)}, "
+    """Figures of both loads from loop_figures and step_overshoot results.
+
+    steps may be None when the step could not be measured. The loop figures
+    are then printed alone, so that a loop without margin still shows its
+    margin, and the rows of the overshoot get no figure.
+    """
+    if set(loops) != set(LOADS) or (steps is not None and set(steps) != set(LOADS)):
+        raise measure.MeasureError(f"figures of loads {sorted(loops)} and {sorted(steps or {})}, "
                                    f"{sorted(LOADS)} needed")
     worst, margin = worst_load({load: loops[load]["pm_deg"] for load in loops}, lowest=True)
-    _, overshoot = worst_load(steps, lowest=False)
-    figures = {"pm_deg": margin, "fc_khz": loops[worst]["fc_khz"], "overshoot_pct": overshoot}
+    figures = {"pm_deg": margin, "fc_khz": loops[worst]["fc_khz"]}
+    if steps is not None:
+        _, figures["overshoot_pct"] = worst_load(steps, lowest=False)
     for load in LOADS:
         figures[f"pm_deg_{load}"] = loops[load]["pm_deg"]
         figures[f"fc_khz_{load}"] = loops[load]["fc_khz"]
         figures[f"t_low_db_{load}"] = loops[load]["t_low_db"]
-        figures[f"overshoot_pct_{load}"] = steps[load]
+        if steps is not None:
+            figures[f"overshoot_pct_{load}"] = steps[load]
     return figures
 
 
@@ -357,6 +364,11 @@ iprobe 0 fb dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* A net held by capacitors alone, such as a MIM plate whose via is
+* missing, leaves the DC matrix singular. 1 TOhm from every node to ground
+* gives it a path.
+option rshunt = 1e12
 
 * power-up
 * The zero-current state also solves every DC analysis, so the points are
@@ -458,7 +470,7 @@ def check_solver(log):
 
 
 def load_figures(folder, load):
-    """Loop and step figures of one load from the files of its run."""
+    """Loop figures of one load from the files of its run."""
     point = measure.read_table(folder / f"op_{load}.txt", measure.OP_COLUMNS + ("vbuf",))
     measure.check_running(point)
     voltage = measure.read_table(folder / f"voltage_{load}.txt", ("out_re", "out_im", "fb_re", "fb_im"))
@@ -474,12 +486,15 @@ def load_figures(folder, load):
     gain = tian_loop_gain(voltage["out_re"] + 1j * voltage["out_im"], voltage["fb_re"] + 1j * voltage["fb_im"],
                           returned, 1.0 - returned)
     write_loop_gain(folder / f"loop_gain_{load}.txt", frequency, gain)
-    loop = loop_figures(frequency, gain)
+    return loop_figures(frequency, gain)
 
+
+def step_figure(folder, load):
+    """Overshoot of the 1 mV step of one load."""
     step = measure.read_table(folder / f"step_{load}.txt", measure.OP_COLUMNS + ("vbuf",))
     measure.check_running(step)
     overshoot, _ = step_overshoot(step["scale"], step["vbuf"], STEP_TIME, STEP)
-    return loop, overshoot
+    return overshoot
 
 
 # ngspice reports an aborted analysis without the word Error
@@ -521,9 +536,12 @@ def run(bench, folder, header_file, netlist_file):
     log = run_ngspice(session_deck(header_path, netlist_path, ports, cl), folder, "stability")
     check_solver(log)
     measure.check_powerup(folder)
-    loops, steps = {}, {}
-    for load in LOADS:
-        loops[load], steps[load] = load_figures(folder, load)
+    loops = {load: load_figures(folder, load) for load in LOADS}
+    try:
+        steps = {load: step_figure(folder, load) for load in LOADS}
+    except measure.MeasureError as error:
+        print(f"no overshoot figure: {error}")
+        steps = None
     return stability_figures(loops, steps)
 
 

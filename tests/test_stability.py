@@ -286,7 +286,8 @@ def run_folder(folder, left_out=None):
 
 
 def test_run_files_give_the_figures_of_the_run(tmp_path):
-    loop, overshoot = stability.load_figures(run_folder(tmp_path), "sink")
+    loop = stability.load_figures(run_folder(tmp_path), "sink")
+    overshoot = stability.step_figure(tmp_path, "sink")
     assert loop["pm_deg"] == pytest.approx(66.529, abs=1e-3)
     assert loop["fc_khz"] == pytest.approx(4.41535, abs=1e-5)
     assert overshoot == pytest.approx(9.30439, abs=1e-5)
@@ -295,8 +296,18 @@ def test_run_files_give_the_figures_of_the_run(tmp_path):
 
 @pytest.mark.parametrize("name", list(RUN_FILES))
 def test_missing_run_file_fails(tmp_path, name):
+    folder = run_folder(tmp_path, left_out=name)
     with pytest.raises(measure.MeasureError):
-        stability.load_figures(run_folder(tmp_path, left_out=name), "sink")
+        stability.load_figures(folder, "sink")
+        stability.step_figure(folder, "sink")
+
+
+def test_loop_figures_stand_without_the_step():
+    loops = {load: {"pm_deg": margin, "fc_khz": 4.0, "t_low_db": 55.0}
+             for load, margin in (("sink", 60.0), ("source", -25.0))}
+    figures = stability.stability_figures(loops, None)
+    assert figures["pm_deg"] == -25.0
+    assert "overshoot_pct" not in figures and "overshoot_pct_sink" not in figures
 
 
 def test_dead_point_is_refused(tmp_path):

@@ -90,11 +90,34 @@ def test_pin_between_levels_fails():
 # Op bench
 # ---------------------------------------------------------------------------
 
+def with_columns(text, **columns):
+    """A wrdata table with columns added at the same value on every row."""
+    lines = text.splitlines()
+    lines[0] += "".join(f" {name}" for name in columns)
+    lines[1:] = [line + "".join(f" {value:.10e}" for value in columns.values()) for line in lines[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def buffer_points(folder, op):
+    """Load and defeat points of the buffer beside an op point, at its supply and temperature."""
+    text = (CASES / op).read_text()
+    header, values = text.split("\n")[0].split(), text.split("\n")[1].split()
+    point = dict(zip(header, values))
+    body = "\n".join(text.split("\n")[:2])
+    (folder / "buffer_sink.txt").write_text(with_columns(body, iload=-100e-9))
+    (folder / "buffer_source.txt").write_text(with_columns(body, iload=100e-9))
+    defeat = body.replace(point["idd"], f"{float(point['idd']) - 0.26e-6:.10e}")
+    (folder / "buffer_defeat.txt").write_text(with_columns(defeat, vsd_tail=1e-15, vsd_out=2e-6))
+
+
 def op_folder(folder, op, search=None):
     shutil.copy(CASES / op, folder / "op.txt")
     shutil.copy(CASES / "trim_powerup.txt", folder / "powerup.txt")
+    buffer_points(folder, op)
     if search is not None:
         shutil.copy(CASES / search, folder / measure.SEARCH_FILE)
+        search_text = (CASES / search).read_text()
+        (folder / measure.BUFFER_SEARCH_FILE).write_text(with_columns(search_text, vref_buf=0.17))
     return folder
 
 
