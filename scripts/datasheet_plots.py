@@ -29,6 +29,7 @@ DEFAULTS = {
     "startup": SPEC / "startup",
     "trim":    SPEC / "trim",
     "psrr":    ROOT / "build" / "signoff" / "ilmref.sim.psrr" / "spec" / "psrr" / "tt",
+    "loop":    SPEC / "stability" / "tt_cl_2e-11",
 }
 
 CORNERS  = ("tt", "ss_cold", "ff_hot", "sf", "fs")
@@ -36,6 +37,7 @@ SUPPLIES = ("1.1", "1.95")
 RAMPS    = (("1e-05", "10 us ramp"), ("0.001", "1 ms ramp"))
 COLOURS  = dict(zip(CORNERS, ("black", "tab:blue", "tab:red", "tab:green", "tab:orange")))
 TRIM_CORNERS = ("tt", "ss_cold", "ff_hot")
+LOADS = (("sink", "100 nA sunk"), ("source", "100 nA sourced"))
 
 SIZE = (5.0, 3.2)    # inches
 DPI  = 100
@@ -185,6 +187,16 @@ def psrr_data(folder):
             "source": netlist_source([folder])}
 
 
+def loop_data(folder):
+    curves = {}
+    for load, _ in LOADS:
+        path = folder / f"loop_gain_{load}.txt"
+        table = read(path, ("magnitude_db", "phase_deg"))
+        rising(table["scale"], path)
+        curves[load] = (table["scale"], table["magnitude_db"], table["phase_deg"])
+    return {"curves": curves, "source": netlist_source([folder])}
+
+
 # ---------------------------------------------------------------------------
 # Drawing
 # ---------------------------------------------------------------------------
@@ -262,6 +274,23 @@ def draw_psrr(data, figure):
         axes.grid(True, which="both", linewidth=0.3)
 
 
+def draw_loop(data, figure):
+    magnitude_axes, phase_axes = figure.subplots(2, 1, sharex=True)
+    for load, label in LOADS:
+        frequency, magnitude, phase = data["curves"][load]
+        magnitude_axes.semilogx(frequency, magnitude, linewidth=1.2, label=label)
+        phase_axes.semilogx(frequency, phase, linewidth=1.2, label=label)
+    magnitude_axes.axhline(0.0, color="grey", linewidth=0.6)
+    phase_axes.axhline(-180.0, color="grey", linewidth=0.6)
+    magnitude_axes.set_ylabel("|T| (dB)")
+    phase_axes.set_ylabel("phase (deg)")
+    phase_axes.set_xlabel("frequency (Hz)")
+    magnitude_axes.set_title(f"Buffer loop gain, tt, 20 pF ({data['source']})")
+    magnitude_axes.legend(fontsize=7, frameon=False)
+    for axes in (magnitude_axes, phase_axes):
+        axes.grid(True, which="both", linewidth=0.3)
+
+
 def single(draw):
     def page(data, figure):
         draw(data, figure.subplots())
@@ -275,6 +304,7 @@ PLOTS = {
     "startup": ("startup.png",          startup_data, draw_startup),
     "psrr":    ("psrr.png",             psrr_data,    draw_psrr),
     "trim":    ("vref_trim.png",        trim_data,    single(draw_trim)),
+    "loop":    ("buffer_loop_gain.png", loop_data,    draw_loop),
 }
 
 

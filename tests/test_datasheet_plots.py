@@ -56,6 +56,8 @@ def runs(tmp_path):
     folders["trim"] = base / "trim"
     folders["psrr"] = run(base / "psrr" / "tt", {"psrr_op.txt": "op.txt", "psrr_powerup.txt": "powerup.txt",
                                                  "psrr_rejection.txt": "psrr.txt", "psrr_zout.txt": "zout.txt"})
+    folders["loop"] = run(base / "stability" / "tt_cl_2e-11", {"plots_loop_gain.txt": "loop_gain_sink.txt"})
+    shutil.copy(CASES / "plots_loop_gain.txt", folders["loop"] / "loop_gain_source.txt")
     return folders
 
 
@@ -81,7 +83,7 @@ def test_every_plot_is_written_small(runs, tmp_path):
     assert plots.main(arguments(runs, out)) == 0
     names = {path.name for path in out.iterdir()}
     assert names == {"vref_temperature.png", "vref_supply.png", "noise_spectrum.png", "startup.png", "psrr.png",
-                     "vref_trim.png"}
+                     "vref_trim.png", "buffer_loop_gain.png"}
     for path in out.iterdir():
         assert path.stat().st_size < PNG_LIMIT
         assert png_size(path) == PNG_SIZE
@@ -161,3 +163,16 @@ def test_trim_run_missing_a_code_fails(runs, tmp_path, capsys):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:-1]) + "\n")
     fails(runs, tmp_path, capsys, "every code")
+
+
+def test_missing_load_of_the_loop_gain_fails(runs, tmp_path, capsys):
+    (runs["loop"] / "loop_gain_source.txt").unlink()
+    assert plots.main(arguments(runs, tmp_path / "doc", "--only", "loop")) == 2
+    assert "loop_gain_source.txt" in capsys.readouterr().err
+
+
+def test_loop_gain_falling_frequency_fails(runs, tmp_path, capsys):
+    path = runs["loop"] / "loop_gain_sink.txt"
+    header, *rows = path.read_text().splitlines()
+    path.write_text("\n".join([header] + rows[::-1]) + "\n")
+    assert plots.main(arguments(runs, tmp_path / "doc", "--only", "loop")) == 2
