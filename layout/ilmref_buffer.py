@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # ilmref_buffer.py    layout of the vref buffer, below the reference
 # ---------------------------------------------------------------------------
-from drawing import PIN, TAP_W, box, cut, cuts, tap_contacts
+from drawing import PIN, TAP_W, box, contacts, cut, cuts, tap_contacts
 
 # ---------------------------------------------------------------------------
 # Common sizes
@@ -137,8 +137,8 @@ def pair_device(row, slot):
     return "inp" if (row + slot) % 2 == 0 else "inn"
 
 
-def draw_pair(cell, x0, pins):
-    """Four rows of ten pairs in an n-well on ntail, inp gates strapped to
+def draw_pair(cell, x0, pins, vdd):
+    """Four rows of ten pairs in an n-well on vdd, inp gates strapped to
     a spine on the left and inn gates to one on the right."""
     buses = {"ntail": x0 + 1.0, "n1": x0 + 2.0, "nmir": x0 + 3.0}
     spine = {"inp": x0 + 4.0}
@@ -159,7 +159,7 @@ def draw_pair(cell, x0, pins):
     tap_y1 = last_top + BAR + TAP_GAP + TAP_W
     well_y1 = tap_y1 + EDGE
 
-    # n-well and its tap ring, tied to the outer diffusions
+    # n-well and its tap ring
     box(cell, "nwell", well_x0, well_y0, well_x1, well_y1)
     tap_strip(cell, tap_x0, tap_y0, tap_x1, tap_y0 + TAP_W, "nsdm")
     tap_strip(cell, tap_x0, tap_y1 - TAP_W, tap_x1, tap_y1, "nsdm")
@@ -190,14 +190,12 @@ def draw_pair(cell, x0, pins):
             mid = gate_bar(cell, bar_x0, bar_x1, bar_y, centres)
             bar_lines[name].append((mid, centres))
 
-        # dummies to the outer diffusions, which also take the well tap
+        # dummies to the outer diffusions
         mid = y - BAR + 0.32
-        ends = ((gate_x[0], region_x[0], tap_x0), (gate_x[-1], region_x[-1], tap_x1 - TAP_W))
-        for gate, region, tap in ends:
+        for gate, region in ((gate_x[0], region_x[0]), (gate_x[-1], region_x[-1])):
             cut(cell, "licon", gate, mid)
             box(cell, "npc", gate - 0.185, mid - 0.185, gate + 0.185, mid + 0.185)
             box(cell, "li", min(gate, region) - 0.165, mid - 0.085, max(gate, region) + 0.165, mid + 0.085)
-            box(cell, "li", min(tap, region), y + 1.0, max(tap + TAP_W, region), y + 2.0)
 
         # sources and drains onto the row tracks
         nets = ["ntail" if i % 2 or i in (0, gates) else PAIR_DRAIN[owner[i]] for i in range(gates + 1)]
@@ -219,6 +217,12 @@ def draw_pair(cell, x0, pins):
             else:
                 box(cell, "met1", min(centres) - 0.145, mid - 0.115, spine["inn"] + BUS_W, mid + 0.115)
     top_line = max(mid for lines in bar_lines.values() for mid, _ in lines) + 0.115
+
+    # well tap on the left of the ring up to the vdd line from the channel
+    box(cell, "met2", x0, vdd - 0.3, tap_x0 + TAP_W, vdd + 0.3)
+    box(cell, "met1", tap_x0, vdd - 0.3, tap_x0 + TAP_W, vdd + 0.3)
+    contacts(cell, tap_x0, vdd - 0.3, tap_x0 + TAP_W, vdd + 0.3)
+    cut(cell, "via1", tap_x0 + TAP_W / 2, vdd)
 
     # buses down to the lines from the channel, vref pin on the inp spine
     row_top = first + (PAIR_ROWS - 1) * row_pitch
@@ -416,7 +420,7 @@ def draw_buffer(library, left_x1, right_x0):
     cuts(cell, "mcon", x, tap_y, x + 0.5, tap_y + TAP_W, margin=0.06)
     box(cell, "met1", x, tap_y, x + 0.5, tap_y + TAP_W)
     cut(cell, "via1", x + 0.25, vdd)
-    box(cell, "met2", x, vdd - 0.3, left_x1, vdd + 0.3)
+    box(cell, "met2", x, vdd - 0.3, right_x0, vdd + 0.3)
     pins["vdd"] = ("met2", box(cell, "met2", pin_x, vdd - PIN / 2, left_x1, vdd + PIN / 2))
 
     # -----------------------------------------------------------------------
@@ -499,5 +503,5 @@ def draw_buffer(library, left_x1, right_x0):
         box(cell, "met1", x, y, x + BUS_W, max(reach[net], y + LINE))
         box(cell, "met1", x, y, right_x0 - 0.5, y + LINE)
     pins["ntail"] = ("met1", (left_x1 + 0.5, crossing_y("ntail"), right_x0 - 1.0, crossing_y("ntail") + LINE))
-    draw_pair(cell, right_x0, pins)
+    draw_pair(cell, right_x0, pins, vdd)
     return cell, pins
