@@ -39,7 +39,7 @@ STEP        = 1e-3       # V, in the series probe source
 STEP_TIME   = 20e-6      # s
 STEP_RISE   = 0.1e-6     # s
 STOP_TIME   = 620e-6     # s
-MAX_STEP    = 1e-6       # s
+MAX_STEP    = 2e-6       # s
 
 # ---------------------------------------------------------------------------
 # Figure checks
@@ -245,8 +245,12 @@ def loop_figures(frequency, gain):
     found = crossings(frequency, gain)
     if not found:
         raise measure.MeasureError(f"loop gain stays above 1 up to {frequency[-1]:g} Hz")
+    # The margin is the distance from -180 deg, taken over a whole turn, so
+    # a phase that rises towards +180 deg (a loop that has lost its
+    # compensation) reads as a negative margin and not as 300 deg.
     log_frequency = np.log10(frequency)
-    margins = [180.0 + float(np.interp(math.log10(point), log_frequency, phase)) for point in found]
+    margins = [(180.0 + float(np.interp(math.log10(point), log_frequency, phase)) + 180.0) % 360.0 - 180.0
+               for point in found]
     return {
         "pm_deg":     min(margins),
         "fc_khz":     found[0] * 1e-3,
@@ -356,6 +360,12 @@ iload {output} 0 dc 0
 vprobe {output} fb dc 0 ac 0 pwl(0 0 {step_time:g} 0 {step_end:g} {step:g})
 iprobe 0 fb dc 0 ac 0
 
+* A net held by capacitors alone, such as a MIM plate whose via is
+* missing, leaves the DC matrix singular. 1 TOhm from every node to ground
+* gives it a path. The option is read when the netlist is set up, so it
+* must be a dot line.
+.option rshunt = 1e12
+
 * seeds, set from the power-up transient
 .param {seed_params}
 .nodeset {nodesets}
@@ -364,11 +374,6 @@ iprobe 0 fb dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* A net held by capacitors alone, such as a MIM plate whose via is
-* missing, leaves the DC matrix singular. 1 TOhm from every node to ground
-* gives it a path.
-option rshunt = 1e12
 
 * power-up
 * The zero-current state also solves every DC analysis, so the points are
@@ -389,24 +394,27 @@ alterparam supply_dc = $&seed
 alterparam supply_start = $&seed
 reset
 
-* Every analysis after the reset runs on the sparse solver, because .ac
-* under KLU is untested here. At the default reltol the operating point
-* lands up to 0.2 mV off, and the step transient then starts with a
-* settling tail of that size.
-option sparse reltol = 1e-5
+* At the default reltol the operating point lands up to 0.2 mV off, and
+* the step transient then starts with a settling tail of that size.
+option reltol = 1e-5
 {loads}.endc
 .end
 """
 
 LOAD_CONTROL = """
 * {load}
+* The .ac runs use the sparse solver, because .ac under KLU is untested
+* here. The operating point and the step run under KLU, which takes a
+* tenth of the time on the extracted netlist.
 alter iload dc = {current:g}
+option klu
 op
 let idd   = -i(vsup)
 let pgate = v(xdut.pgate)
 let vbuf  = v({output})
 wrdata op_{load}.txt idd vdd pgate vref vbuf
 
+option sparse
 alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec {decade} {start:g} {stop:g}
@@ -424,10 +432,10 @@ let probe_im = imag(i(vprobe))
 wrdata current_{load}.txt probe_re probe_im
 alter iprobe acmag = 0
 
-* Gear at a 1 us step, because trapezoidal integration rings on this
-* netlist above a 10 us step. Steps of 0.25 and 2 us moved the overshoot
+* Gear at a 2 us step, because trapezoidal integration rings on this
+* netlist above a 10 us step. Steps of 0.25 and 1 us moved the overshoot
 * at tt and 20 pF by less than 0.05 % of the step.
-option method = gear
+option klu method = gear
 tran {max_step:g} {stop_time:g} 0 {max_step:g}
 let idd   = -i(vsup)
 let pgate = v(xdut.pgate)
@@ -455,18 +463,19 @@ def session_deck(header, netlist, ports, cl):
                                seed_params=params, nodesets=nodesets, seeds=seeds, loads=loads)
 
 
+# solvers of the analyses of one load: op, the two .ac runs and the step
+LOAD_SOLVERS = ("KLU", measure.DEFAULT_SOLVER, measure.DEFAULT_SOLVER, "KLU")
+
+
 def check_solver(log):
-    """Fail unless every analysis after the power-up reset used the sparse solver."""
+    """Fail unless the analyses after the power-up reset ran on their solvers, .ac on the sparse one."""
     _, reset, analyses = log.partition(measure.RESET_LINE)
     if not reset:
         raise BenchError("no reset after the power-up")
-    solvers = measure.SOLVER_LINE.findall(analyses)
-    wanted = 4 * len(LOADS)
-    if len(solvers) < wanted:
-        raise BenchError(f"{len(solvers)} solver lines after the reset, {wanted} analyses at the least")
-    other = [solver for solver in solvers if solver != measure.DEFAULT_SOLVER]
-    if other:
-        raise BenchError(f"{other[0]} solver after the reset, {measure.DEFAULT_SOLVER} needed for .ac")
+    solvers = tuple(measure.SOLVER_LINE.findall(analyses))
+    wanted = LOAD_SOLVERS * len(LOADS)
+    if solvers != wanted:
+        raise BenchError(f"solvers after the reset {' '.join(solvers) or 'none'}, {' '.join(wanted)} needed")
 
 
 def load_figures(folder, load):

@@ -172,6 +172,15 @@ def test_worst_of_several_crossings_is_taken(first, later):
     assert figures["fc_khz"] == pytest.approx(1.0, rel=1e-6)
 
 
+@pytest.mark.parametrize("phase_at_crossover, margin", [(120.0, -60.0), (-240.0, -60.0), (-124.0, 56.0)])
+def test_margin_is_taken_over_a_whole_turn(phase_at_crossover, margin):
+    # a loop without its compensation: the phase rises from 17 deg, |T| crosses 1 at 10 kHz
+    magnitude = np.interp(np.log10(FREQUENCY), [1, 4, 7], [4, 0, -3])
+    phase = np.interp(np.log10(FREQUENCY), [1, 4, 7], [17.0, phase_at_crossover, phase_at_crossover])
+    figures = stability.loop_figures(FREQUENCY, 10 ** magnitude * np.exp(1j * np.radians(phase)))
+    assert figures["pm_deg"] == pytest.approx(margin, abs=1e-6)
+
+
 def test_loop_gain_file_has_magnitude_and_phase(tmp_path):
     *_, truth = synthetic_loop(FREQUENCY)
     stability.write_loop_gain(tmp_path / "loop.txt", FREQUENCY, truth)
@@ -320,14 +329,17 @@ def test_dead_point_is_refused(tmp_path):
         stability.load_figures(folder, "sink")
 
 
-def test_solver_lines_after_the_reset_must_be_sparse():
+def test_ac_runs_after_the_reset_must_be_sparse():
     sparse = "Using SPARSE 1.3 as Direct Linear Solver\n"
     klu = "Using KLU as Direct Linear Solver\n"
-    analyses = 4 * len(stability.LOADS)
-    stability.check_solver(klu + measure.RESET_LINE + "\n" + sparse * analyses)
-    for log in (klu + measure.RESET_LINE + "\n" + sparse * (analyses - 1) + klu,
-                klu + measure.RESET_LINE + "\n" + sparse * (analyses - 1),
-                sparse * analyses):
+    load = klu + sparse + sparse + klu
+    before = klu + measure.RESET_LINE + "\n"
+    stability.check_solver(before + load * len(stability.LOADS))
+    for log in (before + (klu * 4) * len(stability.LOADS),
+                before + (sparse * 4) * len(stability.LOADS),
+                before + load * (len(stability.LOADS) - 1),
+                before + (klu + klu + sparse + klu) + load,
+                load * len(stability.LOADS)):
         with pytest.raises(measure.MeasureError):
             stability.check_solver(log)
 
