@@ -920,7 +920,7 @@ def buffer_group(model, nets):
     if len(nets) != 4:
         return None
     ends, gate, bulk = {nets[0], nets[2]}, nets[1], nets[3]
-    if model == PFET_MODEL and gate in ("vref", "vref_buf") and bulk == "ntail" and "ntail" in ends:
+    if model == PFET_MODEL and gate in ("vref", "vref_buf") and bulk == "vdd" and "ntail" in ends:
         return "pair"
     if model == NFET_MODEL and bulk == "vss" and "vss" in ends and gate not in LABELLED_NETS:
         # The mirror node carries no label, and the diode side drains onto it.
@@ -933,8 +933,8 @@ def buffer_group(model, nets):
 
 def device_group(model, nets):
     """Group of one device from its model and nets, or None."""
-    if len(set(nets)) == 1:
-        # dummy, every terminal on one net
+    if len(set(nets)) == 1 or (len(nets) == 4 and len(set(nets[:3])) == 1):
+        # dummy, every terminal on one net, or all but the well (the pair's)
         return "other"
     group = buffer_group(model, nets)
     if group:

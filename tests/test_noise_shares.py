@@ -229,8 +229,8 @@ def test_groups_of_the_buffer_block():
     ("X94 net_410_22 net_410_22 vss vss", "X94 n1 n1 vss vss"),
     # output nfet driving vref in place of vref_buf
     ("X96 vref_buf n1 vss vss", "X96 vref n1 vss vss"),
-    # pair with its well on vdd
-    ("X93 ntail vref n1 ntail", "X93 ntail vref n1 vdd"),
+    # pair with its well on its tail
+    ("X93 ntail vref n1 vdd", "X93 ntail vref n1 ntail"),
 ])
 def test_buffer_device_off_its_nets_is_unplaced(old, new):
     text = (CASES / "noise_cells_flat.spice").read_text()
@@ -493,3 +493,11 @@ def test_nulling_resistor_of_schematic_and_extraction(netlist):
     length = 50.16 if netlist == "noise_cells_flat.spice" else 50.0
     assert list(values) == ["rz"]
     assert values["rz"] == pytest.approx(4 * (7366.67 * length - 166.7), rel=1e-5)
+
+
+def test_pair_dummy_with_its_well_on_vdd_is_other():
+    text = (CASES / "noise_cells_flat.spice").read_text()
+    dummy = "X98 ntail ntail ntail vdd sky130_fd_pr__pfet_01v8 ad=2.7 pd=19 as=2.7 ps=19 w=18.75 l=4\n"
+    text = text.replace(".ends", dummy + ".ends", 1)
+    groups = measure.device_groups(measure.netlist_devices(text))
+    assert groups["xdut.x98"] == "other"

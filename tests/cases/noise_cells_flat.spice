@@ -41,8 +41,8 @@ X85 net_301_12 trim4 vdd vdd sky130_fd_pr__pfet_01v8 ad=0.12 pd=1.42 as=0.12 ps=
 X86 vss trim4 net_301_12 vss sky130_fd_pr__nfet_01v8 ad=0.12 pd=1.42 as=0.12 ps=1.42 w=0.42 l=1
 X90 ntail pgate vdd vdd sky130_fd_pr__pfet_01v8 ad=21.75 pd=151.74 as=21.75 ps=151.74 w=125 l=4
 X91 vdd pgate vref_buf vdd sky130_fd_pr__pfet_01v8 ad=43.5 pd=303.48 as=50.75 ps=354.06 w=300 l=1
-X92 net_410_22 vref_buf ntail ntail sky130_fd_pr__pfet_01v8 ad=108.75 pd=758.7 as=116 ps=809.28 w=750 l=4
-X93 ntail vref n1 ntail sky130_fd_pr__pfet_01v8 ad=116 pd=809.28 as=108.75 ps=758.7 w=750 l=4
+X92 net_410_22 vref_buf ntail vdd sky130_fd_pr__pfet_01v8 ad=108.75 pd=758.7 as=116 ps=809.28 w=750 l=4
+X93 ntail vref n1 vdd sky130_fd_pr__pfet_01v8 ad=116 pd=809.28 as=108.75 ps=758.7 w=750 l=4
 X94 net_410_22 net_410_22 vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=200 pd=416 as=225 ps=468 w=400 l=8
 X95 vss net_410_22 n1 vss sky130_fd_pr__nfet_g5v0d10v5 ad=225 pd=468 as=200 ps=416 w=400 l=8
 X96 vref_buf n1 vss vss sky130_fd_pr__nfet_01v8 ad=17.4 pd=123.48 as=20.3 ps=144.06 w=120 l=1

@@ -52,8 +52,8 @@ XMinvn inv p4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 .subckt block_buffer vdd vss g p n out tail d c
 XMtail tail g vdd vdd sky130_fd_pr__pfet_01v8 w=125 l=4 nf=5
 XMsrc out g vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=12
-XMinn mir n tail tail sky130_fd_pr__pfet_01v8 w=750 l=4 nf=30
-XMinp d p tail tail sky130_fd_pr__pfet_01v8 w=750 l=4 nf=30
+XMinn mir n tail vdd sky130_fd_pr__pfet_01v8 w=750 l=4 nf=30
+XMinp d p tail vdd sky130_fd_pr__pfet_01v8 w=750 l=4 nf=30
 XMla mir mir vss vss sky130_fd_pr__nfet_g5v0d10v5 w=400 l=8 nf=16
 XMlb d mir vss vss sky130_fd_pr__nfet_g5v0d10v5 w=400 l=8 nf=16
 XMout out d vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12
