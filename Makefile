@@ -50,10 +50,9 @@ psrr: deps layout
 trim_change: deps layout
 	$(SIGNOFF) sim signoff/ilmref.toml trim_change --corner tt,ss_cold,ff_hot --samples 0
 
-# buffer loop gain and 1 mV step at both loads and both load capacitances
-# The layout does not draw the buffer yet, so this runs on the schematic.
-stability: deps
-	$(SIGNOFF) sim signoff/ilmref.toml stability --corner tt,ss_cold,ff_hot --samples 0 -j 2 --schematic --at cl=2e-12,2e-11
+# buffer loop gain and step at 2 and 20 pF, tt, ss_cold and ff_hot
+stability: deps layout
+	$(SIGNOFF) sim signoff/ilmref.toml stability --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at cl=2e-12,2e-11
 
 # model against the extracted Vref(T) at tt, as the model row runs it
 model: deps layout

@@ -7,12 +7,13 @@
 * Bias sources on pgate
 * ---------------------------------------------------------------------------
 
-* tail, I/8
-* 25 of the mirror's 5 x 4 um fingers, as five 25 um fingers. 16 nA at tt
-* keeps the pair near 0.1 nA per square and GBW near 5 kHz.
+* tail, about I/12
+* The width of 25 of the mirror's 5 x 4 um fingers, drawn as five 25 um
+* fingers, which carry about 30 % less per width than 5 um ones. 16 nA at
+* tt keeps the pair near 0.04 nA per square and GBW near 4.5 kHz.
 XMtail ntail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=125 l=4 nf=5 ad=21.75 as=21.75 pd=151.74 ps=151.74
 
-* output source, about 1.95 I (246 nA at tt)
+* output source, about 1.34 I (246 nA at tt)
 * L = 1 holds it to 300 um2 of gate on pgate, where L = 4 would need 7400.
 * It leaves 92 nA in the output nfet while sourcing 100 nA at ss_cold
 * (192 nA there), so gm2 keeps the second pole above 14 kHz.
@@ -51,9 +52,10 @@ XMlb   n1    nmir  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=400 l=8 nf=16 ad=200 a
 * which holds the systematic offset to 0.1 mV at every corner.
 XMout  out   n1    vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 
-* nulling resistor, 1.15 MOhm
-* Above 1/gm2 at the lowest output current (740 kOhm at 60 nA), so the zero
-* of Cc lies in the left half plane at every corner and load.
+* nulling resistor, 1.47 MOhm at tt
+* Above 1/gm2 at the lowest output current (about 400 kOhm at 92 nA,
+* ss_cold, sourcing), so the zero of Cc lies in the left half plane at
+* every corner and load. The 0.35 um unit reads as if about 0.27 um wide.
 XRz_1  n1    rz_1  vss sky130_fd_pr__res_xhigh_po_0p35 l=50
 XRz_2  rz_1  rz_2  vss sky130_fd_pr__res_xhigh_po_0p35 l=50
 XRz_3  rz_2  rz_3  vss sky130_fd_pr__res_xhigh_po_0p35 l=50

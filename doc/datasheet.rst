@@ -11,8 +11,9 @@ ilmref datasheet
 ==============
 
 ilmref is a 170 mV voltage reference for SKY130 that needs no operational
-amplifier. It runs from 1.1 to 1.95 V over 0 to 70 C on 0.99 uA (tt,
-1.2 V, 27 C) and is drawn as one hard cell of 312.7 x 158.4 um. It is a
+amplifier in its core. It runs from 1.1 to 1.95 V over 0 to 70 C on
+0.99 uA, or 1.25 uA with its output buffer (tt, 1.2 V, 27 C), and is
+drawn as one hard cell of 314.1 x 250.5 um. It is a
 sub-threshold fractional band-gap derived from the reference design "A
 low-voltage band-gap reference circuit with second-order analyses"
 (Sections 2 and 3), with the vertical NPN pair of that design replaced by
@@ -21,7 +22,10 @@ emitter-base voltage of Q2, set by R1/R2, is added to a PTAT voltage that
 a weak-inversion current generator (Vittoz type, resistor Rs) drives
 through R1 and R3. No block has a cascode or an amplifier. A 5-bit trim
 (trim4 to trim0, two's complement) sets the number of M5b fingers that
-feed vref, and with it the PTAT part of Vref (Section 8).
+feed vref, and with it the PTAT part of Vref (Section 8). A low-power
+unity-gain buffer copies vref to a second pin, vref_buf, that can drive
+resistive and capacitive loads, while vref stays a pin of its own for
+gate loads (Section 9).
 
 Every figure below comes from ngspice 45 with the sky130A models or from
 the Python model of the circuit (``ilmref/model.py``), and is marked
@@ -44,6 +48,8 @@ The blocks and the nets between them are shown below.
           │  M7 pull-up ─────┼─► ngate      pgate ───┼─► gates of M5a, M5b  │
           │                  │  Rs                   │  ilmref_trim ──► vref │
           │                  │                       │  (segments of M5b)   │
+          │                  │                       │  ilmref_buffer       │
+          │                  │                       │  vref ──► vref_buf   │
     vss ──┴──────────────────┴───────────────────────┴──────────────────────┘
 
     ia (I_a) ──┬── emitter Q1 (8 units), base ──────────── vref ◄── I_b (M5b)
@@ -67,26 +73,30 @@ ilmref_trim     pfet_01v8 segments of 32, 16, 8, 4 and 2 fingers of 5/4,     I_b
                 five nfet_01v8 0.42/1 switches, one inverter
 ilmref_core     Q1 8 and Q2 1 pnp_05v5_W3p40L3p40, R2 27 and R1 4 units     adds (R1/R2)·VEB2 to the PTAT drop
                 1.41 x 64.7 um, R3 1.41 x 28.1 um
+ilmref_buffer   pair pfet_01v8 750/4, load nfet_g5v0d10v5 400/8, output      copies vref to vref_buf, 261 nA at tt
+                nfet_01v8 120/1, sources pfet_01v8 125/4 and 300/1 on
+                pgate, Rz 4 units 0.35 x 50 um, Cc cap_mim_m3_1 50 x 50 um
 ==============  ==========================================================  =========================================
 
 1.2 Pins
 --------
 
-The cell has eight pins, each a met3 shape on the cell edge drawn by
+The cell has nine pins, each a met3 shape on the cell edge drawn by
 ``layout/ilmref.py``.
 
-=====  =========  ======  ========================================================
-Pin    Direction  Edge    Description
-=====  =========  ======  ========================================================
-vdd    supply     bottom  1.1 to 1.95 V
-vss    ground     bottom  ground, collectors of Q1 and Q2, PNP guard ring
-vref   output     top     170 mV, high impedance, for gate loads only (Section 7)
-trim4  input      right   sign bit of the trim code, static CMOS at vdd levels
-trim3  input      right   trim code bit 3 (8 LSB)
-trim2  input      right   trim code bit 2 (4 LSB)
-trim1  input      right   trim code bit 1 (2 LSB)
-trim0  input      right   trim code bit 0 (1 LSB)
-=====  =========  ======  ========================================================
+========  =========  ======  ======================================================================
+Pin       Direction  Edge    Description
+========  =========  ======  ======================================================================
+vdd       supply     bottom  1.1 to 1.95 V
+vss       ground     bottom  ground, collectors of Q1 and Q2, PNP guard ring
+vref      output     top     170 mV, high impedance, for gate loads only (Section 7)
+vref_buf  output     right   170 mV buffered, 100 nA sunk to 100 nA sourced, 2 to 20 pF (Section 9)
+trim4     input      right   sign bit of the trim code, static CMOS at vdd levels
+trim3     input      right   trim code bit 3 (8 LSB)
+trim2     input      right   trim code bit 2 (4 LSB)
+trim1     input      right   trim code bit 1 (2 LSB)
+trim0     input      right   trim code bit 0 (1 LSB)
+========  =========  ======  ======================================================================
 
 The trim pins are gates alone and draw no static current. They must be
 tied or driven, and every pin at vss is code 0.
@@ -107,11 +117,12 @@ sf       sf       1.2 V   27 C         typical
 fs       fs       1.2 V   27 C         typical
 =======  =======  ======  ===========  ==================
 
-Every bench feeds vdd through 10 ohm and loads vref with a 2 pF
-cap_mim_m3_1. The temperature bench sweeps 0 to 70 C in 5 C steps at 1.1
+Every bench feeds vdd through 10 ohm, loads vref with a 2 pF
+cap_mim_m3_1 and loads vref_buf with 20 pF, the largest load of the
+buffer. The temperature bench sweeps 0 to 70 C in 5 C steps at 1.1
 and 1.95 V, and the line bench sweeps 1.1 to 1.95 V, both with the
 temperature coefficient of xhigh_po restored (ngspice drops it). The other
-benches keep the 25 C sheet value (Section 11). Every bench drives the
+benches keep the 25 C sheet value (Section 12). Every bench drives the
 trim pins through 1 kOhm, at code 0 unless a row says otherwise.
 
 The table below gives every row with its worst figure over all corners,
@@ -120,51 +131,71 @@ the nearer limit, negative where the row is missed. The spread figures are
 the lowest mean minus 3 sigma and the highest mean plus 3 sigma of 30
 mismatch samples at 27 C and 1.2 V.
 
-===================  ===================  =====================  =============================  ==========  ===========  ===================
-Row                  Limit                Worst figure           Where                          Margin      Source       State
-===================  ===================  =====================  =============================  ==========  ===========  ===================
-vref_typical         169.15 to 170.85 mV  170.07 mV              tt                             0.78 mV     extracted    met
-vref_corners         155 to 185 mV        168.42 to 174.32 mV    sf                             10.68 mV    extracted    met
-supply_current       at most 4 uA         0.99 uA                tt, 1.2 V, 27 C                3.01 uA     extracted    met
-drift                at most 1.5 mV       1.25 mV                ff_hot, 1.1 V                  0.25 mV     extracted    met except at sf
-drift at sf          at most 1.5 mV       2.84 mV                sf, 1.1 V                      -1.34 mV    extracted    missed, pending
-line                 at most 3 mV/V       2.92 mV/V              sf                             0.08 mV/V   extracted    met
-startup              at most 1 %          0.089 %                sf, 1.95 V, 1 ms ramp          0.91 %      extracted    met
-spread               162.31 to 177.61 mV  167.34 to 173.50 mV    ff_hot                         4.11 mV     extracted    met
-spread_crossing      162.31 to 177.61 mV  166.79 to 176.55 mV    sf                             1.06 mV     extracted    met
-noise                at most 100 uV       57.2 uV                tt                             42.8 uV     extracted    met
-model                at most 0.5 mV       0.035 mV               tt, 70 C                       0.46 mV     model and    met
-                                                                                                            extracted
-model_vref           169.15 to 170.85 mV  170.09 mV              tt, 27 C                       0.76 mV     model        met
-dip_restart          at most 1 %          0.018 %                ss_cold, dip to 0.1 V          0.98 %      extracted    met
-trim_range_low       at most 161.5 mV     157.50 mV              tt, code -16                   4.00 mV     extracted    met
-trim_range_high      at least 178.5 mV    181.86 mV              tt, code +15                   3.36 mV     extracted    met
-trim_step_min        at least 0.2 mV      0.709 mV               ss_cold                        0.51 mV     extracted    met
-trim_step_max        at most 0.95 mV      0.912 mV               ff_hot                         0.038 mV    extracted    met
-spread_trimmed       169.15 to 170.85 mV  169.21 to 170.78 mV    ss_cold                        0.06 mV     extracted    met
-drift_trimmed        at most 1.5 mV       0.99 mV                ff_hot, 1.1 V                  0.51 mV     extracted    met except at sf
-drift_trimmed at sf  at most 1.5 mV       1.87 mV                sf, 1.1 V, code -6             -0.37 mV    extracted    missed, pending
-drift_stretch        at most 0.8 mV       0.72 mV                tt, 1.1 V                      0.08 mV     extracted    met (stretch)
-line_stretch         at most 1 mV/V       2.92 mV/V              sf                             -1.92 mV/V  extracted    missed (stretch)
-===================  ===================  =====================  =============================  ==========  ===========  ===================
+===================  ===================  ===================  ==========================  ==========  =========  ================
+Row                  Limit                Worst figure         Where                       Margin      Source     State
+===================  ===================  ===================  ==========================  ==========  =========  ================
+vref_typical         169.15 to 170.85 mV  170.07 mV            tt                          0.78 mV     extracted  met
+vref_corners         155 to 185 mV        168.42 to 174.32 mV  sf                          10.68 mV    extracted  met
+supply_current       at most 4 uA         1.25 uA              tt, 1.2 V, 27 C             2.75 uA     extracted  met
+drift                at most 1.5 mV       1.25 mV              ff_hot, 1.1 V               0.25 mV     extracted  met except at sf
+drift at sf          at most 1.5 mV       2.85 mV              sf, 1.1 V                   -1.35 mV    extracted  missed, pending
+line                 at most 3 mV/V       2.92 mV/V            sf                          0.08 mV/V   extracted  met
+startup              at most 1 %          0.058 %              sf, 1.95 V, 1 ms ramp       0.94 %      extracted  met
+spread               162.31 to 177.61 mV  166.88 to 173.35 mV  ff_hot                      4.26 mV     extracted  met
+spread_crossing      162.31 to 177.61 mV  166.33 to 176.39 mV  sf                          1.22 mV     extracted  met
+noise                at most 100 uV       52.6 uV              tt                          47.4 uV     extracted  met
+model                at most 0.5 mV       0.035 mV             tt, 70 C                    0.46 mV     model and  met
+                                                                                                       extracted
+model_vref           169.15 to 170.85 mV  170.09 mV            tt, 27 C                    0.76 mV     model      met
+dip_restart          at most 1 %          0.023 %              ss_cold, dip to 0.1 V       0.98 %      extracted  met
+trim_range_low       at most 161.5 mV     157.50 mV            tt, code -16                4.00 mV     extracted  met
+trim_range_high      at least 178.5 mV    181.86 mV            tt, code +15                3.36 mV     extracted  met
+trim_step_min        at least 0.2 mV      0.709 mV             ss_cold                     0.51 mV     extracted  met
+trim_step_max        at most 0.95 mV      0.912 mV             ff_hot                      0.038 mV    extracted  met
+spread_trimmed       169.15 to 170.85 mV  169.27 to 170.73 mV  ss_cold                     0.12 mV     extracted  met
+drift_trimmed        at most 1.5 mV       0.99 mV              ff_hot, 1.1 V               0.51 mV     extracted  met except at sf
+drift_trimmed at sf  at most 1.5 mV       1.87 mV              sf, 1.1 V, code -6          -0.37 mV    extracted  missed, pending
+buf_offset           -1 to +1 mV          -0.65 to +0.57 mV    ss_cold                     0.35 mV     extracted  met
+buf_trimmed          169.15 to 170.85 mV  169.26 to 170.76 mV  sf                          0.09 mV     extracted  met
+buf_load             at most 0.17 mV      0.095 mV             sf, 1.1 V                   0.075 mV    extracted  met
+buf_current          at most 300 nA       261 nA               tt, 1.2 V, 27 C             39 nA       extracted  met
+buf_stability        at least 45 deg      53.3 deg             sf, 20 pF, sourcing         8.3 deg     extracted  met
+buf_overshoot        at most 25 %         15.8 %               sf, 20 pF, sourcing         9.2 %       extracted  met
+buf_stability_light  at least 45 deg      63.2 deg             ss_cold, 2 pF, sourcing     18.2 deg    extracted  met
+buf_overshoot_light  at most 25 %         9.7 %                sf, 2 pF, sourcing          15.3 %      extracted  met
+buf_startup          at most 1 %          0.50 %               ss_cold, 1.1 V, 10 us ramp  0.50 %      extracted  met
+buf_drift            at most 1.5 mV       1.35 mV              ff_hot, 1.1 V               0.15 mV     extracted  met except at sf
+buf_drift at sf      at most 1.5 mV       2.99 mV              sf, 1.1 V                   -1.49 mV    extracted  missed, pending
+buf_line             at most 3 mV/V       2.93 mV/V            sf                          0.07 mV/V   extracted  met
+buf_noise            at most 100 uV       76.6 uV              tt, 20 pF                   23.4 uV     extracted  met
+drift_stretch        at most 0.8 mV       0.72 mV              tt, 1.1 V                   0.08 mV     extracted  met (stretch)
+line_stretch         at most 1 mV/V       2.92 mV/V            sf                          -1.92 mV/V  extracted  missed (stretch)
+===================  ===================  ===================  ==========================  ==========  =========  ================
 
-The rows spread_crossing, model_vref and dip_restart, the trim rows, and
-the corners sf and fs, are the project's own. Every row but the trim rows
-runs at code 0. The model row compares the model, solved
-from block parameters, with the extracted Vref at 16 temperatures from 0
-to 70 C (Section 4). A stretch row gates nothing.
+The rows spread_crossing, model_vref and dip_restart, the trim rows, the
+buffer rows and the corners sf and fs are the project's own. Every row but
+the trim rows runs at code 0, and every row runs with the buffer in place.
+The model row compares the model, solved from block parameters, with the
+extracted Vref at 16 temperatures from 0 to 70 C (Section 4). A stretch
+row gates nothing. The buffer's stability is held in four rows, by phase
+margin and overshoot at 20 and 2 pF, so that the planted Cc fault reruns
+the 20 pF runs alone.
 
-The figures at each corner follow, from the same run (extracted).
+The figures at each corner follow, from the same run (extracted). The
+supply current includes the buffer.
 
 =======================  =========  =========  =========  =========  =========
 Figure                   tt         ss_cold    ff_hot     sf         fs
 =======================  =========  =========  =========  =========  =========
 Vref (mV)                170.07     168.42     171.91     174.32     168.44
-supply current (uA)      0.99       0.78       1.35       0.99       0.99
-drift at 1.1 V (mV)      0.72       0.72       1.25       2.84       0.74
+vref_buf (mV)            170.01     168.30     171.95     174.28     168.36
+supply current (uA)      1.25       0.98       1.72       1.23       1.27
+buffer current (nA)      261        204        361        241        282
+drift at 1.1 V (mV)      0.72       0.72       1.25       2.85       0.74
 drift at 1.95 V (mV)     0.50       0.93       0.90       2.05       0.89
 line (mV/V)              2.40       2.68       2.25       2.92       2.19
-start-up, worst (%)      0.041      0.037      0.0001     0.089      0.041
+start-up, worst (%)      0.049      0.037      0.0001     0.058      0.043
+phase margin, 20 pF      55.9       53.4       57.6       53.3       58.0
 trim code, 27 C, 1.2 V   0          +1         -2         -6         +2
 trimmed drift, 1.1 V     0.72       0.62       0.99       1.87       0.51
 trimmed drift, 1.95 V    0.50       0.81       0.67       1.21       0.62
@@ -172,19 +203,21 @@ trimmed drift, 1.95 V    0.50       0.81       0.67       1.21       0.62
 
 The drawn cell is judged by ``signoff run signoff/ilmref_drawn.toml``.
 
-=============================  ==================================
+=============================  ==================================================
 Figure                         Value
-=============================  ==================================
-size                           312.7 x 158.4 um
-area                           49532 um² (0.050 mm²)
-extracted wiring capacitance   9.08 pF
-extracted devices              1315
+=============================  ==================================================
+size                           314.1 x 250.5 um
+area                           78686 um² (0.079 mm²)
+extracted wiring capacitance   11.67 pF
+extracted devices              1473
 DRC (KLayout and Magic)        no error
-LVS                            73 devices (38 after merging) and 8 ports matched
-=============================  ==================================
+LVS                            85 devices (48 after merging) and 9 ports matched
+=============================  ==================================================
 
 The pfet array takes most of the area, because its gate area alone is
-0.023 mm² at 5 x 4 um fingers. Antenna and density rules were not
+0.023 mm² at 5 x 4 um fingers. The buffer's band across the bottom takes
+0.028 mm², most of it the pair and the load at about 3000 um² of gate a
+side. Antenna and density rules were not
 checked.
 
 3. Typical curves
@@ -220,16 +253,35 @@ shares are given beside them (model, ``make records``).
 ==========================  ==========  =========
 Share                       Extracted   Model
 ==========================  ==========  =========
-Q1, eight units             40.7 uV     41.4 uV
-of which flicker            40.0 uV
-Q2                          15.1 uV     15.4 uV
-M5b with its segments       21.3 uV     23.0 uV
-M4                          14.5 uV     15.7 uV
-M1                          4.2 uV      4.5 uV
-M2, M3, M5a                 6.3 uV      6.9 uV
-R1                          21.7 uV     23.4 uV
-R2, R3, Rs                  14.3 uV     15.4 uV
-total                       57.2 uV     59.8 uV
+Q1, eight units             39.3 uV     40.0 uV
+of which flicker            38.9 uV
+Q2                          14.6 uV     14.9 uV
+M5b with its segments       17.3 uV     19.1 uV
+M4                          13.8 uV     15.0 uV
+M1                          4.1 uV      4.3 uV
+M2, M3, M5a                 5.7 uV      6.3 uV
+R1                          17.6 uV     19.5 uV
+R2, R3, Rs                  12.5 uV     13.7 uV
+buffer, through its gate    2.4 uV      3.7 uV
+total                       52.6 uV     55.2 uV
+==========================  ==========  =========
+
+The pair's gate on vref lowers the output pole of vref (Section 7), so the
+total fell from 57.2 uV before the buffer to 52.6 uV. The noise of
+vref_buf is given below with its own shares (same runs). The buffer
+follows vref up to about 4.5 kHz, so the core's noise reaches vref_buf
+with less of its high-frequency part.
+
+==========================  ==========  =========
+Share at vref_buf           Extracted   Model
+==========================  ==========  =========
+core, through vref          40.3 uV     41.0 uV
+pair                        31.8 uV     31.1 uV
+load                        36.6 uV     36.3 uV
+tail                        15.8 uV     17.1 uV
+output nfet and source      21.3 uV     20.4 uV
+Rz                          34.5 uV     34.7 uV
+total                       76.6 uV     77.0 uV
 ==========================  ==========  =========
 
 .. figure:: startup.png
@@ -237,8 +289,11 @@ total                       57.2 uV     59.8 uV
    Power-up at tt for the 10 us and 1 ms ramps to 1.1 V (sign-off run,
    start-up bench, extracted).
 
-With the 10 us ramp Vref overshoots to about 210 mV and settles within
-0.6 ms, inside the 1 ms that the specification allows.
+With the 10 us ramp Vref first jumps with the supply edge to about
+330 mV (115 mV before the buffer, whose pair adds gate capacitance from
+its wells on vdd to vref) and falls back before the generator starts. It then overshoots to about
+210 mV and settles within 0.6 ms, inside the 1 ms that the specification
+allows.
 
 .. figure:: psrr.png
 
@@ -247,9 +302,11 @@ With the 10 us ramp Vref overshoots to about 210 mV and settles within
 
 .. figure:: ilmref_layout.png
 
-   The drawn cell (``make picture``). The pfet array fills the left, the
-   PNP array and the resistor row sit at the top right, and the
-   generator, start-up and C1 at the bottom right.
+   The drawn cell (``make picture``). The pfet array fills the upper
+   left, the PNP array and the resistor row sit at the top right, the
+   trim group, generator, start-up and C1 below them, and the buffer is
+   the band across the bottom, with the pair at the right and the load
+   under Cc at the left.
 
 4. Substrate PNP against the NPN original
 =========================================
@@ -422,7 +479,7 @@ runs 7.7 % short of its full current at a VDS of 0.1 V and 2.8 % at
 divided by ln K. M2 keeps 175.4 mV, about seven VT at 0 C. The M5a branch
 keeps 305.9 mV, so the generator stack is the one that sets the floor. At
 sf, 0 C and 1.1 V with low resistors M2 keeps only 133 mV, and the line
-misses there (Section 11).
+misses there (Section 12).
 
 No block has a cascode, and none would fit. A cascode on M3 and M4 or on
 M2 would put one more saturation voltage into the generator stack, taken
@@ -437,32 +494,32 @@ acting as 25.
 =========================================
 
 vref is a high-impedance node. It is fed by the drain of M5b, returns to
-nb through R3 and carries the bases of Q1, so it is meant for the gates
-of a bias network. The figures below come from the psrr bench
-(``signoff sim signoff/ilmref.toml psrr --corner tt,ss_cold,ff_hot,sf,fs``,
-extracted, 2 pF load).
+nb through R3 and carries the bases of Q1 and the gate of the buffer's
+pair, so it is meant for the gates of a bias network. Resistive and
+switched loads go on vref_buf (Section 9). The figures below come from
+the psrr bench (``signoff sim signoff/ilmref.toml psrr --corner
+tt,ss_cold,ff_hot,sf,fs``, extracted, 2 pF on vref and 20 pF on
+vref_buf).
 
 =======  ============  ============  ============  ===========  ==========
 Corner   PSRR 10 Hz    PSRR 1 kHz    PSRR 100 kHz  Zout 10 Hz   Zout pole
 =======  ============  ============  ============  ===========  ==========
-tt       -48.6 dB      -35.7 dB      -13.2 dB      428 kOhm     99 kHz
-ss_cold  -39.4 dB      -32.5 dB      -12.7 dB      492 kOhm     78 kHz
-ff_hot   -56.2 dB      -37.8 dB      -13.9 dB      364 kOhm     129 kHz
-sf       -46.4 dB      -34.7 dB      -12.6 dB      427 kOhm     95 kHz
-fs       -49.7 dB      -36.2 dB      -13.5 dB      428 kOhm     100 kHz
+tt       -48.6 dB      -31.4 dB      -4.4 dB       428 kOhm     42 kHz
+ss_cold  -39.3 dB      -29.0 dB      -4.2 dB       492 kOhm     34 kHz
+ff_hot   -56.1 dB      -34.0 dB      -5.4 dB       364 kOhm     57 kHz
+sf       -46.4 dB      -30.8 dB      -4.3 dB       427 kOhm     41 kHz
+fs       -49.7 dB      -31.7 dB      -4.5 dB       428 kOhm     43 kHz
 =======  ============  ============  ============  ===========  ==========
 
 The rejection at 10 Hz agrees within 0.1 dB with the slope of the line
 sweep at the corner's supply, except at ss_cold (1.5 dB), where 1.1 V is
 the end of that sweep. The bench keeps the 25 C sheet value of xhigh_po at
-ss_cold and ff_hot. The rejection begins to fall near 200 Hz.
-
-A buffer placed on vref later must draw no DC current from it, since
-1 nA moves Vref by 0.43 mV through the output resistance. Its input
-capacitance adds to the 2 pF that start-up, noise and rejection were run
-with, and lowers the output pole. It must supply its own rejection above
-a few kHz, and its offset and noise add to the 3-sigma spread of about
-1.9 mV and the 57.2 uV of output noise.
+ss_cold and ff_hot. Before the buffer the rejection at tt was -35.7 dB at
+1 kHz and -13.2 dB at 100 kHz, and the pole of Zout lay at 99 kHz. The
+pair's gate capacitance, about 7 pF from its wells on vdd to vref, both
+lowers the pole and carries the supply into vref above a few kHz
+(``doc/design_notes.rst``, 9.5). A load that needs rejection above 1 kHz
+must filter vref or vref_buf.
 
 8. Trim
 =======
@@ -587,8 +644,101 @@ start-up error 1 ms after the supply passes 1.1 V was 0.039 % (ss_cold,
 code +15), and the worst error after the dip 0.0034 %, against 1 % in
 each case.
 
-9. Sensitivity and spread
-=========================
+9. Output buffer
+================
+
+9.1 Operation
+-------------
+
+ilmref_buffer copies vref to vref_buf, so that the reference can feed a
+V-to-I resistor, a switched-capacitor input or a long route, while vref
+stays a pin of its own for gate loads. It is a two-stage Miller amplifier
+in unity gain. A pfet_01v8 pair with its wells on vdd drives an
+nfet_g5v0d10v5 mirror, and an nfet_01v8 common-source stage with a pfet
+current source drives vref_buf. Rz and Cc compensate the loop. The tail
+and the output source are pfets on pgate, so the buffer's currents follow
+I and the buffer starts and stops with the generator. It has no enable of
+its own and runs whenever the reference runs.
+
+The pair's gate holds about 7 pF on vref and the same on vref_buf beside
+the load. Every locked row runs on vref with that gate in place (Section
+2), and vref_buf is held by the project's rows below.
+
+9.2 Characteristics
+-------------------
+
+The figures below come from the sign-off run (extracted) unless a line
+says otherwise. The load range is 100 nA sunk to 100 nA sourced and 2 to
+20 pF.
+
+================================  ==============================  ========================================
+Figure                            Value                           Run
+================================  ==============================  ========================================
+offset, vref_buf - vref           mean -0.045 to -0.026 mV,       buf_offset, 30 draws at 27 C and 1.2 V,
+                                  3 sigma 0.60 mV                 tt, ss_cold, ff_hot
+offset without mismatch           -0.113 (ss_cold) to +0.039 mV   op bench at each corner
+                                  (ff_hot), -0.061 mV at tt
+load regulation                   0.059 to 0.095 mV over the      buf_load, every corner, 1.1 and 1.95 V
+                                  load range
+phase margin, 20 pF               53.3 to 58.0 deg                buf_stability, every corner
+phase margin, 2 pF                63.2 to 66.1 deg                buf_stability_light, every corner
+crossover                         3.0 kHz (ss_cold) to 7.1 kHz    stability bench
+                                  (ff_hot)
+overshoot of a 1 mV step          12.5 to 15.8 % at 20 pF,        buf_overshoot, buf_overshoot_light
+                                  8.9 to 9.7 % at 2 pF
+noise, 10 Hz to 100 kHz           76.6 uV (vref 52.6 uV)          buf_noise, tt, 20 pF
+quiescent current                 261 nA at tt, 204 nA (ss_cold)  buf_current, op bench at each corner
+                                  to 361 nA (ff_hot)
+start-up error at 1 ms            0.50 % (ss_cold, 10 us ramp,    buf_startup, every corner, both ramps
+                                  1.1 V) at worst                 and supply ends
+drift, 0 to 70 C                  1.35 mV (ff_hot, 1.1 V) at      buf_drift
+                                  worst, 2.99 mV at sf
+line                              2.93 mV/V (sf) at worst         buf_line
+================================  ==============================  ========================================
+
+Sourcing is the harder end of the load range, because it leaves the least
+current in the output nfet. Every worst phase margin and overshoot above
+is at 100 nA sourced. The loop gain at tt and 20 pF is shown below at both
+load ends.
+
+.. figure:: buffer_loop_gain.png
+
+   Loop gain of the buffer at tt with 20 pF, at 100 nA sunk and 100 nA
+   sourced (sign-off run, stability bench, Tian's method, extracted).
+
+The drift and line of vref_buf are those of vref within 0.15 mV and
+0.01 mV/V, so vref_buf misses the drift goal at sf as vref does (Section
+12). The code that trims vref_buf can differ from the code that trims
+vref by the offset. With the code searched on vref_buf at 27 C and 1.2 V,
+vref_buf lies within 169.26 to 170.76 mV (buf_trimmed, mean and 3 sigma
+of 30 draws at every corner).
+
+9.3 Supply current and power
+----------------------------
+
+The supply current of the core alone is found in the op session with the
+buffer's tail and output source held at zero VSD (``doc/design_notes.rst``,
+9.7). The power of the core and of the core with the buffer is given
+below at both supply ends, at each corner's own temperature (op bench of
+the sign-off run, extracted).
+
+=======  ===========  ===========  ============  ============
+Corner   core 1.1 V   with buffer  core 1.95 V   with buffer
+                      1.1 V                      1.95 V
+=======  ===========  ===========  ============  ============
+tt       1.09 uW      1.37 uW      1.96 uW       2.49 uW
+ss_cold  0.86 uW      1.08 uW      1.56 uW       1.97 uW
+ff_hot   1.46 uW      1.85 uW      2.64 uW       3.35 uW
+sf       1.08 uW      1.35 uW      1.96 uW       2.45 uW
+fs       1.09 uW      1.39 uW      1.97 uW       2.53 uW
+=======  ===========  ===========  ============  ============
+
+The core draws under 1 uW only at ss_cold and 1.1 V (0.86 uW). Elsewhere
+the core draws 1.08 to 2.64 uW, and the cell with its buffer 1.08 to
+3.35 uW.
+
+10. Sensitivity and spread
+==========================
 
 Vref moves with each current of the generator and mirror, because its
 PTAT part is a product of current and resistance. The sensitivities at
@@ -624,7 +774,7 @@ fs       166.79 mV       170.47 mV       168.63 mV  1.84 mV  4.48 mV
 The mismatch term is nearly the same at every corner. The margin at sf is
 small because the mean there sits 4.3 mV above tt (Section 5).
 
-10. Against the reference design
+11. Against the reference design
 ================================
 
 The published results of "A low-voltage band-gap reference circuit with
@@ -640,16 +790,16 @@ process, pair  0.18 um triple-well CMOS, vertical NPN, N = 8       SKY130, subst
 Vref at 25 C   169.4 mV                                            169.59 mV at 1.1 V, tt
 drift          0.76 % over -20 to 100 C at 1 V                     0.72 mV (0.42 %) over 0 to 70 C at 1.1 V, tt
 line           1.1 mV/V over 0.95 to 2.5 V                         2.40 mV/V over 1.1 to 1.95 V, tt
-power          2.4 uW at 1 V                                       1.08 uW at 1.1 V and 25 C, tt
+power          2.4 uW at 1 V                                       1.36 uW at 1.1 V and 25 C, tt, with the buffer
 supply range   0.95 to 2.5 V                                       1.1 to 1.95 V
-area           0.029 mm² with a unity-gain buffer                  0.049 mm² without a buffer (drawn cell)
+area           0.029 mm² with a unity-gain buffer                  0.079 mm² with a unity-gain buffer (drawn cell)
 =============  ==================================================  ===================================================
 
 The range of ilmref does not reach 1 V, -20 C or 100 C, so those
-conditions were not simulated, and the reference design's area includes
-its buffer.
+conditions were not simulated. The core of ilmref alone draws 1.09 uW at
+1.1 V and 27 C (tt, op bench with the buffer held off).
 
-11. Known limits
+12. Known limits
 ================
 
 The rows below are missed and stand in ``signoff/pending``, or are
@@ -658,8 +808,9 @@ stretch rows.
 ===================================  ===================================  ======  ===========================
 Item                                 Best figure                          Limit   State
 ===================================  ===================================  ======  ===========================
-drift at sf                          2.84 mV at 1.1 V, 2.05 mV at 1.95 V  1.5 mV  missed, pending (Section 5)
+drift at sf                          2.85 mV at 1.1 V, 2.05 mV at 1.95 V  1.5 mV  missed, pending (Section 5)
 drift_trimmed at sf, code -6         1.87 mV at 1.1 V, 1.21 mV at 1.95 V  1.5 mV  missed, pending (Section 8)
+buf_drift at sf                      2.99 mV at 1.1 V, 2.18 mV at 1.95 V  1.5 mV  missed, pending (Section 9)
 line at sf, 0 C, 1.1 V, low R and C  3.65 mV/V (extracted, outside CI)    3 mV/V  missed, pending (Section 6)
 line_stretch                         2.92 mV/V at sf                      1 mV/V  missed, stretch row
 ===================================  ===================================  ======  ===========================
@@ -669,6 +820,11 @@ The op, start-up, noise, psrr, spread and dip benches keep xhigh_po at its
 restored, Vref moved by +1.10 mV at ff_hot and -0.27 mV at ss_cold in one
 run (``doc/design_notes.rst``, 1.1, schematic). Temperatures outside 0 to
 70 C and supplies outside 1.1 to 1.95 V were not simulated.
+
+The buffer has no enable, so it draws its 204 to 361 nA whenever the
+reference runs, and the supply rejection of vref above 1 kHz is lower than
+before the buffer (Section 7). Loads outside 100 nA sunk to 100 nA
+sourced and 2 to 20 pF were not run.
 
 The model row is judged at tt alone, where the model follows the
 extracted Vref(T) within 0.04 mV. At the other corners it is off by an

@@ -934,14 +934,15 @@ a bench is named.
 
 The table below gives the operating points at 27 C and 1.2 V (tt), 0 C
 and 1.1 V (ss_cold) and 70 C and 1.95 V (ff_hot), from the sizing
-summary of ``make tables``.
+summary of ``make tables``, with the pair's wells on vdd (9.5).
 
 ===========================  =========  =========  =========
 Device                       tt         ss_cold    ff_hot
 ===========================  =========  =========  =========
 tail current                 15.6 nA    12.2 nA    21.8 nA
 output source current        246 nA     192 nA     341 nA
-tail VSD                     0.38 V     0.22 V     1.22 V
+tail VSD                     0.30 V     0.17 V     0.99 V
+pair VSG                     0.73 V     0.76 V     0.79 V
 load VGS (pair drain)        0.41 V     0.48 V     0.32 V
 ===========================  =========  =========  =========
 
@@ -992,3 +993,90 @@ load's, so mean + 3 sigma read 0.96 mV. The output nfet was widened from
 draws each, at each corner's own supply and temperature). The load was
 then drawn as 400/8, so that each side has an even number of fingers for
 the common centroid.
+
+9.5 Pair wells on the tail
+--------------------------
+
+The pair was first drawn with its wells on ntail, so that its threshold
+carried no body effect. On the schematic the buffer then broke the locked
+start-up row: Vref was 1.21 % off 1 ms after a 10 us ramp to 1.1 V at tt
+and 1.06 % off at ss_cold, and vref_buf 28 % and 64 % off (start-up
+bench, schematic). Without the buffer the same runs read 0.0003 % and
+0.045 %. The wells and the gate capacitance of the pair to them, about
+7 pF a side in weak inversion, hang on ntail, which only the tail's 16 nA
+charges at power-up. In the 10 us run at tt ntail rose from 0.39 to
+0.74 V between 0.2 and 0.5 ms, and the pair coupled that rise into vref
+(which has 428 kOhm behind it) and into vref_buf. The wells now sit on
+vdd. The worst start-up errors became 0.046 % on vref and 0.64 % on
+vref_buf on the schematic, and 0.058 % and 0.50 % on the extracted
+netlist (sign-off run). The body effect raises the pair's VSG to 0.76 V at
+ss_cold and 1.1 V, which still leaves the tail 0.17 V.
+
+The wells on vdd put the pair's gate capacitance between vdd and vref, so
+the supply rejection of vref above 1 kHz is lower than before the buffer.
+At tt it reads -31.4 dB at 1 kHz and -4.4 dB at 100 kHz, against -35.7 and
+-13.2 dB without the buffer, and the pole of its output impedance moved
+from 99 to 42 kHz (psrr bench, extracted). No run with the wells on ntail
+and a faster charge of ntail was made, so the share of each cause in that
+loss is not known.
+
+9.6 Loop gain on the extracted netlist
+--------------------------------------
+
+ngspice has no stb analysis, and the feedback gate and vref_buf are one
+net inside the drawn cell. The stability bench (``ilmref/stability.py``)
+reads the netlist, finds the pfet_01v8 fingers whose gate is on vref_buf
+(on the schematic, the ``inn`` pin of the buffer instance), moves those
+gates onto a new port and puts a zero-volt probe between vref_buf and that
+port. Tian's two injections then give the loop gain with both sides of
+the break loaded as in the cell. A 1 mV step in the same probe source,
+with the loop closed through it, gives the overshoot.
+
+The first version ran every analysis on the sparse solver and took about
+50 s of CPU time a session on the extracted netlist (two loads), 24 s of
+it in the two step transients. The operating points and the steps now run
+under KLU and the two .ac runs on the sparse solver, at a 2 us step in
+place of 1 us. A session takes about 26 s, and the figures moved by less
+than 0.05 % of the step (tt, 20 pF, extracted).
+
+The planted Cc fault leaves Cc's top plate floating. A net held by
+capacitors alone gives a singular DC matrix, so the bench sets a shunt of
+1 TOhm from every node to ground. On the intact cell it moved the margin
+by 0.04° and the overshoot by 0.02 % of the step (tt, 20 pF, extracted). With Cc open the loop's phase rises from 17° at
+10 Hz towards +180° and crosses unity at 17 to 34 kHz, and the margin
+first read 312°. The margin is now taken over a whole turn from -180°,
+and the fault reads -42 to -51° at the five corners (extracted).
+
+9.7 Quiescent current of the buffer
+-----------------------------------
+
+The rows read no device currents, so the op session defeats the buffer to
+find the core's own current. Two bench resistors, 1e15 Ohm while the
+other figures are taken, tie ntail and vref_buf to a copy of the supply.
+Set to 0.1 mOhm, they leave the tail and the output source at a VSD of
+about 2 uV, and vsup then carries the core's current alone. A few ohms
+were not enough, because the defeated output nfet sinks milliamperes from
+the copy of vdd through vref_buf, and the output source then kept about
+45 % of its current. The buffer takes 261 nA at tt, 1.2 V and 27 C
+(sign-off run, extracted).
+
+9.8 Layout
+----------
+
+The buffer is a band of 90.6 um across the bottom of the cell, drawn by
+``layout/ilmref_buffer.py``. The pair is four rows of ten drain-sharing
+pairs of 18.75 um fingers in a checkerboard with dummies, the load two
+checkerboard rows of eight pairs under HVI, and Cc sits over the load.
+vref_buf leaves on met3 at the right edge, and ntail, n1 and ncc are
+labelled for the benches. The cell grew from 312.7 x 158.4 to 314.1 x
+250.5 um, the extracted devices from 1315 to 1473 and the wiring
+capacitance from 9.08 to 11.67 pF. LVS matches 85 schematic devices (48
+after merging) and the 9 ports.
+
+The layout was drawn beside the benches, so the extracted op run was first
+timed when the buffer was drawn, with the buffer's points already in the
+op session. ngspice took 9.4 s of CPU time against 4.35 s without the
+buffer. The extra time was in the operating points after the power-up,
+which began with gmin stepping from unseeded buffer nets. The fixture now
+seeds ntail, n1, ncc and vref_buf from the power-up, and an extracted op
+session takes 5.8 s.

@@ -18,7 +18,8 @@ second reading of the plan and were checked here by simulation. DR12 to
 DR18 come from the review of the revised plan (layout, base-current term
 and model), two of them from runs of the first landed circuit. DR19, DR24
 and DR26 come from the review of the sign-off cost and of the drawn
-cell's runs. DR20 to DR23 and DR25 come from the review of the trim plan.
+cell's runs. DR20 to DR23 and DR25 come from the review of the trim plan,
+and DR27, DR28 and DR30 to DR32 from the review of the buffer plan.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -300,3 +301,63 @@ cell's runs. DR20 to DR23 and DR25 come from the review of the trim plan.
        the output conductance of the mirror pfets (design notes, 4.1).
      - listed in ``signoff/pending`` as crossing_sf_cold_lowr with its
        best figure and the three records.
+   * - DR27
+     - The pair's gate capacitance on vref_buf, 10 to 19 pF at 0.05 nA
+       per square, brings the second pole down to the crossover at
+       20 pF and leaves a phase margin of 33 to 41°.
+     - blocks buf_stability
+     - The pair at 750/4 a side (about 3000 um², 7 pF of gate) runs at
+       0.04 nA per square with a tail of about I/12, so the crossover
+       is 3.0 to 7.1 kHz. Cc is 5 pF of cap_mim_m3_1 with Rz of 1.47 MOhm
+       (design notes, 9.1 to 9.3).
+     - buf_stability at 20 pF, every corner: 53.3° at worst (sf, 100 nA
+       sourced), and buf_overshoot 15.8 % at worst (extracted). The
+       planted cc_open fault reads -42 to -51° and is caught.
+   * - DR28
+     - Sourcing 100 nA at ss_cold leaves little current in the output
+       nfet, so gm2 and the second pole fall and the right-half-plane
+       zero comes close.
+     - a stability fault inside the load range
+     - The output source is 300/1 (246 nA at tt, 192 nA at ss_cold),
+       which leaves at least 92 nA in the output nfet, and Rz sits above
+       1/gm2 at that current. The first cut, 1250/4 as 25 um fingers,
+       gave 158 nA at tt and a margin of 32° (design notes, 9.3).
+     - buf_stability and buf_stability_light at 100 nA sunk and 100 nA
+       sourced, every corner: the sourcing end is the worse one
+       everywhere, 53.3° at 20 pF and 63.2° at 2 pF at worst
+       (extracted).
+   * - DR30
+     - The buffer and enable rows and the dearer extracted runs overrun
+       75 CPU-minutes on a two-core machine.
+     - breaks CI
+     - buf_load, the vref_buf code search and the buffer's current are
+       points and alters of the op session, the offset and trimmed rows
+       share the 30-draw runs of the spread rows, the temperature, line,
+       start-up and noise sessions print the vref_buf figures from the
+       runs they already make, the stability bench runs one session per
+       corner and load capacitance with its operating points and steps
+       under KLU, the bias sources are a few wide devices, and the Cc
+       fault reruns the 20 pF rows alone.
+     - the CPU time of a clean-clone ``.ci/run`` and each bench's share,
+       in the README.
+   * - DR31
+     - From 100 nA sunk to 100 nA sourced the output nfet's current
+       changes by a factor of 3.5, which at a first-stage gain of 250
+       moves vref_buf by 0.22 mV.
+     - minor
+     - An nfet_g5v0d10v5 mirror load at L = 8, whose Early voltage is
+       40 V with its drain near 0.45 V, where nfet_01v8 reaches 8 V. A1
+       is 464 at tt, 546 at ss_cold and 329 at ff_hot (schematic design
+       decks, design notes 9.2).
+     - buf_load at every corner and both supply ends: 0.095 mV at worst
+       (sf, 1.1 V, extracted).
+   * - DR32
+     - 1000 um² devices give a 3 sigma of 1.1 mV before the systematic
+       offset, and 30 draws understate sigma.
+     - minor
+     - Pair and load at about 3000 um² a side, and the output nfet sized
+       so that its VGS sits within about 50 mV of the load's, which holds
+       the offset without mismatch to -0.113 to +0.039 mV over the five
+       corners (design notes, 9.4).
+     - buf_offset, 30 draws at tt, ss_cold and ff_hot: mean -0.045 to
+       -0.026 mV, 3 sigma 0.60 mV, worst -0.65 and +0.57 mV (extracted).

@@ -1,15 +1,23 @@
 # ilmref
 
 ilmref is an op-amp-free voltage reference of 170 mV for the SKY130
-process. It runs from 1.1 to 1.95 V over 0 to 70 C on about 1 uA (1.09 uW
-at 1.1 V, tt) and feeds the bias network of low-power analog circuits on a
-single-cell battery supply. It is a sub-threshold fractional band-gap: a
-fraction of the VEB of a substrate PNP, set by R1/R2, is added to a PTAT
-voltage that a weak-inversion current generator (Vittoz type, resistor Rs)
-drives through R1 and R3. Every block is plain, with no cascode and no
-amplifier. A 5-bit trim in two's complement (trim4 to trim0) adds or
-removes fingers of the output copy M5b, which sets the PTAT part of Vref,
-and code 0 (every trim pin at vss) is the untrimmed cell.
+process. It runs from 1.1 to 1.95 V over 0 to 70 C and feeds the bias
+network of low-power analog circuits on a single-cell battery supply. It
+is a sub-threshold fractional band-gap: a fraction of the VEB of a
+substrate PNP, set by R1/R2, is added to a PTAT voltage that a
+weak-inversion current generator (Vittoz type, resistor Rs) drives
+through R1 and R3. The core is plain, with no cascode and no amplifier. A
+5-bit trim in two's complement (trim4 to trim0) adds or removes fingers
+of the output copy M5b, which sets the PTAT part of Vref, and code 0
+(every trim pin at vss) is the untrimmed cell. A low-power two-stage
+buffer in unity gain copies vref to vref_buf for resistive and switched
+loads (100 nA sunk to 100 nA sourced, 2 to 20 pF), while vref stays a pin
+of its own for gate loads.
+
+The core draws 0.99 uA and the cell with its buffer 1.25 uA (tt, 1.2 V,
+27 C), that is 1.09 uW and 1.37 uW at 1.1 V. The core alone stays under
+1 uW only at ss_cold and 1.1 V (0.86 uW), and the power at every corner
+and supply end is given below.
 
 ```
  vdd ──┬──────────────────┬──────────────────────┬──────────────────────────┐
@@ -21,6 +29,7 @@ and code 0 (every trim pin at vss) is the untrimmed cell.
        │                  │                      │  ilmref_core         ▼   │
        │                  │                      │  ia ── Q1 (8 units) ──► vref ──► load
        │                  │                      │     └─ Q2 (1 unit), R1, R2, R3
+       │                  │                      │  ilmref_buffer  vref ──► vref_buf
  vss ──┴──────────────────┴──────────────────────┴──────────────────────────┘
 ```
 
@@ -29,83 +38,119 @@ and code 0 (every trim pin at vss) is the untrimmed cell.
 The table below gives every row of the specification and of the project
 at the corners tt, ss_cold and ff_hot and at the beta crossings sf and fs
 (27 C). Every transistor figure comes from the extracted netlist of the
-drawn cell, in the run `signoff run signoff/ilmref.toml` of the committed
-sources (spec check of 458 s on 8 cores, before the operating points
-moved to KLU, and repeated by the CI run below). The
-model rows take the blocks from their schematics. The margin is the limit
-minus the worst figure. Every locked row runs at code 0.
+drawn cell, in the run `signoff run signoff/ilmref.toml --release` of the
+committed sources (spec check of 419 s on 8 cores), whose figures the CI
+run below repeats. The model rows take the blocks from their schematics.
+The margin is the limit minus the worst figure. Every row runs at code 0
+but the trim rows, and every row runs with the buffer in place.
 
 | Row | Limit | Figure | Margin | Worst case | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
 | vref_typical | 169.15 to 170.85 mV | 170.07 mV | 0.78 mV | tt | op | extracted | met |
 | vref_corners | 155 to 185 mV | 168.42 to 174.32 mV | 10.68 mV | sf | op | extracted | met |
-| supply_current | at most 4 uA | 0.99 uA | 3.01 uA | tt, 1.2 V, 27 C | op | extracted | met |
+| supply_current | at most 4 uA | 1.25 uA | 2.75 uA | tt, 1.2 V, 27 C | op | extracted | met |
 | drift | at most 1.5 mV | 1.25 mV | 0.25 mV | ff_hot, 1.1 V | temp | extracted | met at tt, ss_cold, ff_hot, fs |
-| drift at sf | at most 1.5 mV | 2.84 mV | -1.34 mV | sf, 1.1 V | temp | extracted | missed, out of reach, pending |
+| drift at sf | at most 1.5 mV | 2.85 mV | -1.35 mV | sf, 1.1 V | temp | extracted | missed, out of reach, pending |
 | line | at most 3 mV/V | 2.92 mV/V | 0.08 mV/V | sf | line | extracted | met |
-| startup | at most 1 % | 0.089 % | 0.91 % | sf, 1.95 V, 1 ms ramp | startup | extracted | met |
-| spread | 162.31 to 177.61 mV | 167.34 to 173.50 mV | 4.11 mV | ff_hot | op, 30 samples | extracted | met |
-| spread at sf, fs | 162.31 to 177.61 mV | 166.79 to 176.55 mV | 1.06 mV | sf | op, 30 samples | extracted | met |
-| noise | at most 100 uV | 57.2 uV | 42.8 uV | tt | noise | extracted | met |
+| startup | at most 1 % | 0.058 % | 0.94 % | sf, 1.95 V, 1 ms ramp | startup | extracted | met |
+| spread | 162.31 to 177.61 mV | 166.88 to 173.35 mV | 4.26 mV | ff_hot | op, 30 samples | extracted | met |
+| spread at sf, fs | 162.31 to 177.61 mV | 166.33 to 176.39 mV | 1.22 mV | sf | op, 30 samples | extracted | met |
+| noise | at most 100 uV | 52.6 uV | 47.4 uV | tt | noise | extracted | met |
 | model | within 0.5 mV | 0.035 mV | 0.46 mV | tt, 70 C | model | model against extracted | met |
 | model_vref | 169.15 to 170.85 mV | 170.09 mV | 0.76 mV | tt, 27 C | model_blocks | model | met |
 | drift_stretch | at most 0.8 mV | 0.72 mV | 0.08 mV | tt, 1.1 V | temp | extracted | met (stretch) |
 | line_stretch | at most 1 mV/V | 2.92 mV/V | -1.92 mV/V | sf | line | extracted | missed (stretch) |
-| dip_restart | at most 1 % | 0.018 % | 0.98 % | ss_cold, dip to 0.1 V | dip | extracted | met |
+| dip_restart | at most 1 % | 0.023 % | 0.98 % | ss_cold, dip to 0.1 V | dip | extracted | met |
 | trim_range_low | at most 161.5 mV | 157.50 mV | 4.00 mV | tt, code -16 | trim | extracted | met |
 | trim_range_high | at least 178.5 mV | 181.86 mV | 3.36 mV | tt, code +15 | trim | extracted | met |
 | trim_step_min | at least 0.2 mV | 0.709 mV | 0.51 mV | ss_cold | trim | extracted | met |
 | trim_step_max | at most 0.95 mV | 0.912 mV | 0.038 mV | ff_hot | trim | extracted | met |
-| spread_trimmed | 169.15 to 170.85 mV | 169.21 to 170.78 mV | 0.06 mV | ss_cold | op, 30 samples | extracted | met |
+| spread_trimmed | 169.15 to 170.85 mV | 169.27 to 170.73 mV | 0.12 mV | ss_cold | op, 30 samples | extracted | met |
 | drift_trimmed | at most 1.5 mV | 0.99 mV | 0.51 mV | ff_hot, 1.1 V | temp | extracted | met at tt, ss_cold, ff_hot, fs |
 | drift_trimmed at sf | at most 1.5 mV | 1.87 mV | -0.37 mV | sf, 1.1 V, code -6 | temp | extracted | missed, pending |
+| buf_offset | -1 to +1 mV | -0.65 to +0.57 mV | 0.35 mV | ss_cold | op, 30 samples | extracted | met |
+| buf_trimmed | 169.15 to 170.85 mV | 169.26 to 170.76 mV | 0.09 mV | sf | op, 30 samples | extracted | met |
+| buf_load | at most 0.17 mV | 0.095 mV | 0.075 mV | sf, 1.1 V | op | extracted | met |
+| buf_current | at most 300 nA | 261 nA | 39 nA | tt, 1.2 V, 27 C | op | extracted | met |
+| buf_stability | at least 45 deg at 20 pF | 53.3 deg | 8.3 deg | sf, 100 nA sourced | stability | extracted | met |
+| buf_overshoot | at most 25 % at 20 pF | 15.8 % | 9.2 % | sf, 100 nA sourced | stability | extracted | met |
+| buf_stability_light | at least 45 deg at 2 pF | 63.2 deg | 18.2 deg | ss_cold, 100 nA sourced | stability | extracted | met |
+| buf_overshoot_light | at most 25 % at 2 pF | 9.7 % | 15.3 % | sf, 100 nA sourced | stability | extracted | met |
+| buf_startup | at most 1 % | 0.50 % | 0.50 % | ss_cold, 1.1 V, 10 us ramp | startup | extracted | met |
+| buf_drift | at most 1.5 mV | 1.35 mV | 0.15 mV | ff_hot, 1.1 V | temp | extracted | met at tt, ss_cold, ff_hot, fs |
+| buf_drift at sf | at most 1.5 mV | 2.99 mV | -1.49 mV | sf, 1.1 V | temp | extracted | missed, pending |
+| buf_line | at most 3 mV/V | 2.93 mV/V | 0.07 mV/V | sf | line | extracted | met |
+| buf_noise | at most 100 uV | 76.6 uV | 23.4 uV | tt, 20 pF | noise | extracted | met |
 
 The spread figures are the lowest mean minus 3 sigma and the highest mean
 plus 3 sigma. The corners sf and fs, the spread row there, model_vref,
-dip_restart and the trim rows are the project's own. The output noise
-includes the thermal noise of the xhigh_po resistors, which ngspice leaves
-out and the noise bench adds. The model row compares the Python model,
-solved from block parameters, with the extracted Vref at 16 temperatures
-from 0 to 70 C.
+dip_restart, the trim rows and the buffer rows are the project's own. The
+output noise includes the thermal noise of the xhigh_po resistors, which
+ngspice leaves out and the noise bench adds. The model row compares the
+Python model, solved from block parameters, with the extracted Vref at 16
+temperatures from 0 to 70 C.
 
 The trim rows read all 32 codes in one session at each corner (trim
 bench), and the op and temperature benches search the code that puts Vref
-nearest 170 mV at 27 C and 1.2 V (`benches/trim_search.inc`). The spread
-rows and spread_trimmed share their runs. The codes found without
+nearest 170 mV at 27 C and 1.2 V (`benches/trim_search.inc`). The op
+bench also searches the code for vref_buf from the same points
+(`benches/buffer_search.inc`). The spread rows, spread_trimmed,
+buf_offset and buf_trimmed share their runs. The codes found without
 mismatch are 0 at tt, +1 at ss_cold, -2 at ff_hot, -6 at sf and +2 at fs,
 and the trimmed drift row is judged at those codes at both supply ends.
-At sf the trim takes the drift from 2.84 to 1.87 mV at 1.1 V, which still
-misses. The datasheet (`doc/datasheet.rst`, Section 8) tells how to pick
-the code.
+At sf the trim takes the drift from 2.85 to 1.87 mV at 1.1 V, which still
+misses.
 
-Against the previous sign-off run, which had no trim, Vref at tt moved
-from 170.07 to 170.073 mV, the worst start-up figure from 0.064 to
-0.089 %, the dip figure from 0.015 to 0.018 % and the noise from 57.5 to
-57.2 uV. The 3 sigma of every spread row grew from about 1.65 to 1.9 mV,
-so the upper spread figures rose by 0.4 to 0.5 mV (176.04 to 176.55 mV
-at sf). The sign segment moved every device of the pfet array (design
-notes, 8.1), so the extracted devices draw other mismatch samples, and
-the drawn trim group adds wiring capacitance on pgate and vref. The
-drift, line and Vref figures at each corner agree with the previous run
-within 0.01 mV or 0.01 mV/V.
+The buffer's loop gain comes from the stability bench, which breaks the
+loop at the feedback gate of the extracted netlist and reads it with
+Tian's method, and confirms it with a 1 mV step. Its stability is held in
+four rows (margin and overshoot at 20 and 2 pF), so that the planted Cc
+fault reruns the 20 pF runs alone. The buffer's current is the supply
+current less that with the buffer's sources held at zero VSD, in the same
+op session.
+
+The power of the core and of the cell with its buffer at each corner's own
+temperature follows (op bench of the same run).
+
+| Corner | Core, 1.1 V | With buffer, 1.1 V | Core, 1.95 V | With buffer, 1.95 V |
+|---|---|---|---|---|
+| tt | 1.09 uW | 1.37 uW | 1.96 uW | 2.49 uW |
+| ss_cold | 0.86 uW | 1.08 uW | 1.56 uW | 1.97 uW |
+| ff_hot | 1.46 uW | 1.85 uW | 2.64 uW | 3.35 uW |
+| sf | 1.08 uW | 1.35 uW | 1.96 uW | 2.45 uW |
+| fs | 1.09 uW | 1.39 uW | 1.97 uW | 2.53 uW |
+
+Against the previous sign-off run, which had no buffer, Vref at tt and
+every drift, line and trim figure agree within 0.01 mV or 0.01 mV/V. The
+noise of vref fell from 57.2 to 52.6 uV and the pole of its output
+impedance from 99 to 42 kHz, because the pair's gate adds about 7 pF on
+vref. The same gate, with its wells on vdd, lowers the supply rejection of
+vref at 100 kHz from -13.2 to -4.4 dB (`make psrr`). The drawn buffer
+renumbered the extracted devices, which then draw other mismatch samples,
+and the 3 sigma of the spread rows moved from about 1.9 to 2.05 mV.
 
 The datasheet gives every figure with its source, the shares of Vref, the
 1/beta term at low beta, the supply floor, the supply rejection, the
-sensitivities of Vref to each current and the trim, with plots in `doc/`.
+trim, the buffer and the sensitivities of Vref to each current, with
+plots in `doc/`.
 
-The cell is drawn by `layout/ilmref.py` and judged by
+The cell is drawn by `layout/ilmref.py`, which places the buffer from
+`layout/ilmref_buffer.py`, and judged by
 `signoff run signoff/ilmref_drawn.toml`, which ended SIGNOFF PASS: zero
-DRC errors in KLayout and Magic, an LVS match of all 73 schematic devices
-(38 after netgen merges parallel devices and series resistors) and the 8
-ports, and extraction. The cell is 312.7 x 158.4 um (0.050 mm²) with
-9.08 pF of extracted wiring capacitance and 1315 extracted devices. Its
+DRC errors in KLayout and Magic, an LVS match of all 85 schematic devices
+(48 after netgen merges parallel devices and series resistors) and the 9
+ports, and extraction. The cell is 314.1 x 250.5 um (0.079 mm²) with
+11.67 pF of extracted wiring capacitance and 1473 extracted devices. Its
 picture is `doc/ilmref_layout.png`.
 
 The locked drift row carries out_of_reach with its three records as
 files (`doc/records/`). `signoff run signoff/ilmref.toml --release` was
-last run before the lock named those files and before the trim, and ended
-SIGNOFF FAIL with the spec check in error, because signoff read each
-entry as the path of a file that did not exist. It has not been run since.
+run once on the committed sources with the buffer and ended SIGNOFF FAIL:
+lock and the 6 faults passed, and the spec check failed on the drift row
+(signoff notes it as unmet and recorded as out of reach), on
+drift_trimmed and on buf_drift, all three at sf alone. The release bars
+allow nothing open, and drift_trimmed and buf_drift carry no out-of-reach
+records.
 
 A whole `.ci/run` in a fresh clone with an empty HOME took 8 min 54 s on
 8 cores and 39.6 min of CPU time (2179 s user, 199 s sys), inside the
@@ -167,7 +212,8 @@ of the core at tt, both on the schematic, because they read device
 currents). `make model` runs the model against the extracted Vref(T) at
 tt, `make records` writes the model tables of every corner into
 `doc/model_records.rst`, `make psrr` runs the supply rejection and output
-impedance at tt, `make trim_change` runs a trim code changed while the
+impedance at tt, `make stability` runs the buffer's loop gain and step
+at tt, ss_cold and ff_hot with 2 and 20 pF, `make trim_change` runs a trim code changed while the
 reference runs at tt, ss_cold and ff_hot, and `make plots` draws the
 datasheet plots from the last sign-off run and the psrr run. CI runs
 `.ci/run`.
@@ -179,9 +225,9 @@ The files are laid out as follows.
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, sizes with their reasons |
-| `layout/ilmref.py` | gdstk script that draws the whole hard cell |
-| `benches/` | ngspice benches (op, trim, trim_change, noise, psrr, startup, dip, split, generator), their shared fixture, the trim pin drivers and the code search |
-| `ilmref/` | measurement of the bench data, the temperature and line benches, the model (`model.py`) and its bench (`modelbench.py`) |
+| `layout/ilmref.py` | gdstk script that draws the whole hard cell, with the buffer's band from `layout/ilmref_buffer.py` and shared drawing helpers in `layout/drawing.py` |
+| `benches/` | ngspice benches (op, trim, trim_change, noise, psrr, startup, dip, split, generator), their shared fixture, the trim pin drivers and the code searches on vref and vref_buf |
+| `ilmref/` | measurement of the bench data, the temperature and line benches, the buffer's stability bench (`stability.py`), the model (`model.py`) and its bench (`modelbench.py`) |
 | `scripts/model_records.py` | model tables of every corner for the datasheet |
 | `scripts/datasheet_plots.py` | datasheet plots from bench runs |
 | `scripts/sizing_tables.py` | gm/ID and PNP tables from ngspice sweeps |
