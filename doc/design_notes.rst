@@ -1079,4 +1079,21 @@ op session. ngspice took 9.4 s of CPU time against 4.35 s without the
 buffer. The extra time was in the operating points after the power-up,
 which began with gmin stepping from unseeded buffer nets. The fixture now
 seeds ntail, n1, ncc and vref_buf from the power-up, and an extracted op
-session takes 5.8 s.
+session takes 5.8 s of user time (tt, one mismatch draw).
+
+9.9 Sign-off cost with the buffer
+---------------------------------
+
+A clean-clone ``.ci/run`` with the buffer rows took 65.0 CPU-minutes
+(12 min 56 s on 8 cores), against 39.6 before the buffer and the 75 that
+the buffer and the enable may use together. The ngspice calls of the
+release run, timed one by one, put the growth in four places. An op
+session takes about 7.7 s of CPU time against 6.6 s, with its three
+buffer points, the vref_buf search and the larger netlist. The line
+sessions take 53 s each against 10 s, because 13 of the 35 points of the
+supply sweep now need dynamic gmin stepping to converge with the
+buffer's loop, and a tighter reltol or iteration limit did not remove it
+(tt, extracted). The stability bench adds 4.0 minutes, and the cc_open
+fault 4.3 minutes, because with Cc open the step transients oscillate and
+take small steps. No row, corner, temperature point, draw or fault was
+dropped.

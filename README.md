@@ -152,38 +152,39 @@ drift_trimmed and on buf_drift, all three at sf alone. The release bars
 allow nothing open, and drift_trimmed and buf_drift carry no out-of-reach
 records.
 
-A whole `.ci/run` in a fresh clone with an empty HOME took 8 min 54 s on
-8 cores and 39.6 min of CPU time (2179 s user, 199 s sys), inside the
-budget of 60 CPU-minutes with the trim rows for a CI machine with two
-cores. It ended SIGNOFF OPEN for `ilmref.toml` (spec 259 s, faults 236 s),
-with only the drift row and the trimmed drift row open at sf, and SIGNOFF
-PASS for `ilmref_drawn.toml`. Its figures agree with those of the table
-above within 0.3 uV, 0.1 uV/V and 0.001 % of the supply current. A first
-clean-clone run with the trim took 64.1 CPU-minutes, before the operating
-points of the op, trim, temperature and line sessions moved to KLU
-(`doc/design_notes.rst`, 8.8).
+A whole `.ci/run` in a fresh clone with an empty HOME took 12 min 56 s on
+8 cores and 65.0 min of CPU time (3624 s user, 276 s sys), inside the
+budget of 75 CPU-minutes with the buffer rows for a CI machine with two
+cores. It printed the pending list and ended SIGNOFF OPEN for
+`ilmref.toml` (spec 404 s, faults 316 s, 6 of 6 faults caught), with the
+drift, trimmed drift and buffer drift rows open at sf alone, and SIGNOFF
+PASS for `ilmref_drawn.toml`. Its figures equal those of the table above
+in every digit that signoff writes. The run before the buffer took 39.6
+CPU-minutes.
 
-The table below gives each part's CPU time. Each bench was timed alone
-with `signoff sim signoff/ilmref.toml BENCH` over every corner, supply
-point and sample of its rows, and the drawn configuration with its own
-`signoff run`, in the clone of an earlier CI run of 40.7 CPU-minutes,
-after that run. The last line is that run's total less the others, and
-was not timed by itself.
+The table below gives each part's CPU time. The benches and faults of
+`ilmref.toml` were timed in the release run above, with every ngspice call
+timed by a wrapper (user and system time). The rest of that run, the
+Python of the measurements and Magic's extractions, is one line, and the
+last two lines are the CI run's total less the release run's.
 
 | Part | Runs | CPU time | Share |
 |---|---|---|---|
-| op (rows vref_typical, vref_corners, supply_current, spread, spread_crossing, spread_trimmed) | 155 | 17.1 min | 42 % |
-| temp (drift, drift_stretch, drift_trimmed) | 10 sessions of 30 points and a search | 8.4 min | 21 % |
-| startup | 20 | 4.0 min | 10 % |
-| dip (dip_restart) | 20 | 3.4 min | 8 % |
-| line (line, line_stretch) | 5 | 0.8 min | 2 % |
-| trim (trim_range_low, trim_range_high, trim_step_min, trim_step_max) | 3 | 0.7 min | 2 % |
+| op (rows vref_typical, vref_corners, supply_current, spread, spread_crossing, spread_trimmed, buf_offset, buf_trimmed, buf_load, buf_current) | 165 | 21.1 min | 32 % |
+| temp (drift, drift_stretch, drift_trimmed, buf_drift) | 10 sessions of 30 points and a search | 10.0 min | 15 % |
+| startup (startup, buf_startup) | 20 | 5.5 min | 8 % |
+| line (line, line_stretch, buf_line) | 5 | 4.4 min | 7 % |
+| stability (buf_stability, buf_overshoot and their 2 pF rows) | 10 | 4.0 min | 6 % |
+| dip (dip_restart) | 20 | 3.8 min | 6 % |
+| trim (trim_range_low, trim_range_high, trim_step_min, trim_step_max) | 3 | 0.8 min | 1 % |
 | model | 1 | 0.6 min | 1 % |
-| noise | 1 | 0.4 min | 1 % |
-| model_blocks (model_vref) | 1 | 0.2 min | 0 % |
-| `ilmref_drawn.toml` (DRC, LVS, extraction, 3 op runs, 1 fault) | 4 | 0.7 min | 2 % |
-| faults of `ilmref.toml`, tables, layout, tests and installs | 26 fault runs | 4.4 min | 11 % |
-| whole `.ci/run` | | 40.7 min | 100 % |
+| noise (noise, buf_noise) | 1 | 0.5 min | 1 % |
+| model_blocks (model_vref) | 1 | 0.1 min | 0 % |
+| faults of `ilmref.toml` (cc_open 4.3 min, startup_kick_removed 4.3 min, the others 1.2 min) | 34 | 9.8 min | 15 % |
+| measurements and extractions of `ilmref.toml` | | 2.1 min | 3 % |
+| `ilmref_drawn.toml` (DRC, LVS, extraction, 3 op runs, 1 fault) | 4 | 0.9 min | 1 % |
+| tables, layout, tests and installs | | 1.6 min | 3 % |
+| whole `.ci/run` | | 65.0 min | 100 % |
 
 Rows still missed, with their best figure and reason, stand in
 `signoff/pending`, which CI prints. ilmref has no logic beyond the trim's
