@@ -516,7 +516,7 @@ sweep at the corner's supply, except at ss_cold (1.5 dB), where 1.1 V is
 the end of that sweep. The bench keeps the 25 C sheet value of xhigh_po at
 ss_cold and ff_hot. Before the buffer the rejection at tt was -35.7 dB at
 1 kHz and -13.2 dB at 100 kHz, and the pole of Zout lay at 99 kHz. The
-pair's gate capacitance, about 7 pF from its wells on vdd to vref, both
+pair's gate capacitance to its wells on vdd, 3.6 pF of its 4.6 pF, both
 lowers the pole and carries the supply into vref above a few kHz
 (``doc/design_notes.rst``, 9.5). A load that needs rejection above 1 kHz
 must filter vref or vref_buf.
@@ -580,18 +580,18 @@ searches the code at 27 C and 1.2 V in its own session and then runs its
 Corner   Trimmed, mean    Trimmed, mean    Code,       Trimmed drift,      Trimmed drift,
          - 3 sigma        + 3 sigma        no samples  1.1 V               1.95 V
 =======  ===============  ===============  ==========  ==================  ==================
-tt       169.43 mV        170.65 mV        0           0.72 mV             0.50 mV
-ss_cold  169.21 mV        170.67 mV        +1          0.62 mV             0.81 mV
-ff_hot   169.24 mV        170.70 mV        -2          0.99 mV             0.67 mV
-sf       169.32 mV        170.78 mV        -6          1.87 mV (missed)    1.21 mV
-fs       169.34 mV        170.65 mV        +2          0.51 mV             0.62 mV
+tt       169.32 mV        170.65 mV        0           0.72 mV             0.50 mV
+ss_cold  169.30 mV        170.73 mV        +1          0.62 mV             0.81 mV
+ff_hot   169.29 mV        170.69 mV        -2          0.99 mV             0.67 mV
+sf       169.27 mV        170.72 mV        -6          1.87 mV (missed)    1.21 mV
+fs       169.28 mV        170.64 mV        +2          0.51 mV             0.62 mV
 =======  ===============  ===============  ==========  ==================  ==================
 
 The trimmed spread holds within the typical window at every corner, with
-0.06 mV of margin at ss_cold. Rounding to the nearest code leaves up to
+0.12 mV of margin at ss_cold and sf. Rounding to the nearest code leaves up to
 half a step of error, which takes 0.36 to 0.46 mV of the 0.85 mV
 half-window, so the margin rests on the mismatch left by the trim and on
-30 samples. At sf the code -6 takes the drift at 1.1 V from 2.84 to
+30 samples. At sf the code -6 takes the drift at 1.1 V from 2.85 to
 1.87 mV, against 1.5 mV, because the trim removes the part of the tilt
 that follows the PTAT voltage and leaves the rest of the base term
 (Section 5).
@@ -660,7 +660,7 @@ and the output source are pfets on pgate, so the buffer's currents follow
 I and the buffer starts and stops with the generator. It has no enable of
 its own and runs whenever the reference runs.
 
-The pair's gate holds about 7 pF on vref and the same on vref_buf beside
+The pair's gate holds about 4.6 pF on vref and the same on vref_buf beside
 the load. Every locked row runs on vref with that gate in place (Section
 2), and vref_buf is held by the project's rows below.
 
@@ -764,15 +764,15 @@ spread_crossing rows of the sign-off run, 30 samples at 27 C and 1.2 V).
 =======  ==============  ==============  =========  =======  ========
 Corner   Mean - 3 sigma  Mean + 3 sigma  Mean       3 sigma  Margin
 =======  ==============  ==============  =========  =======  ========
-tt       168.37 mV       172.16 mV       170.27 mV  1.89 mV  5.45 mV
-ss_cold  167.34 mV       171.07 mV       169.21 mV  1.86 mV  5.03 mV
-ff_hot   169.66 mV       173.50 mV       171.58 mV  1.92 mV  4.11 mV
-sf       172.49 mV       176.55 mV       174.52 mV  2.03 mV  1.06 mV
-fs       166.79 mV       170.47 mV       168.63 mV  1.84 mV  4.48 mV
+tt       167.90 mV       172.01 mV       169.95 mV  2.05 mV  5.59 mV
+ss_cold  166.88 mV       170.93 mV       168.90 mV  2.02 mV  4.57 mV
+ff_hot   169.18 mV       173.35 mV       171.27 mV  2.09 mV  4.26 mV
+sf       171.99 mV       176.39 mV       174.19 mV  2.20 mV  1.22 mV
+fs       166.33 mV       170.32 mV       168.33 mV  2.00 mV  4.02 mV
 =======  ==============  ==============  =========  =======  ========
 
 The mismatch term is nearly the same at every corner. The margin at sf is
-small because the mean there sits 4.3 mV above tt (Section 5).
+small because the mean there sits 4.2 mV above tt (Section 5).
 
 11. Against the reference design
 ================================
@@ -836,10 +836,10 @@ their schematics, whose pfets are written with nf, and against the
 schematic top it agrees within 0.014 mV at sf and fs. The model also leaves
 out the capacitance of the extracted wiring on vref, so its output pole
 is too high and its noise 2.6 uV above that of the noise bench at tt
-(59.8 against 57.2 uV).
+(55.2 against 52.6 uV, with the buffer's gate on vref).
 
 A supply dip of 200 us to 0.1, 0.3, 0.5 or 0.7 V restarted within
-0.015 % at every corner (dip_restart, extracted). Shorter or longer dips
+0.023 % at every corner (dip_restart, extracted). Shorter or longer dips
 and levels between 0.7 and 1.1 V were not run on the extracted netlist.
 
 Appendix A. Model records

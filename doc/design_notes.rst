@@ -970,7 +970,7 @@ about 30 % weaker per width than the mirror's 5 um fingers (1.5). Sourcing
 the phase margin at 20 pF to 32°. At L = 4 um the right current needs
 1850 um, which would add 7400 um² of gate to pgate. The source is now
 300/1, which carries 246 nA at tt, 192 nA at ss_cold, 341 nA at ff_hot
-and 217 nA at sf, and keeps at least 92 nA in the output nfet while
+and about 220 nA at sf, and keeps at least 92 nA in the output nfet while
 sourcing 100 nA. Its current tracks I less closely than an L = 4 copy
 would, which the load range tolerates. With this source the phase margin
 of the design decks was 56 to 72° over the five corners, CL of 2 and
@@ -1002,9 +1002,10 @@ carried no body effect. On the schematic the buffer then broke the locked
 start-up row: Vref was 1.21 % off 1 ms after a 10 us ramp to 1.1 V at tt
 and 1.06 % off at ss_cold, and vref_buf 28 % and 64 % off (start-up
 bench, schematic). Without the buffer the same runs read 0.0003 % and
-0.045 %. The wells and the gate capacitance of the pair to them, about
-7 pF a side in weak inversion, hang on ntail, which only the tail's 16 nA
-charges at power-up. In the 10 us run at tt ntail rose from 0.39 to
+0.045 %. The wells and the gate capacitance of the pair to them hang on
+ntail, which only the tail's 16 nA charges at power-up. The gate holds
+about 4.6 pF a side in weak inversion, 3.6 pF of it to the well
+(schematic, tt, wells on vdd). In the 10 us run at tt ntail rose from 0.39 to
 0.74 V between 0.2 and 0.5 ms, and the pair coupled that rise into vref
 (which has 428 kOhm behind it) and into vref_buf. The wells now sit on
 vdd. The worst start-up errors became 0.046 % on vref and 0.64 % on

@@ -306,7 +306,7 @@ and DR27, DR28 and DR30 to DR32 from the review of the buffer plan.
        per square, brings the second pole down to the crossover at
        20 pF and leaves a phase margin of 33 to 41°.
      - blocks buf_stability
-     - The pair at 750/4 a side (about 3000 um², 7 pF of gate) runs at
+     - The pair at 750/4 a side (about 3000 um², 4.6 pF of gate) runs at
        0.04 nA per square with a tail of about I/12, so the crossover
        is 3.0 to 7.1 kHz. Cc is 5 pF of cap_mim_m3_1 with Rz of 1.47 MOhm
        (design notes, 9.1 to 9.3).

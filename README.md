@@ -123,7 +123,7 @@ temperature follows (op bench of the same run).
 Against the previous sign-off run, which had no buffer, Vref at tt and
 every drift, line and trim figure agree within 0.01 mV or 0.01 mV/V. The
 noise of vref fell from 57.2 to 52.6 uV and the pole of its output
-impedance from 99 to 42 kHz, because the pair's gate adds about 7 pF on
+impedance from 99 to 42 kHz, because the pair's gate adds about 4.6 pF on
 vref. The same gate, with its wells on vdd, lowers the supply rejection of
 vref at 100 kHz from -13.2 to -4.4 dB (`make psrr`). The drawn buffer
 renumbered the extracted devices, which then draw other mismatch samples,
