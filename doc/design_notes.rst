@@ -1037,7 +1037,7 @@ The first version ran every analysis on the sparse solver and took about
 50 s of CPU time a session on the extracted netlist (two loads), 24 s of
 it in the two step transients. The operating points and the steps now run
 under KLU and the two .ac runs on the sparse solver, at a 2 us step in
-place of 1 us. A session takes about 26 s, and the figures moved by less
+place of 1 us. A session takes about 24 s, and the figures moved by less
 than 0.05 % of the step (tt, 20 pF, extracted).
 
 The planted Cc fault leaves Cc's top plate floating. A net held by
