@@ -696,6 +696,10 @@ drift, 0 to 70 C                  1.35 mV (ff_hot, 1.1 V) at      buf_drift
 line                              2.93 mV/V (sf) at worst         buf_line
 ================================  ==============================  ========================================
 
+The model's block run of the buffer (Appendix A) gives an offset without
+mismatch of -0.095 (ss_cold) to +0.037 mV (ff_hot), within 0.02 mV of the
+op bench at every corner.
+
 Sourcing is the harder end of the load range, because it leaves the least
 current in the output nfet. Every worst phase margin and overshoot above
 is at 100 nA sourced. The loop gain at tt and 20 pF is shown below at both

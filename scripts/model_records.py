@@ -181,6 +181,9 @@ def corner_records(folder):
     buffer = measure.read_table(folder / "model_buffer_noise.txt", NOISE_SHARES + BUFFER_SHARES)
     buffer_shares = {name: model.integrated(buffer["scale"], buffer[name] ** 2) for name in BUFFER_SHARES}
     buffer_shares["vref"] = sum(model.integrated(buffer["scale"], buffer[name] ** 2) for name in NOISE_SHARES)
+    offset = measure.read_table(folder / "buffer_op.txt", ("offset",))["offset"]
+    if offset.size != 1:
+        raise RecordError(f"{folder}: buffer_op.txt holds {offset.size} rows, one expected")
     centre, near = centred_codes(points)
     codes = model.TRIM_CODES if folder.name == TABLE_CORNER else near
     return {
@@ -190,6 +193,7 @@ def corner_records(folder):
         "sensitivities": sensitivities(point),
         "noise": shares,
         "buffer_noise": buffer_shares,
+        "buffer_offset": float(offset[0]),
         "centre": centre, "near": near, "codes": code_rows(points, codes),
     }
 
@@ -249,6 +253,11 @@ def render(records):
     rows.append(["total"] + [f"{math.sqrt(sum(records[corner]['buffer_noise'].values())) * 1e6:.1f}"
                              for corner in corners])
     out += [table(["share"] + corners, rows)]
+
+    out += ["Systematic offset of the buffer (vref_buf - vref) in the block run of the model, at the corner's"
+            " supply and temperature.", ""]
+    rows = [["offset (mV)"] + [f"{records[corner]['buffer_offset'] * 1e3:+.3f}" for corner in corners]]
+    out += [table(["figure"] + corners, rows)]
     return "\n".join(out)
 
 
