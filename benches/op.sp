@@ -17,8 +17,9 @@ iload        nload    0          dc 0
 * The defeat resistors tie the tail and vref_buf to a copy of vdd, which
 * leaves the tail pfet and the output source at VSD = 0, so vsup then
 * carries the core's current alone. The output nfet then sinks up to 20 mA
-* from the copy, so the resistors are altered to 0.1 mOhm, not a few ohms,
-* to hold the output source's VSD near 2 uV. Runs at tt, ss_cold and ff_hot
+* from the copy, so the resistors are altered to 0.1 mOhm, which holds the
+* output source's VSD near 2 uV (a few ohms left about 15 mV, and 45 % of
+* its current). Runs at tt, ss_cold and ff_hot
 * and 1.1, 1.2 and 1.95 V with and without these elements at rest differed
 * by at most 3 nV in every figure.
 edefeat      ndefeat  0          vdd 0 1
