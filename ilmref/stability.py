@@ -506,10 +506,6 @@ def step_figure(folder, load):
     return overshoot
 
 
-# ngspice reports an aborted analysis without the word Error
-FAILED_RUN = re.compile(r"^\s*Error|simulation\(s\) aborted|Timestep too small", re.MULTILINE)
-
-
 def run_ngspice(deck, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -517,7 +513,7 @@ def run_ngspice(deck, folder, name):
     with log.open("w") as output:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text()
-    if result.returncode != 0 or FAILED_RUN.search(text):
+    if result.returncode != 0 or tempbench.FAILED_RUN.search(text):
         raise BenchError(f"ngspice failed in {name}, see {log}")
     return text
 

@@ -125,6 +125,10 @@ wrdata {{data}} idd vdd pgate vref vref_buf
 LINE_COLUMNS = measure.OP_COLUMNS + ("vref_buf",)
 
 
+# ngspice reports an aborted analysis without the word Error
+FAILED_RUN = re.compile(r"^\s*Error|simulation\(s\) aborted|Timestep too small", re.MULTILINE)
+
+
 def run_ngspice(deck, folder, name):
     """Run one deck in folder as name.sp, and fail on any ngspice error."""
     path = folder / f"{name}.sp"
@@ -135,7 +139,7 @@ def run_ngspice(deck, folder, name):
     with log.open("w") as output:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT, env=environment)
-    if result.returncode != 0 or re.search(r"^\s*Error", log.read_text(), re.MULTILINE):
+    if result.returncode != 0 or FAILED_RUN.search(log.read_text()):
         raise BenchError(f"ngspice failed in {name}, see {log}")
 
 

@@ -163,3 +163,14 @@ def test_missing_row_supply_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(measure.MeasureError):
         measure.corner_supply()
+
+
+@pytest.mark.parametrize("log, failed", [
+    ("Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 77\n", False),
+    ("Error: no such vector vref_buf\n", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 4.1e-05, timestep = 1.25e-19: trouble with node \"vref_buf\"\n"
+     "tran simulation(s) aborted\n", True),
+    ("Warning: singular matrix:  check node xdut.ncc_open\n", False),
+])
+def test_failed_run_pattern_sees_aborted_analyses(log, failed):
+    assert bool(tempbench.FAILED_RUN.search(log)) == failed
