@@ -339,9 +339,10 @@ and DR27, DR28 and DR30 to DR32 from the review of the buffer plan.
        under KLU, the bias sources are a few wide devices, and the Cc
        fault reruns the 20 pF rows alone.
      - the CPU time of a clean-clone ``.ci/run`` and each bench's share,
-       in the README: 65.0 min of CPU time and 12 min 56 s on 8 cores,
-       with the op bench at 32 %, the temperature bench at 15 % and the
-       faults at 15 %. The extracted op run was timed when the buffer was
+       in the README: 69.1 min of CPU time and 13 min 10 s on 8 cores
+       (65.0 min in an earlier clone), with the op bench at 34 %, the
+       temperature bench at 16 % and the faults at 16 % of the release
+       run. The extracted op run was timed when the buffer was
        first drawn, after the benches were written (design notes, 9.8).
    * - DR31
      - From 100 nA sunk to 100 nA sourced the output nfet's current

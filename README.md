@@ -38,9 +38,9 @@ and supply end is given below.
 The table below gives every row of the specification and of the project
 at the corners tt, ss_cold and ff_hot and at the beta crossings sf and fs
 (27 C). Every transistor figure comes from the extracted netlist of the
-drawn cell, in the run `signoff run signoff/ilmref.toml --release` of the
-committed sources (spec check of 419 s on 8 cores), whose figures the CI
-run below repeats. The model rows take the blocks from their schematics.
+drawn cell, in the release run `signoff run signoff/ilmref.toml
+--release` with the buffer (spec check of 419 s on 8 cores), whose
+figures the CI run below repeats in every digit. The model rows take the blocks from their schematics.
 The margin is the limit minus the worst figure. Every row runs at code 0
 but the trim rows, and every row runs with the buffer in place.
 
@@ -145,34 +145,35 @@ picture is `doc/ilmref_layout.png`.
 
 The locked drift row carries out_of_reach with its three records as
 files (`doc/records/`). `signoff run signoff/ilmref.toml --release` was
-run once on the committed sources with the buffer and ended SIGNOFF FAIL:
+run once with the buffer and ended SIGNOFF FAIL:
 lock and the 6 faults passed, and the spec check failed on the drift row
 (signoff notes it as unmet and recorded as out of reach), on
 drift_trimmed and on buf_drift, all three at sf alone. The release bars
 allow nothing open, and drift_trimmed and buf_drift carry no out-of-reach
 records.
 
-A whole `.ci/run` in a fresh clone with an empty HOME took 12 min 56 s on
-8 cores and 65.0 min of CPU time (3624 s user, 276 s sys), inside the
+A whole `.ci/run` in a fresh clone with an empty HOME took 13 min 10 s on
+8 cores and 69.1 min of CPU time (3876 s user, 272 s sys), inside the
 budget of 75 CPU-minutes with the buffer rows for a CI machine with two
-cores. It printed the pending list and ended SIGNOFF OPEN for
-`ilmref.toml` (spec 404 s, faults 316 s, 6 of 6 faults caught), with the
-drift, trimmed drift and buffer drift rows open at sf alone, and SIGNOFF
-PASS for `ilmref_drawn.toml`. Its figures equal those of the table above
-in every digit that signoff writes. The run before the buffer took 39.6
-CPU-minutes.
+cores. An earlier clean clone of the same benches took 65.0 CPU-minutes,
+so the figure moves by a few minutes from run to run. The run printed the
+pending list and ended SIGNOFF OPEN for `ilmref.toml` (spec 441 s, faults
+286 s, 6 of 6 faults caught), with the drift, trimmed drift and buffer
+drift rows open at sf alone, and SIGNOFF PASS for `ilmref_drawn.toml`.
+Its figures equal those of the table above in every digit that signoff
+writes. The run before the buffer took 39.6 CPU-minutes.
 
-The table below gives each part's CPU time. The benches and faults of
-`ilmref.toml` were timed in the release run above, with every ngspice call
-timed by a wrapper (user and system time). The rest of that run, the
-Python of the measurements and Magic's extractions, is one line, and the
-last two lines are the CI run's total less the release run's.
+The table below gives the CPU time of each part of the release run of
+`ilmref.toml` (62.5 CPU-minutes in all), with every ngspice call timed by
+a wrapper (user and system time). The Python of the measurements and
+Magic's extractions are one line. Beside it, CI runs `ilmref_drawn.toml`
+(0.9 min), the tables, the layout, the tests and the installs.
 
 | Part | Runs | CPU time | Share |
 |---|---|---|---|
-| op (rows vref_typical, vref_corners, supply_current, spread, spread_crossing, spread_trimmed, buf_offset, buf_trimmed, buf_load, buf_current) | 165 | 21.1 min | 32 % |
-| temp (drift, drift_stretch, drift_trimmed, buf_drift) | 10 sessions of 30 points and a search | 10.0 min | 15 % |
-| startup (startup, buf_startup) | 20 | 5.5 min | 8 % |
+| op (rows vref_typical, vref_corners, supply_current, spread, spread_crossing, spread_trimmed, buf_offset, buf_trimmed, buf_load, buf_current) | 165 | 21.1 min | 34 % |
+| temp (drift, drift_stretch, drift_trimmed, buf_drift) | 10 sessions of 30 points and a search | 10.0 min | 16 % |
+| startup (startup, buf_startup) | 20 | 5.5 min | 9 % |
 | line (line, line_stretch, buf_line) | 5 | 4.4 min | 7 % |
 | stability (buf_stability, buf_overshoot and their 2 pF rows) | 10 | 4.0 min | 6 % |
 | dip (dip_restart) | 20 | 3.8 min | 6 % |
@@ -180,11 +181,9 @@ last two lines are the CI run's total less the release run's.
 | model | 1 | 0.6 min | 1 % |
 | noise (noise, buf_noise) | 1 | 0.5 min | 1 % |
 | model_blocks (model_vref) | 1 | 0.1 min | 0 % |
-| faults of `ilmref.toml` (cc_open 4.3 min, startup_kick_removed 4.3 min, the others 1.2 min) | 34 | 9.8 min | 15 % |
-| measurements and extractions of `ilmref.toml` | | 2.1 min | 3 % |
-| `ilmref_drawn.toml` (DRC, LVS, extraction, 3 op runs, 1 fault) | 4 | 0.9 min | 1 % |
-| tables, layout, tests and installs | | 1.6 min | 3 % |
-| whole `.ci/run` | | 65.0 min | 100 % |
+| faults (cc_open 4.3 min, startup_kick_removed 4.3 min, the others 1.2 min) | 34 | 9.8 min | 16 % |
+| measurements and extractions | | 2.1 min | 3 % |
+| whole release run of `ilmref.toml` | | 62.5 min | 100 % |
 
 Rows still missed, with their best figure and reason, stand in
 `signoff/pending`, which CI prints. ilmref has no logic beyond the trim's
