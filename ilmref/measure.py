@@ -619,16 +619,21 @@ def buffer_chain(op_table, netlist):
                              BUFFER_CHAINS, BUFFER_RESISTOR_MODEL)
 
 
-def resistor_chains(op_table, netlist, frequency, impedances, celsius):
-    """Value of every resistor chain and its noise density at vref."""
+def core_chains(op_table, netlist):
+    """Value of every resistor chain of the core, from the running op point's reference resistors."""
     check_running(op_table)
-    values = chain_resistances(netlist, float(op_table["rshort"][0]), float(op_table["rlong"][0]))
-    return values, resistor_densities(frequency, impedances, values, celsius)
+    return chain_resistances(netlist, float(op_table["rshort"][0]), float(op_table["rlong"][0]))
+
+
+def resistor_noise(noise_table, spectrum, values, impedances, celsius):
+    """Totals at one output with the thermal noise of every chain, and the chains' densities."""
+    chains = resistor_densities(spectrum["scale"], impedances, values, celsius)
+    return noise_totals(noise_table, spectrum, values, chains), chains
 
 
 def noise_figures(op_table, noise_table, spectrum, impedances, netlist, celsius):
-    values, chains = resistor_chains(op_table, netlist, spectrum["scale"], impedances, celsius)
-    return noise_totals(noise_table, spectrum, values, chains)
+    """Totals at vref of the core's chains alone."""
+    return resistor_noise(noise_table, spectrum, core_chains(op_table, netlist), impedances, celsius)[0]
 
 
 def noise_totals(noise_table, spectrum, values, chains):
@@ -1133,9 +1138,8 @@ def output_noise(folder, files, values, netlist):
     spectrum = read_table(folder / f"{files}spectrum.txt", ("density",))
     frequency = spectrum["scale"]
     impedances = {name: read_table(folder / f"{files}impedance_{name}", ("z",)) for name in values}
-    chains = resistor_densities(frequency, impedances, values, corner_temperature())
-    figures = noise_totals(read_table(folder / f"{files}noise.txt", ("vn", "fstart", "fstop")), spectrum, values,
-                           chains)
+    figures, chains = resistor_noise(read_table(folder / f"{files}noise.txt", ("vn", "fstart", "fstop")), spectrum,
+                                     values, impedances, corner_temperature())
 
     summary = read_table(folder / f"{files}devices_total.txt", ("onoise_total",))
     densities = read_table(folder / f"{files}devices_density.txt", ("onoise_spectrum",))
@@ -1152,9 +1156,7 @@ def noise_bench(folder):
     check_noise_solver(read_text(folder / "run.log"))
     op_table = read_table(folder / "op.txt", NOISE_OP_COLUMNS)
     netlist = read_text(folder / "cells.spice")
-    check_running(op_table)
-    values = chain_resistances(netlist, float(op_table["rshort"][0]), float(op_table["rlong"][0])) \
-        | buffer_chain(op_table, netlist)
+    values = core_chains(op_table, netlist) | buffer_chain(op_table, netlist)
     figures = output_noise(folder, "", values, netlist)
 
     def buffer():
