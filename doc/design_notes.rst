@@ -1085,8 +1085,8 @@ session takes 5.8 s of user time (tt, one mismatch draw).
 9.9 Sign-off cost with the buffer
 ---------------------------------
 
-A clean-clone ``.ci/run`` with the buffer rows took 65.0 and, in a later
-clone, 69.1 CPU-minutes (13 min 10 s on 8 cores), against 39.6 before the
+Clean-clone ``.ci/run`` runs with the buffer rows took 65.0, 69.1 and
+68.6 CPU-minutes (the last 13 min 30 s on 8 cores), against 39.6 before the
 buffer and the 75 that the buffer and the enable may use together. The ngspice calls of the
 release run, timed one by one, put the growth in four places. An op
 session takes about 7.7 s of CPU time against 6.6 s, with its three

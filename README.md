@@ -152,13 +152,13 @@ drift_trimmed and on buf_drift, all three at sf alone. The release bars
 allow nothing open, and drift_trimmed and buf_drift carry no out-of-reach
 records.
 
-A whole `.ci/run` in a fresh clone with an empty HOME took 13 min 10 s on
-8 cores and 69.1 min of CPU time (3876 s user, 272 s sys), inside the
+A whole `.ci/run` in a fresh clone with an empty HOME took 13 min 30 s on
+8 cores and 68.6 min of CPU time (3841 s user, 274 s sys), inside the
 budget of 75 CPU-minutes with the buffer rows for a CI machine with two
-cores. An earlier clean clone of the same benches took 65.0 CPU-minutes,
-so the figure moves by a few minutes from run to run. The run printed the
-pending list and ended SIGNOFF OPEN for `ilmref.toml` (spec 441 s, faults
-286 s, 6 of 6 faults caught), with the drift, trimmed drift and buffer
+cores. Earlier clean clones of the same benches took 65.0 and 69.1
+CPU-minutes, so the figure moves by a few minutes from run to run. The run
+printed the pending list and ended SIGNOFF OPEN for `ilmref.toml` (spec
+433 s, faults 316 s, 6 of 6 faults caught), with the drift, trimmed drift and buffer
 drift rows open at sf alone, and SIGNOFF PASS for `ilmref_drawn.toml`.
 Its figures equal those of the table above in every digit that signoff
 writes. The run before the buffer took 39.6 CPU-minutes.
