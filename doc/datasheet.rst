@@ -182,7 +182,10 @@ margin and overshoot at 20 and 2 pF, so that the planted Cc fault reruns
 the 20 pF runs alone.
 
 The figures at each corner follow, from the same run (extracted). The
-supply current includes the buffer.
+supply current includes the buffer. The drift and line figures restore
+the temperature coefficient of xhigh_po, and the others hold its 25 C
+sheet value at the corner temperature, so the currents at ss_cold and
+ff_hot move with the coefficient (Section 12).
 
 =======================  =========  =========  =========  =========  =========
 Figure                   tt         ss_cold    ff_hot     sf         fs
@@ -478,8 +481,9 @@ runs 7.7 % short of its full current at a VDS of 0.1 V and 2.8 % at
 0.2 V (L = 8 um, 0 C), and the generator current follows that shortfall
 divided by ln K. M2 keeps 175.4 mV, about seven VT at 0 C. The M5a branch
 keeps 305.9 mV, so the generator stack is the one that sets the floor. At
-sf, 0 C and 1.1 V with low resistors M2 keeps only 133 mV, and the line
-misses there (Section 12).
+sf the cold pfets need more VSG on M4, which leaves M2 short of saturation
+at 1.1 V, and the line misses from 0 to about 20 C with typical as well as
+low R and C (Section 12). At 0 C with low R and C M2 keeps only 133 mV.
 
 No block has a cascode, and none would fit. A cascode on M3 and M4 or on
 M2 would put one more saturation voltage into the generator stack, taken
@@ -619,9 +623,11 @@ estimate lies within one code of the best.
 The code is meant to be set before or at power-up. A change while the
 reference runs settles, but it kicks Vref, because a segment that turns
 on empties the charge of its drain, which sat at vdd, into vref. The
-record below was run once (``make trim_change``: ``benches/trim_change.sp``
-at tt, ss_cold and ff_hot, extracted, 2 pF load, pins driven through
-1 kOhm with 1 us edges).
+record below was run once, before the buffer was added (``make
+trim_change``: ``benches/trim_change.sp`` at tt, ss_cold and ff_hot,
+extracted, 2 pF load, pins driven through 1 kOhm with 1 us edges). The
+buffer's pair puts about 4.6 pF of gate on vref, so the kicks and
+settling times of the drawn cell differ from the record.
 
 =======  ========================  ========================  ========================
 Corner   0 to +15                  +15 to -16                -16 to 0
@@ -723,8 +729,9 @@ of 30 draws at every corner).
 The supply current of the core alone is found in the op session with the
 buffer's tail and output source held at zero VSD (``doc/design_notes.rst``,
 9.7). The power of the core and of the core with the buffer is given
-below at both supply ends, at each corner's own temperature (op bench of
-the sign-off run, extracted).
+below at both supply ends, at each corner's own temperature, with
+xhigh_po at its 25 C sheet value (op bench of the sign-off run,
+extracted).
 
 =======  ===========  ===========  ============  ============
 Corner   core 1.1 V   with buffer  core 1.95 V   with buffer
@@ -739,7 +746,8 @@ fs       1.09 uW      1.39 uW      1.97 uW       2.53 uW
 
 The core draws under 1 uW only at ss_cold and 1.1 V (0.86 uW). Elsewhere
 the core draws 1.08 to 2.64 uW, and the cell with its buffer 1.08 to
-3.35 uW.
+3.35 uW. With the coefficient of xhigh_po restored, the power is higher
+at ff_hot and lower at ss_cold than in the table (Section 12).
 
 10. Sensitivity and spread
 ==========================
@@ -809,20 +817,24 @@ conditions were not simulated. The core of ilmref alone draws 1.09 uW at
 The rows below are missed and stand in ``signoff/pending``, or are
 stretch rows.
 
-===================================  ===================================  ======  ===========================
-Item                                 Best figure                          Limit   State
-===================================  ===================================  ======  ===========================
-drift at sf                          2.85 mV at 1.1 V, 2.05 mV at 1.95 V  1.5 mV  missed, pending (Section 5)
-drift_trimmed at sf, code -6         1.87 mV at 1.1 V, 1.21 mV at 1.95 V  1.5 mV  missed, pending (Section 8)
-buf_drift at sf                      2.99 mV at 1.1 V, 2.18 mV at 1.95 V  1.5 mV  missed, pending (Section 9)
-line at sf, 0 C, 1.1 V, low R and C  3.65 mV/V (extracted, outside CI)    3 mV/V  missed, pending (Section 6)
-line_stretch                         2.92 mV/V at sf                      1 mV/V  missed, stretch row
-===================================  ===================================  ======  ===========================
+===================================================  =====================================================  ======  ===========================
+Item                                                 Best figure                                            Limit   State
+===================================================  =====================================================  ======  ===========================
+drift at sf                                          2.85 mV at 1.1 V, 2.05 mV at 1.95 V                    1.5 mV  missed, pending (Section 5)
+drift_trimmed at sf, code -6                         1.87 mV at 1.1 V, 1.21 mV at 1.95 V                    1.5 mV  missed, pending (Section 8)
+buf_drift at sf                                      2.99 mV at 1.1 V, 2.18 mV at 1.95 V                    1.5 mV  missed, pending (Section 9)
+line at sf, 0 to about 20 C, typical or low R and C  3.65 mV/V at 0 C, low R and C (extracted, outside CI)  3 mV/V  missed, pending (Section 6)
+line_stretch                                         2.92 mV/V at sf                                        1 mV/V  missed, stretch row
+===================================================  =====================================================  ======  ===========================
 
 The op, start-up, noise, psrr, spread and dip benches keep xhigh_po at its
 25 C sheet value at the corner temperature. With the coefficient
 restored, Vref moved by +1.10 mV at ff_hot and -0.27 mV at ss_cold in one
-run (``doc/design_notes.rst``, 1.1, schematic). Temperatures outside 0 to
+run (``doc/design_notes.rst``, 1.1, schematic). The supply current and
+power move with the coefficient as Vref does: the generator current is
+set by Rs, whose body is 9.9 % below the sheet value at ff_hot and 6.7 %
+above it at ss_cold, so both are higher at ff_hot and lower at ss_cold
+than the op bench gives (Sections 2 and 9.3). Temperatures outside 0 to
 70 C and supplies outside 1.1 to 1.95 V were not simulated.
 
 The buffer has no enable, so it draws its 204 to 361 nA whenever the

@@ -496,10 +496,12 @@ same picture (line 3.72 mV/V at the first crossing).
      - 2.38 mV/V
      - 0.128 %
 
-The line misses at sf, 0 C and low R. The low resistors raise the
-generator current, the slow nfet and the cold raise the gate voltage of
-the pfets, and M2 keeps only 133 mV of drain voltage at 1.1 V, where its
-current still runs short of saturation. The case stays in
+The line misses at sf from 0 to about 20 C, with typical as well as low
+R and C. The cold sf pfets need more VSG on M4, which leaves M2 short of
+saturation at 1.1 V. Low resistors raise the generator current and take
+more: at 0 C M2 keeps only 133 mV of drain voltage. The line bench runs
+sf at 27 C alone and the crossing above used low R and C, so neither
+runs sf with typical R below 27 C. The case stays in
 ``signoff/pending`` as a missed crossing. Mending it needs more headroom
 at the floor (a lower current per square in the pfets on pgate or a
 smaller drop across Rs), which moves every other row and was not

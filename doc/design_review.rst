@@ -365,3 +365,9 @@ and DR27, DR28 and DR30 to DR32 from the review of the buffer plan.
        corners (design notes, 9.4).
      - buf_offset, 30 draws at tt, ss_cold and ff_hot: mean -0.045 to
        -0.026 mV, 3 sigma 0.60 mV, worst -0.65 and +0.57 mV (extracted).
+   * - DR33
+     - Line at sf misses from 0 to about 20 C with typical R and C, not
+       only with low R and C.
+     - minor
+     - Not mended, as DR26; the documents say so.
+     - no row; pending as crossing_sf_cold_lowr.

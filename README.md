@@ -110,7 +110,9 @@ current less that with the buffer's sources held at zero VSD, in the same
 op session.
 
 The power of the core and of the cell with its buffer at each corner's own
-temperature follows (op bench of the same run).
+temperature follows (op bench of the same run). The op bench holds xhigh_po
+at its 25 C sheet value; with its temperature coefficient restored, the
+power is higher at ff_hot and lower at ss_cold (datasheet, Section 12).
 
 | Corner | Core, 1.1 V | With buffer, 1.1 V | Core, 1.95 V | With buffer, 1.95 V |
 |---|---|---|---|---|
