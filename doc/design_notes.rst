@@ -498,10 +498,10 @@ same picture (line 3.72 mV/V at the first crossing).
 
 The line misses at sf from 0 to about 20 C, with typical as well as low
 R and C. The cold sf pfets need more VSG on M4, which leaves M2 short of
-saturation at 1.1 V. Low resistors raise the generator current and take
-more: at 0 C M2 keeps only 133 mV of drain voltage. The line bench runs
-sf at 27 C alone and the crossing above used low R and C, so neither
-runs sf with typical R below 27 C. The case stays in
+saturation at 1.1 V. Low resistors raise the generator current, which
+takes more of that headroom: at 0 C M2 keeps only 133 mV of drain
+voltage. The line bench runs sf at 27 C alone and the crossing above used
+low R and C, so neither runs sf with typical R below 27 C. The case stays in
 ``signoff/pending`` as a missed crossing. Mending it needs more headroom
 at the floor (a lower current per square in the pfets on pgate or a
 smaller drop across Rs), which moves every other row and was not
