@@ -1087,9 +1087,11 @@ session takes 5.8 s of user time (tt, one mismatch draw).
 9.9 Sign-off cost with the buffer
 ---------------------------------
 
-Clean-clone ``.ci/run`` runs with the buffer rows took 65.0, 69.1 and
-68.6 CPU-minutes (the last 13 min 30 s on 8 cores), against 39.6 before the
-buffer and the 75 that the buffer and the enable may use together. The ngspice calls of the
+Clean-clone ``.ci/run`` runs with the buffer rows took 65.0, 69.1, 68.6,
+78.3 and 81.9 CPU-minutes (the last 15 min 54 s on 8 cores), against 39.6
+before the buffer and the 75 that the buffer and the enable may use
+together. The last two exceed it with the same benches, every part slower
+by about the same share, so the margin does not hold on every machine. The ngspice calls of the
 release run, timed one by one, put the growth in four places. An op
 session takes about 7.7 s of CPU time against 6.6 s, with its three
 buffer points, the vref_buf search and the larger netlist. The line

@@ -339,10 +339,10 @@ and DR27, DR28 and DR30 to DR32 from the review of the buffer plan.
        under KLU, the bias sources are a few wide devices, and the Cc
        fault reruns the 20 pF rows alone.
      - the CPU time of a clean-clone ``.ci/run`` and each bench's share,
-       in the README: 68.6 min of CPU time and 13 min 30 s on 8 cores
-       (65.0 and 69.1 min in earlier clones), with the op bench at 34 %, the
-       temperature bench at 16 % and the faults at 16 % of the release
-       run. The extracted op run was timed when the buffer was
+       in the README: 81.9 min of CPU time and 15 min 54 s on 8 cores,
+       over the budget and pending (65.0 to 78.3 min in earlier
+       clones), with the op bench at 34 %, the temperature bench at 16 %
+       and the faults at 16 % of the release run. The extracted op run was timed when the buffer was
        first drawn, after the benches were written (design notes, 9.8).
    * - DR31
      - From 100 nA sunk to 100 nA sourced the output nfet's current

@@ -154,16 +154,20 @@ drift_trimmed and on buf_drift, all three at sf alone. The release bars
 allow nothing open, and drift_trimmed and buf_drift carry no out-of-reach
 records.
 
-A whole `.ci/run` in a fresh clone with an empty HOME took 13 min 30 s on
-8 cores and 68.6 min of CPU time (3841 s user, 274 s sys), inside the
-budget of 75 CPU-minutes with the buffer rows for a CI machine with two
-cores. Earlier clean clones of the same benches took 65.0 and 69.1
-CPU-minutes, so the figure moves by a few minutes from run to run. The run
-printed the pending list and ended SIGNOFF OPEN for `ilmref.toml` (spec
-433 s, faults 316 s, 6 of 6 faults caught), with the drift, trimmed drift and buffer
-drift rows open at sf alone, and SIGNOFF PASS for `ilmref_drawn.toml`.
-Its figures equal those of the table above in every digit that signoff
-writes. The run before the buffer took 39.6 CPU-minutes.
+The last whole `.ci/run`, in a fresh clone of ff85f80 with an empty HOME
+(later commits change documents and the pending list alone), took
+15 min 54 s on 8 cores and 81.9 min of CPU time (4609 s user, 306 s sys).
+That is over the budget of 75 CPU-minutes for a CI machine with two
+cores, and the overrun stands in `signoff/pending`. Earlier clean clones
+of the same benches took 65.0, 69.1, 68.6 and 78.3 CPU-minutes; in the
+last two every part ran slower by about the same share (spec 516 s and
+faults 367 s of wall time, against 433 s and 316 s at 68.6), so the
+figure moves with the machine as well as with the benches. The run
+printed the pending list and ended SIGNOFF OPEN for `ilmref.toml` (6 of 6
+faults caught), with the drift, trimmed drift and buffer drift rows open
+at sf alone, and SIGNOFF PASS for `ilmref_drawn.toml`. The worst figure
+of every row in its report equals the table above in the digits written.
+The run before the buffer took 39.6 CPU-minutes.
 
 The table below gives the CPU time of each part of the release run of
 `ilmref.toml` (62.5 CPU-minutes in all), with every ngspice call timed by
